@@ -1,0 +1,67 @@
+# ============================================================================
+# Makefile  Views, tests and sign-off of Welt
+# ============================================================================
+
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+CELLS  := ldo_pass
+CONFIG := signoff/ldo.toml
+
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+PACKAGE  := $(wildcard welt/*.py welt/layout/*.py)
+
+.PHONY: all test install views signoff pending clean
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+all: signoff
+
+signoff: views
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "---- signoff/pending: items not met yet ----"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------------
+
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Views
+# ----------------------------------------------------------------------------
+
+views: $(NETLISTS) $(LAYOUTS)
+
+build/netlist/%.spice: design/ldo/%.sch design/ldo/netlist.sh
+	design/ldo/netlist.sh $* build/netlist
+
+build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
+	$(BIN)/welt layout $* --out build/gds
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+# Views are removed first so that sign-off judges what the sources make now.
+test: install
+	$(BIN)/python -m pytest
+	rm -rf build/netlist build/gds
+	$(MAKE) --no-print-directory views
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

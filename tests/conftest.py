@@ -1,0 +1,67 @@
+# ============================================================================
+# conftest.py  Shared helpers of the test suite
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
+    """Run a bench deck on a netlist with the kit's models; figures by name.
+
+    The deck's title line is kept and the models, temperature, parameters
+    and netlist are put right after it, as signoff does for its runs.
+    """
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or shutil.which("ngspice") is None:
+        raise BenchError("ngspice or PDK_ROOT missing")
+    models = MODELS.replace("$PDK_ROOT", pdk_root)
+    lines = Path(deck).read_text().splitlines()
+    head = [
+        f".lib {models}/cornerMOShv.lib mos_{corner}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner}",
+        f".temp {temp}",
+        f".include {netlist}",
+    ]
+    tail = [f".param {name} = {value}" for name, value in (params or {}).items()]
+    body = lines[1:]
+    end = max(k for k, line in enumerate(body) if line.strip().lower() == ".end")
+    text = "\n".join([lines[0], *head, *body[:end], *tail, ".end", ""])
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+        raise BenchError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+@pytest.fixture(scope="session")
+def schematic_netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    environment = dict(os.environ, HOME=str(tmp_path_factory.mktemp("home")))
+    result = subprocess.run(["bash", str(ROOT / "design/ldo/netlist.sh"), "ldo_pass", str(folder)],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    return folder / "ldo_pass.spice"

@@ -1,0 +1,58 @@
+# Welt
+
+Welt is a Python sizing tool for analog blocks on the IHP SG13G2 open PDK.
+It builds gm/ID tables from ngspice, evaluates a regulator loop's poles and
+unity-gain frequency over the whole load range, and sizes the circuit with an
+optimiser. Its first block is `ldo`, a 1.2 V capacitor-less low-dropout
+regulator with adaptive biasing and direct current feedback, which supplies a
+charge-pump PLL. The block is drawn in xschem, laid out in KLayout Python on
+Welt's own device primitives, and signed off after extraction over the
+specification's corners.
+
+So far the power stage `ldo_pass` (pass device Mo with its sense device MS)
+is built and signed off. Everything else of the regulator is listed in
+`signoff/pending`.
+
+## 1. Commands
+
+Two commands are used from the repository's root.
+
+| Command     | What it does |
+|-------------|--------------|
+| `make`      | Builds every view from source (xschem netlists, KLayout GDS) and runs `signoff run signoff/ldo.toml` |
+| `make test` | Runs the tests, rebuilds every view from source, runs the whole sign-off and prints `signoff/pending` |
+
+Both set up a virtual environment in `.venv` with the Python packages of
+`pyproject.toml` on first use. CI runs `.ci/run`, which calls `make test`.
+
+## 2. Required tools
+
+The flow calls the tools below, which must be on `PATH`, with the kit under
+`$PDK_ROOT/ihp-sg13g2`.
+
+| Tool       | Use |
+|------------|-----|
+| `signoff`  | Sign-off: DRC, LVS, extraction and the specification's benches |
+| `xschem`   | Schematic entry and netlisting |
+| `ngspice`  | Simulation, with the kit's compiled models |
+| `magic`, `netgen`, `klayout` | Called by `signoff` |
+| `python3`  | 3.11 or later, with `venv` |
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list, which is not a sign-off.
+
+Every Python package the plan names (NumPy, SciPy and KLayout's `klayout.db`)
+is served by PyPI, so no replacement is used. SciPy will be added to the
+package's requirements with the optimiser.
+
+## 3. Repository
+
+| Folder          | Contents |
+|-----------------|----------|
+| `welt/`         | Python package, with the layout primitives in `welt/layout/` |
+| `design/ldo/`   | xschem schematics and symbols, layout scripts, netlisting script |
+| `benches/ldo/`  | ngspice benches |
+| `signoff/`      | Sign-off configuration, locked limits and the pending list |
+| `tests/`        | pytest suite; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `doc/`          | Datasheets, design review and method notes |
