@@ -21,7 +21,7 @@ PACKAGE  := $(wildcard welt/*.py welt/layout/*.py)
 all: signoff
 
 signoff: views
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -v
 	@$(MAKE) --no-print-directory pending
 
 pending:
@@ -60,7 +60,7 @@ test: install
 	$(BIN)/python -m pytest
 	rm -rf build/netlist build/gds
 	$(MAKE) --no-print-directory views
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -v
 	@$(MAKE) --no-print-directory pending
 
 clean:

@@ -135,7 +135,8 @@ The findings are listed in the table below.
        run time is recorded.
      - Timing of the first whole ``signoff run``, followed by the testbench
        and optimiser times each later issue records.
-     - open: first signoff run timing, this release
+     - open: loop model, schematic with benches. The first whole
+       ``signoff run`` is timed in ldo_pass.rst, section 5.
    * - 9
      - With an ideal 10 mA current sink as load, the startup testbench pulls
        VOUT to -12 V during the VIN ramp, and to thousands of volts at 0 pF.

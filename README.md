@@ -54,5 +54,5 @@ package's requirements with the optimiser.
 | `design/ldo/`   | xschem schematics and symbols, layout scripts, netlisting script |
 | `benches/ldo/`  | ngspice benches |
 | `signoff/`      | Sign-off configuration, locked limits and the pending list |
-| `tests/`        | pytest suite; `cases/` for inputs the project writes, `fixtures/` for files from elsewhere, `faults/` for planted patches |
+| `tests/`        | pytest suite |
 | `doc/`          | Datasheets, design review and method notes |
