@@ -2,7 +2,7 @@
 # primitives.py  Own MOS, tie, via and port primitives
 # ============================================================================
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as kdb
 
@@ -196,15 +196,6 @@ class MosRow:
     gates: list
     strap: tuple = None
     gate_bus: tuple = None
-    extras: dict = field(default_factory=dict)
-
-    @property
-    def sources(self):
-        return self.strips[0::2]
-
-    @property
-    def drains(self):
-        return self.strips[1::2]
 
 
 def mos_request(params):
@@ -300,8 +291,7 @@ def draw_mos(drawing, device, w, l, nf, x=0.0, y=0.0, gate_side="top", strap=Tru
         strap_box = (gates[0][0], cy1 - tech.POLY_OVER_CONT, gates[-1][2], cy2 + tech.POLY_OVER_CONT)
         drawing.box("GatPoly", *strap_box)
         for gx1, _, gx2, _ in gates:
-            cx = (gx1 + gx2) // 2 - half_cont
-            cx = snap_down(cx)
+            cx = snap_down((gx1 + gx2) // 2 - half_cont)
             drawing.box("Cont", cx, cy1, cx + tech.CONT_SIZE, cy2)
         first = snap_down((gates[0][0] + gates[0][2]) // 2 - half_cont)
         last = snap_down((gates[-1][0] + gates[-1][2]) // 2 - half_cont) + tech.CONT_SIZE
@@ -325,7 +315,7 @@ def draw_mos(drawing, device, w, l, nf, x=0.0, y=0.0, gate_side="top", strap=Tru
 
 
 def draw_strip_vias(drawing, row, indices, count=None):
-    """Via1 cuts and a Metal2 pad on the chosen strips of a row."""
+    """Via1 cuts on the chosen strips of a row; returns the Metal2 landing boxes."""
     size = tech.VIA_SIZE["Via1"]
     space = tech.VIA_SPACE["Via1"]
     enclosure = tech.VIA_BELOW_ENCLOSURE["Via1"]
