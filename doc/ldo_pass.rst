@@ -75,7 +75,9 @@ the bottom. Both bands are 6 um of Metal3, Metal4 and Metal5 stacked, so 10 mA
 loads them to under a third of the 2 mA/um limit of section 2.15 of the SG13G2
 Process Specification. The ports VIN and VOUT are labelled at the middle of
 their bands. An NWell tie ring and a tie strip through the middle of the
-array hold every P+ active within 20 um of a tie (LU.a). A P+ substrate ring
+array serve the 20 um of rule LU.a. Measured on the GDS with ``klayout.db``
+(the P+ active of the array against the tie actives grown until they cover
+it), the farthest P+ lies about 8.2 um from a tie. A P+ substrate ring
 surrounds the NWell.
 
 4. Results after extraction
@@ -100,7 +102,10 @@ ff_cold_max  22.87 mA          0.026 %              0.0012 %
 The rows of the configuration ask for at least 10 mA of drive and at most
 2 % of ratio error at every corner. Extraction costs 1.2 % of drive at
 ss_cold_min (13.15 mA before, 13.00 mA after). The ratio error in triode
-comes from the wiring drop of Mo's 10 mA, which MS does not see.
+is at most 0.0002 % on the schematic
+(``signoff sim signoff/ldo.toml pass_ratio --schematic --at vdd=1.5``), so
+the extracted error is set by the wiring drop of Mo's 10 mA, which MS does
+not carry.
 
 As a hand calculation, 8 of the 1008 drawn fingers belong to MS, so
 I(MS)/I(Mo) should be 8/1000 = 0.0080. The extracted pass_ratio run at tt_nom
