@@ -8,11 +8,15 @@ BIN    := $(VENV)/bin
 CELLS  := ldo_pass
 CONFIG := signoff/ldo.toml
 
+TABLES   := build/tables/built
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 PACKAGE  := $(wildcard welt/*.py welt/layout/*.py)
+KIT_MOS  := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOS*.lib \
+                       $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_mos*.lib \
+                       $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi)
 
-.PHONY: all test install views signoff pending clean
+.PHONY: all test install tables views signoff pending clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -40,6 +44,16 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # ----------------------------------------------------------------------------
+# Device tables
+# ----------------------------------------------------------------------------
+
+tables: $(TABLES)
+
+$(TABLES): welt/tables.py welt/ngspice.py welt/spec.py signoff/ldo.limits.toml $(KIT_MOS) $(VENV)/installed
+	$(BIN)/welt tables
+	touch $@
+
+# ----------------------------------------------------------------------------
 # Views
 # ----------------------------------------------------------------------------
 
@@ -56,8 +70,9 @@ build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
 # ----------------------------------------------------------------------------
 
 # Views are removed first so that sign-off judges what the sources make now.
-test: install
+test: install tables
 	$(BIN)/python -m pytest
+	$(BIN)/welt tables --check
 	rm -rf build/netlist build/gds
 	$(MAKE) --no-print-directory views
 	signoff run $(CONFIG) -v

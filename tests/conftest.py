@@ -4,11 +4,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from welt import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -26,8 +27,8 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
     and netlist are put right after it, as signoff does for its runs.
     """
     pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root or shutil.which("ngspice") is None:
-        raise BenchError("ngspice or PDK_ROOT missing")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT missing")
     models = MODELS.replace("$PDK_ROOT", pdk_root)
     lines = Path(deck).read_text().splitlines()
     head = [
@@ -40,15 +41,10 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
     body = lines[1:]
     end = max(k for k, line in enumerate(body) if line.strip().lower() == ".end")
     text = "\n".join([lines[0], *head, *body[:end], *tail, ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
-        raise BenchError(f"ngspice failed in {folder}:\n{output[-2000:]}")
+    try:
+        output = ngspice.run(text, folder, timeout=600)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error))
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())

@@ -7,6 +7,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
+from . import ngspice, spec
 from .layout import primitives
 
 
@@ -51,6 +52,52 @@ def fingers(args):
         print(f"{length:8.3f} {width:8.3f} {count:8d}")
 
 
+def tables(args):
+    from . import tablecheck
+    from . import tables as table_module
+
+    try:
+        corners = spec.corners(args.limits)
+        if args.corners:
+            known = {corner.name: corner for corner in corners}
+            missing = [name for name in args.corners if name not in known]
+            if missing:
+                raise spec.SpecError(f"{args.limits} has no corner {', '.join(missing)}")
+            corners = [known[name] for name in args.corners]
+        devices = args.devices or list(table_module.DEVICES)
+        for name in devices:
+            table_module.device(name)
+
+        if args.plot:
+            from . import tableplot
+            typical = [corner for corner in corners if corner.process == "tt"]
+            if not typical:
+                raise spec.SpecError("no typical corner to plot")
+            names = args.devices or [name for name in table_module.DEVICES if "_hv_" in name]
+            for name in names:
+                path = tableplot.plot(name, typical[0].name, args.out, args.plot)
+                print(f"welt: wrote {path}")
+        elif args.check:
+            failed = []
+            print(f"{'device':<14s} {'corner':<12s} {'quantity':<8s} {'median %':>9s} {'worst %':>9s}"
+                  f" {'worst on %':>11s}")
+            for name in devices:
+                for corner in corners:
+                    rows, _ = tablecheck.check(name, corner, args.out, args.points, args.seed)
+                    for quantity, row in rows.items():
+                        print(f"{name:<14s} {corner.name:<12s} {quantity:<8s} "
+                              f"{row['median'] * 100:9.3f} {row['worst'] * 100:9.3f}"
+                              f" {row['worst_conducting'] * 100:11.3f}")
+                    failed += [f"{name} at {corner.name}: {miss}" for miss in tablecheck.misses(rows)]
+            if failed:
+                raise SystemExit("welt: table check failed: " + "; ".join(failed))
+        else:
+            table_module.build(devices, corners, args.out, args.jobs,
+                               progress=lambda line: print(line, flush=True))
+    except (table_module.TableError, tablecheck.CheckError, ngspice.NgspiceError, spec.SpecError) as error:
+        raise SystemExit(f"welt: {error}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="welt", description="Sizing and layout of analog blocks on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,6 +112,21 @@ def main(argv=None):
     count.add_argument("gds", type=Path)
     count.add_argument("--cell")
     count.set_defaults(run=fingers)
+
+    sweep = commands.add_parser("tables", help="build the MOS operating-point tables from ngspice sweeps")
+    sweep.add_argument("--devices", nargs="+", metavar="DEVICE")
+    sweep.add_argument("--corners", nargs="+", metavar="CORNER")
+    sweep.add_argument("--limits", type=Path, default=spec.LIMITS)
+    sweep.add_argument("--out", type=Path, default=Path("build/tables"))
+    sweep.add_argument("--jobs", type=int)
+    action = sweep.add_mutually_exclusive_group()
+    action.add_argument("--plot", type=Path, nargs="?", const=Path("doc/figures"), metavar="FOLDER",
+                        help="write gm/ID charts of the built tables at the typical corner")
+    action.add_argument("--check", action="store_true",
+                        help="hold built tables to direct ngspice operating points")
+    sweep.add_argument("--points", type=int, default=50)
+    sweep.add_argument("--seed", type=int, default=20261224)
+    sweep.set_defaults(run=tables)
 
     args = parser.parse_args(argv)
     args.run(args)
