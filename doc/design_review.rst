@@ -81,7 +81,9 @@ The findings are listed in the table below.
      - Table test at the peak, where two currents of equal gm/ID give two
        distinct points. Tests that a direct lookup out of range raises and
        that such a candidate is scored infeasible.
-     - open: optimiser
+     - open: optimiser. The test at the peak, the raising lookup and the
+       array lookup that marks such points are in tests/test_tables.py; the
+       infeasible score needs the optimiser.
    * - 5
      - At 1.5 V and 10 mA with Mo at 1.8 mm, the gate of Mo sits at 0.354 V
        (ss, -40 C) and 0.408 V (ss, 125 C). A 10/1 pair then has no VREF that

@@ -10,19 +10,21 @@ Welt's own device primitives, and signed off after extraction over the
 specification's corners.
 
 So far the power stage `ldo_pass` (pass device Mo with its sense device MS)
-is built and signed off. Everything else of the regulator is listed in
-`signoff/pending`.
+is built and signed off, and Welt builds its device tables (`welt tables`,
+described in doc/welt_tables.rst). Everything else of the regulator is listed
+in `signoff/pending`.
 
 ## 1. Commands
 
-Two commands are used from the repository's root.
+The commands below are used from the repository's root.
 
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | Builds every view from source (xschem netlists, KLayout GDS) and runs `signoff run signoff/ldo.toml` |
-| `make test` | Runs the tests, rebuilds every view from source, runs the whole sign-off and prints `signoff/pending` |
+| `make tables` | Builds the MOS device tables in build/tables with ngspice, one run per core |
+| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, rebuilds every view from source, runs the whole sign-off and prints `signoff/pending` |
 
-Both set up a virtual environment in `.venv` with the Python packages of
+Each sets up a virtual environment in `.venv` with the Python packages of
 `pyproject.toml` on first use. CI runs `.ci/run`, which calls `make test`.
 
 ## 2. Required tools
@@ -43,14 +45,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, which is not a sign-off.
 
 Every Python package the plan names (NumPy, SciPy and KLayout's `klayout.db`)
-is served by PyPI, so no replacement is used. SciPy will be added to the
-package's requirements with the optimiser.
+is served by PyPI, so no replacement is used. Matplotlib draws the gm/ID
+charts. SciPy will be added to the package's requirements with the optimiser.
 
 ## 3. Repository
 
 | Folder          | Contents |
 |-----------------|----------|
-| `welt/`         | Python package, with the layout primitives in `welt/layout/` |
+| `welt/`         | Python package: device tables, ngspice runs, corners, and the layout primitives in `welt/layout/` |
 | `design/ldo/`   | xschem schematics and symbols, layout scripts, netlisting script |
 | `benches/ldo/`  | ngspice benches |
 | `signoff/`      | Sign-off configuration, locked limits and the pending list |
