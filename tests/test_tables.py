@@ -462,9 +462,12 @@ def fake_ngspice(folder, body):
 
 
 def run_welt(arguments, tmp_path, path_folder=None):
+    """welt tables in a subprocess; path_folder takes the place of the real ngspice."""
     environment = dict(os.environ)
     if path_folder is not None:
-        environment["PATH"] = f"{path_folder}:{os.path.dirname(sys.executable)}:/usr/bin:/bin"
+        kept = [folder for folder in os.environ["PATH"].split(os.pathsep)
+                if folder and not os.path.exists(os.path.join(folder, "ngspice"))]
+        environment["PATH"] = os.pathsep.join([str(path_folder), *kept])
     return subprocess.run([sys.executable, "-m", "welt.cli", "tables", *arguments, "--out", str(tmp_path / "out")],
                           cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
@@ -542,7 +545,10 @@ def operating_point(tmp_path, device_name, length, bias, printed):
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"print {item.format(k=k, n=dev.name)}" for k in range(len(bias)) for item in printed]
     lines += [".endc", ".end", ""]
-    output = ngspice.run("\n".join(lines), tmp_path)
+    return printed_values(ngspice.run("\n".join(lines), tmp_path))
+
+
+def printed_values(output):
     values = {}
     for line in output.splitlines():
         match = tablecheck.PRINTED.match(line)
@@ -607,12 +613,7 @@ def test_capacitances_against_an_ac_simulation(built, tmp_path, name, length, vg
               f"let cgg = -imag(i(vg0)) / {omega}", f"let cgd = imag(i(vg1)) / {omega}",
               f"let cdb = -(imag(i(vd1)) + imag(i(vg1))) / {omega}", f"let cgs = imag(i(vg2)) / {omega}",
               "print cgg cgd cdb cgs", ".endc", ".end", ""]
-    output = ngspice.run("\n".join(lines), tmp_path)
-    measured = {}
-    for line in output.splitlines():
-        match = tablecheck.PRINTED.match(line)
-        if match:
-            measured[match.group(1)] = float(match.group(2))
+    measured = printed_values(ngspice.run("\n".join(lines), tmp_path))
     for key in ("cgg", "cgd", "cdb", "cgs"):
         assert measured[key] > 0
         assert found[f"{key}_w"] * tables.WIDTH == pytest.approx(measured[key], rel=0.01), key
