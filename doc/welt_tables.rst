@@ -135,9 +135,9 @@ compared with the lookup. The check fails if the median error of ID or gm
 exceeds 2 % at any corner. A point counts as conducting above 1e-4 A/m, the
 lowest density at which the plan puts Mo.
 
-The figures below are from the ``welt tables --check`` step of ``taskset -c
-0,1 make test`` on 2026-12-24. Each is the largest over the five corners,
-with the corner where it occurs.
+The figures below are from the ``welt tables --check`` step of ``.ci/run`` on
+a clean clone, limited to two cores with ``taskset -c 0,1``, on 2026-12-24.
+Each is the largest over the five corners, with the corner where it occurs.
 
 ==============  =======================  =======================  ==========================  ==========================  ==========================
 Device          ID median                gm median                ID worst, conducting        gm worst, conducting        gds worst, conducting
@@ -169,23 +169,23 @@ VDS -2.1 V and tt, the lookups at -3e-4 and -3e-3 A/m return VGS -0.357 V and
 ngspice operating point at each returned VGS within 2 % of the asked current.
 
 Subthreshold slope. The SG13G2 Process Specification (sections 2.4 and 2.5)
-gives the subthreshold slope at 10 um by the minimum length, |VDS| 0.1 V and
-27 C: 84 mV/dec (72 to 96) for the HV NMOS between 0.5 nA and 5 nA times W/L,
-and 92 mV/dec (82 to 102) for the HV PMOS between 0.1 nA and 1 nA times W/L.
-With n = S / (ln 10 kT/q), gm/ID in weak inversion is 1/(n kT/q) = ln 10 / S,
-which is 27.4 /V (n 1.41) and 25.0 /V (n 1.54). The tables give 28.1 /V and
-26.0 /V at the geometric middle of each current range, and slopes of 82.1 and
-88.6 mV/dec between its ends. The test holds gm/ID to the hand value within
-10 % and both to the specification's window.
+gives the subthreshold slope at 10 um by the minimum length, VDS of 0.1 V
+(-0.1 V for the PMOS) and 27 C: 84 mV/dec (72 to 96) for the HV NMOS between
+0.5 nA and 5 nA times W/L, and 92 mV/dec (82 to 102) for the HV PMOS between
+0.1 nA and 1 nA times W/L. With n = S / (ln 10 kT/q), gm/ID in weak inversion
+is 1/(n kT/q) = ln 10 / S, which is 27.4 /V (n 1.41) and 25.0 /V (n 1.54). The
+tables give 28.1 /V and 26.0 /V at the geometric middle of each current range,
+and slopes of 82.1 and 88.6 mV/dec between its ends. The test holds gm/ID to
+the hand value within 10 % and both to the specification's window.
 
-Capacitances. An ac run at 1 MHz drives the gate, the drain and the source
-of a device in turn, with the other terminals at ac ground. Cgg comes from
-the gate current with the gate driven, Cgd and Cdb from the gate and drain
-currents with the drain driven, and Cgs from the gate current with the
-source driven. The test does this for the HV NMOS (L 1 um) and the HV PMOS
-(L 0.5 um), each in saturation (|VGS| 1.0 V, |VDS| 1.2 V) and in the triode
-region (|VGS| 2.0 V, |VDS| 0.1 V), and holds all four values, with their
-signs, within 1 %. The table gives the values below for W 2 um.
+Capacitances. An ac run at 1 MHz drives the gate, the drain and the source of
+a device in turn, with the other terminals at ac ground. Cgg comes from the
+gate current with the gate driven, Cgd and Cdb from the gate and drain
+currents with the drain driven, and Cgs from the gate current with the source
+driven. The test does this for the HV NMOS (L 1 um) and the HV PMOS (L 0.5
+um), each in saturation (VGS 1.0 V, VDS 1.2 V in magnitude) and in the triode
+region (VGS 2.0 V, VDS 0.1 V), and holds all four values, with their signs,
+within 1 %. The table gives the values below for W 2 um.
 
 ============  ====================  ========  ========  ========  ========
 Device        Bias                  Cgg       Cgd       Cdb       Cgs
@@ -204,28 +204,33 @@ drain and body hold gm, gds and gmb within 3 %, 5 % and 3 %.
 ======================
 
 The full set is 150 sweeps (4 devices, 5 corners, 7 or 8 lengths) and 20
-archives. The figures below were measured on this machine, which has 8
-cores.
+archives. The times below were measured on this machine, which has 8 cores,
+on 2026-12-24.
 
-==============================================  ==================
-Run                                             Time
-==============================================  ==================
-``welt tables`` in ``taskset -c 0,1 make test``  187.9 s on 2 cores
-HV sweep, one length                            3 s to 4 s
-LV sweep, one length                            0.5 s to 1.2 s
-==============================================  ==================
+====================================================  ==================
+Run                                                   Time
+====================================================  ==================
+``welt tables`` in ``.ci/run``, ``taskset -c 0,1``    163.8 s on 2 cores
+``make tables`` with every core                       87.3 s on 8 cores
+HV sweep of one length, two at once                   3 s to 4 s
+LV sweep of one length, two at once                   0.5 s to 1.2 s
+====================================================  ==================
 
-The archives take 330 MB on disk (28.6 MB for each HV table, 4.4 MB for each
-LV table, in single precision), and the run folders keep about 10 MB of decks
-and ngspice output once each sweep's data file is read and removed. The full
-set fits the 5-minute budget on two cores with about 110 s to spare.
+With eight sweeps at once an HV sweep takes about 9 s, so the eight cores
+give less than twice the throughput of two. The archives take 330 MB on disk
+(28.6 MB for each HV table and 4.4 MB for each LV table, in single
+precision), and the run folders keep about 10 MB of decks and ngspice output
+once each sweep's data file is read and removed. The full set fits the
+5-minute budget on two cores with more than 2 minutes to spare. The whole
+``.ci/run`` took 3 min 57 s on two cores.
 
 8. Charts
 =========
 
 ``welt tables --plot`` writes the usual gm/ID charts of the HV devices at the
-typical corner, at |VDS| 1.2 V and VSB 0 V, into doc/figures. These PNG files
-are generated by that command from the tables of the run in section 5.
+typical corner, at a VDS of 1.2 V in magnitude and VSB 0 V, into doc/figures.
+These PNG files are generated by that command from the tables of the run in
+section 5.
 
 .. image:: figures/gmid_sg13_hv_nmos.png
 
