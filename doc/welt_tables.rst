@@ -221,8 +221,9 @@ give less than twice the throughput of two. The archives take 330 MB on disk
 (28.6 MB for each HV table and 4.4 MB for each LV table, in single
 precision), and the run folders keep about 10 MB of decks and ngspice output
 once each sweep's data file is read and removed. The full set fits the
-5-minute budget on two cores with more than 2 minutes to spare. The whole
-``.ci/run`` took 3 min 57 s on two cores.
+5-minute budget on two cores. A second ``.ci/run`` on two cores, a commit
+later, took 188.4 s for the tables, so the margin is about 2 minutes. The
+whole ``.ci/run`` took 3 min 57 s and 4 min 31 s in those two runs.
 
 8. Charts
 =========
