@@ -12,7 +12,6 @@ import pytest
 from welt import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -26,10 +25,10 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
     The deck's title line is kept and the models, temperature, parameters
     and netlist are put right after it, as signoff does for its runs.
     """
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT missing")
-    models = MODELS.replace("$PDK_ROOT", pdk_root)
+    try:
+        models = ngspice.models()
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error))
     lines = Path(deck).read_text().splitlines()
     head = [
         f".lib {models}/cornerMOShv.lib mos_{corner}",

@@ -7,7 +7,8 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from . import ngspice, spec
+from . import ngspice, spec, tablecheck
+from . import tables as table_module
 from .layout import primitives
 
 
@@ -53,9 +54,6 @@ def fingers(args):
 
 
 def tables(args):
-    from . import tablecheck
-    from . import tables as table_module
-
     try:
         corners = spec.corners(args.limits)
         if args.corners:
@@ -117,15 +115,15 @@ def main(argv=None):
     sweep.add_argument("--devices", nargs="+", metavar="DEVICE")
     sweep.add_argument("--corners", nargs="+", metavar="CORNER")
     sweep.add_argument("--limits", type=Path, default=spec.LIMITS)
-    sweep.add_argument("--out", type=Path, default=Path("build/tables"))
+    sweep.add_argument("--out", type=Path, default=table_module.FOLDER)
     sweep.add_argument("--jobs", type=int)
     action = sweep.add_mutually_exclusive_group()
     action.add_argument("--plot", type=Path, nargs="?", const=Path("doc/figures"), metavar="FOLDER",
                         help="write gm/ID charts of the built tables at the typical corner")
     action.add_argument("--check", action="store_true",
                         help="hold built tables to direct ngspice operating points")
-    sweep.add_argument("--points", type=int, default=50)
-    sweep.add_argument("--seed", type=int, default=20261224)
+    sweep.add_argument("--points", type=int, default=tablecheck.POINTS)
+    sweep.add_argument("--seed", type=int, default=tablecheck.SEED)
     sweep.set_defaults(run=tables)
 
     args = parser.parse_args(argv)

@@ -373,7 +373,7 @@ class Table:
         self.values[..., 0] = np.log(self.values[..., 0])
         if not np.all(np.diff(self.values[..., 0], axis=3) > 0):
             raise TableError(f"{self.path}: the channel current does not rise along VGS everywhere")
-        self._axes = (np.log(self.length), _vsb_coordinate(self.vsb), _vds_coordinate(self.vds), self.vgs)
+        self._axes = (np.log(self.length), self.vsb, np.log(self.vds), self.vgs)
 
     def _check(self, axes, values):
         where = str(self.path)
@@ -458,7 +458,7 @@ class Table:
         weight = [(nearest == last).astype(float)]
         valid = np.take_along_axis(distance, nearest[:, None], axis=1)[:, 0] < 1e-3
         with np.errstate(invalid="ignore", divide="ignore"):
-            coordinates = (_vsb_coordinate(polarity * vsb), _vds_coordinate(polarity * vds))
+            coordinates = (polarity * vsb, np.log(polarity * vds))
         for axis, coordinate in zip(self._axes[1:3], coordinates):
             i, t, inside = _locate(axis, coordinate)
             index.append(i)
@@ -468,14 +468,7 @@ class Table:
 
     def _curves(self, index, weight):
         """Log current against VGS, interpolated over length, VSB and VDS."""
-        curves = np.zeros(index[0].shape + (self.vgs.size,))
-        for corner in range(8):
-            bits = [(corner >> k) & 1 for k in range(3)]
-            factor = np.ones(index[0].shape)
-            for bit, t in zip(bits, weight):
-                factor = factor * (t if bit else 1 - t)
-            curves += factor[:, None] * self.values[index[0] + bits[0], index[1] + bits[1], index[2] + bits[2], :, 0]
-        return curves
+        return _interpolate(self.values[..., 0], index, weight)
 
     def _along_vgs(self, curves, target):
         """VGS interval and weight at which the rising log current meets target."""
@@ -489,9 +482,10 @@ class Table:
     def _describe(self, length, vds, vsb, vgs, id_w):
         p = self.device.polarity
         given = f"VGS {_g(vgs)} V" if vgs is not None else f"ID/W {_g(id_w)} A/m"
+        listed = ", ".join(_g(item * 1e6) for item in self.length)
         text = (f"{self.device.name} at {self.corner}: point L {_g(length * 1e6)} um, VDS {_g(vds)} V, "
-                f"VSB {_g(vsb)} V, {given} is outside the table, which holds L of "
-                f"{', '.join(_g(length * 1e6) for length in self.length)} um, VDS {_g(p * self.vds[0])} to {_g(p * self.vds[-1])} V, "
+                f"VSB {_g(vsb)} V, {given} is outside the table, which holds L of {listed} um, "
+                f"VDS {_g(p * self.vds[0])} to {_g(p * self.vds[-1])} V, "
                 f"VSB {_g(p * self.vsb[0])} to {_g(p * self.vsb[-1])} V and VGS {_g(p * self.vgs[0])} to "
                 f"{_g(p * self.vgs[-1])} V")
         if vgs is None:
@@ -505,14 +499,6 @@ def _g(value):
     return f"{float(value) + 0.0:.4g}"
 
 
-def _vds_coordinate(vds):
-    return np.log(vds)
-
-
-def _vsb_coordinate(vsb):
-    return vsb
-
-
 def _locate(axis, coordinate):
     span = axis[-1] - axis[0]
     inside = (coordinate >= axis[0] - 1e-9 * span) & (coordinate <= axis[-1] + 1e-9 * span)
@@ -523,10 +509,10 @@ def _locate(axis, coordinate):
 
 
 def _interpolate(values, index, weight):
-    """Multilinear interpolation over the four axes, for every output at once."""
-    result = np.zeros(index[0].shape + (values.shape[-1],))
-    for corner in range(16):
-        bits = [(corner >> k) & 1 for k in range(4)]
+    """Multilinear interpolation over the leading axes that index names."""
+    result = np.zeros(index[0].shape + values.shape[len(index):])
+    for corner in range(2 ** len(index)):
+        bits = [(corner >> k) & 1 for k in range(len(index))]
         factor = np.ones(index[0].shape)
         for bit, t in zip(bits, weight):
             factor = factor * (t if bit else 1 - t)
