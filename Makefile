@@ -15,6 +15,11 @@ PACKAGE  := $(wildcard welt/*.py welt/layout/*.py)
 KIT_MOS  := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOS*.lib \
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_mos*.lib \
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi)
+KIT_RC   := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib \
+                       $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/resistors_mod.lib \
+                       $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib \
+                       $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib \
+                       $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi)
 
 .PHONY: all test install tables views signoff pending clean
 
@@ -49,7 +54,8 @@ $(VENV)/installed: pyproject.toml
 
 tables: $(TABLES)
 
-$(TABLES): welt/tables.py welt/ngspice.py welt/spec.py signoff/ldo.limits.toml $(KIT_MOS) $(VENV)/installed
+$(TABLES): welt/tables.py welt/passives.py welt/ngspice.py welt/spec.py signoff/ldo.limits.toml \
+           $(KIT_MOS) $(KIT_RC) $(VENV)/installed
 	$(BIN)/welt tables
 	touch $@
 
@@ -73,6 +79,7 @@ build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
 test: install tables
 	$(BIN)/python -m pytest
 	$(BIN)/welt tables --check
+	$(BIN)/welt predict
 	rm -rf build/netlist build/gds
 	$(MAKE) --no-print-directory views
 	signoff run $(CONFIG) -v

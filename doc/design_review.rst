@@ -41,7 +41,8 @@ The findings are listed in the table below.
        comparison case in Welt.
      - Loop and psrr testbenches over the locked grid. A Welt test repeats the
        Miller and current-buffer comparison at 50 uA and 100 pF.
-     - open: schematic with benches
+     - open: schematic with benches. The Welt comparison is in
+       tests/test_study.py (welt_method.rst, section 5.1).
    * - 2
      - At 10 mA about 110 kohm of divider source resistance and 0.4 pF of
        pair gate capacitance give a pole at 4 MHz to 9 MHz, inside the
@@ -53,7 +54,9 @@ The findings are listed in the table below.
        cancels the pole. The loop model includes both.
      - Loop testbench at 10 mA and every load capacitance. ``welt compare``
        at 10 mA.
-     - open: schematic with benches
+     - open: schematic with benches. The loop model holds the pole and the
+       zero, and tests/test_study.py asserts the margin at 10 mA with and
+       without Cff (welt_method.rst, section 5.2).
    * - 3
      - A load ramp from 0.1 mA to 10 mA in 100 ns needs about 1 pC of gate
        charge on Mo, or 16 uA to 40 uA in the first 9 ns, while the tail
@@ -67,7 +70,11 @@ The findings are listed in the table below.
        undershoot at 0 pF and 100 pF.
      - Step testbench at 0 pF and 100 pF. Welt's estimate compared with the
        step testbench at one point.
-     - open: schematic with benches
+     - open: schematic with benches. Welt's estimate exists and agrees with
+       an ngspice transient of a reduced regulator within 3 %
+       (tests/test_transient.py). The starting design misses 80 mV at every
+       corner (155 mV to 331 mV), and the boost of the base circuit costs
+       PSRR at rest before it helps (welt_method.rst, section 5.4).
    * - 4
      - For the HV PMOS at L 0.5 um, gm/ID stays near 25.5 /V from 1e-4 to
        1e-2 uA/um, where Mo sits from zero to about 20 uA of load. Inverting
@@ -94,7 +101,9 @@ The findings are listed in the table below.
        pair together with it.
      - Welt headroom test at both ss corners. Accuracy and dcload
        testbenches at both ss corners.
-     - open: schematic with benches
+     - open: schematic with benches. The loop model checks the headroom of
+       every stack at every corner with one VREF, with tests in
+       tests/test_predict.py and tests/test_loop.py.
    * - 6
      - Halving N in the sizing file shrinks MS, the mirror load and the tail
        by the same factor. The regulator stays balanced with twice the bias,
@@ -137,8 +146,10 @@ The findings are listed in the table below.
        run time is recorded.
      - Timing of the first whole ``signoff run``, followed by the testbench
        and optimiser times each later issue records.
-     - open: loop model, schematic with benches. The first whole
-       ``signoff run`` is timed in ldo_pass.rst, section 5.
+     - open: schematic with benches. The first whole ``signoff run`` is
+       timed in ldo_pass.rst, section 5. The loop model is vectorised and
+       takes about 0.1 s a design over the whole grid on 8 cores
+       (welt_method.rst, section 7), a hundred times the plan's estimate.
    * - 9
      - With an ideal 10 mA current sink as load, the startup testbench pulls
        VOUT to -12 V during the VIN ramp, and to thousands of volts at 0 pF.
@@ -201,7 +212,10 @@ The cases and their answers are listed in the table below.
        over the locked grid, and small load steps at every point of the loop
        grid fail on ringing that does not decay. Carried by
        ``ldo:spec:phase_margin*``.
-     - open: schematic with benches
+     - open: schematic with benches. The loop model breaks the loop at the
+       gate as well and finds the closed-loop poles. The starting design
+       misses 45 degrees at the gate at 76 of 180 points
+       (welt_method.rst, section 5.5).
    * - 2
      - At ff_cold_max with no load and 100 pF, VIN rises at 0.36 V/us while
        the gate of Mo is held low. Only Ib1 (about 3 uA) can lift about 4 pF

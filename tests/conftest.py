@@ -9,9 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from welt import ngspice
+from welt import design, loop, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff/ldo.limits.toml"
+DESCRIPTION = ROOT / "design/ldo/welt.toml"
+BUILT = ROOT / "build/tables"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -44,6 +47,11 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
         output = ngspice.run(text, folder, timeout=600)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error))
+    return printed_figures(output)
+
+
+def printed_figures(output):
+    """Figures that ngspice printed as 'name = value', by name."""
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -60,3 +68,22 @@ def schematic_netlist(tmp_path_factory):
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     return folder / "ldo_pass.spice"
+
+
+# ----------------------------------------------------------------------------
+# Loop model inputs
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def description():
+    return design.read(DESCRIPTION, LIMITS)
+
+
+@pytest.fixture(scope="session")
+def model(description):
+    return loop.models(description.grid.corners, BUILT)
+
+
+@pytest.fixture(scope="session")
+def rows():
+    return spec.rows(LIMITS)

@@ -5,9 +5,10 @@
 import argparse
 import importlib.util
 import sys
+import time
 from pathlib import Path
 
-from . import ngspice, spec, tablecheck
+from . import design, ngspice, passives, spec, tablecheck
 from . import tables as table_module
 from .layout import primitives
 
@@ -92,8 +93,102 @@ def tables(args):
         else:
             table_module.build(devices, corners, args.out, args.jobs,
                                progress=lambda line: print(line, flush=True))
+            passives.build(corners, args.out, progress=lambda line: print(line, flush=True))
     except (table_module.TableError, tablecheck.CheckError, ngspice.NgspiceError, spec.SpecError) as error:
         raise SystemExit(f"welt: {error}")
+
+
+def predict(args):
+    from . import loop
+    from . import predict as forecast
+
+    try:
+        description = design.read(args.design, args.limits)
+        rows = spec.rows(args.limits)
+        result = loop.evaluate(description, folder=args.tables, step=not args.no_step)
+        outcomes = forecast.judge(result, description, rows)
+    except (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
+        raise SystemExit(f"welt: {error}")
+    print(forecast.report(result, description, outcomes))
+    if args.plot:
+        for path in forecast.plot(result, description, args.plot, rows["phase_margin"].low):
+            print(f"welt: wrote {path}")
+    missed = [outcome.check.name for outcome in outcomes if outcome.miss.any()]
+    print(f"welt predict: {len(missed)} of {len(outcomes)} checks missed"
+          + (f" ({', '.join(missed)})" if missed else ""))
+
+
+def studies(args):
+    from . import loop, study
+
+    try:
+        description = design.read(args.design, args.limits)
+        model = loop.models(description.grid.corners, args.tables)
+        comparison = study.miller_versus_buffer(description, model)
+        feedforward = study.feedforward(description, model)
+        point = study.one_point(description, model)
+        boost = study.boost_idle(description, model)
+    except (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
+        raise SystemExit(f"welt: {error}")
+
+    print("Compensation at tt_nom, 50 uA, 100 pF")
+    print(f"{'compensation':<13s} {'Cc_pF':>6s} {'pm_deg':>7s} {'psrr100k_db':>12s} {'pm_gate_deg':>12s}")
+    for row in comparison:
+        print(f"{row['compensation']:<13s} {row['cc'] * 1e12:6.2f} {row['pm_deg']:7.1f} {row['psrr_100k_db']:12.1f}"
+              f" {row['pm_deg_gate']:12.1f}")
+
+    print("\nFeedback node at 10 mA: phase margin per load capacitance "
+          + "/".join(f"{value * 1e12:g}" for value in description.grid.cloads) + " pF")
+    print(f"{'corner':<12s} {'Cff_pF':>6s} {'pole_MHz':>9s} {'zero_MHz':>9s}  pm_deg")
+    capacitance = study._capacitance(model, description.grid.corners[0].name, feedforward["cff_side"])
+    for j, side in enumerate(feedforward["cff_side"]):
+        for c, corner in enumerate(description.grid.corners):
+            margins = " ".join(f"{value:6.1f}" for value in feedforward["pm_deg"][j, c])
+            print(f"{corner.name:<12s} {capacitance[j] * 1e12:6.2f} {feedforward['fb_pole_hz'][j, c] / 1e6:9.2f}"
+                  f" {feedforward['ff_zero_hz'][j, c] / 1e6:9.2f}  {margins}")
+
+    print("\nBoost idle current at tt_nom, 50 uA, 100 pF")
+    print(f"{'idle_ratio':>10s} {'idle_nA':>8s} {'pm_deg':>7s} {'pm_gate_deg':>12s} {'psrr100k_db':>12s} {'undershoot_mV':>14s}")
+    for j, ratio in enumerate(boost["ratio"]):
+        print(f"{ratio:10.4f} {boost['idle_a'][j] * 1e9:8.2f} {boost['pm_deg'][j]:7.1f} {boost['pm_deg_gate'][j]:12.1f}"
+              f" {boost['psrr_100k_db'][j]:12.1f} {boost['undershoot_mv'][j]:14.1f}")
+
+    corner, load, cload = point["where"]
+    print(f"\nOne-point sizing: the least Cc meeting {study.MARGIN:g} degrees at tt_nom, 10 mA, 100 pF is "
+          f"{point['cc'] * 1e12:.2f} pF (side {point['cc_side'] * 1e6:g} um), {point['pm_point']:.1f} degrees there;"
+          f" over the grid its least margin is {point['pm_least']:.1f} degrees at {corner}, {load * 1e6:g} uA,"
+          f" {cload * 1e12:g} pF")
+
+
+def bench(args):
+    import os
+
+    from . import loop, study
+
+    try:
+        description = design.read(args.design, args.limits)
+        started = time.perf_counter()
+        model = loop.models(description.grid.corners, args.tables)
+        loading = time.perf_counter() - started
+        timed = study.benchmark(description, model, args.designs, args.seed, args.workers)
+    except (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
+        raise SystemExit(f"welt: {error}")
+    grid = description.grid
+    points = len(grid.corners) * grid.loads.size * grid.cloads.size
+    print(f"cores {len(os.sched_getaffinity(0))}, workers {args.workers}, seed {args.seed}; grid {points} points"
+          f" of {len(grid.corners)} corners, {grid.loads.size} loads, {grid.cloads.size} load capacitances;"
+          f" tables loaded in {loading:.2f} s")
+    print(f"{'run':<6s} {'designs':>7s} {'valid':>6s} {'ac_s':>8s} {'ramp_s':>8s} {'total_s':>8s} {'ms_per_design':>14s}")
+    for label, row in timed.items():
+        total = row["ac_s"] + row["ramp_s"]
+        print(f"{label:<6s} {row['designs']:7d} {row['valid']:6d} {row['ac_s']:8.2f} {row['ramp_s']:8.2f}"
+              f" {total:8.2f} {1e3 * total / row['designs']:14.1f}")
+
+
+def _description_arguments(parser):
+    parser.add_argument("--design", type=Path, default=design.DESCRIPTION)
+    parser.add_argument("--limits", type=Path, default=spec.LIMITS)
+    parser.add_argument("--tables", type=Path, default=table_module.FOLDER)
 
 
 def main(argv=None):
@@ -125,6 +220,24 @@ def main(argv=None):
     sweep.add_argument("--points", type=int, default=tablecheck.POINTS)
     sweep.add_argument("--seed", type=int, default=tablecheck.SEED)
     sweep.set_defaults(run=tables)
+
+    model = commands.add_parser("predict", help="figures of the described design over the load grid")
+    _description_arguments(model)
+    model.add_argument("--plot", type=Path, nargs="?", const=Path("build/predict"), metavar="FOLDER",
+                       help="write phase margin and unity-gain frequency against load per corner")
+    model.add_argument("--no-step", action="store_true", help="leave out the load-ramp estimate")
+    model.set_defaults(run=predict)
+
+    research = commands.add_parser("study", help="compensation and one-point studies of the loop model")
+    _description_arguments(research)
+    research.set_defaults(run=studies)
+
+    timing = commands.add_parser("bench", help="time the loop model on one design and on a scattered batch")
+    _description_arguments(timing)
+    timing.add_argument("--designs", type=int, default=1000)
+    timing.add_argument("--seed", type=int, default=1)
+    timing.add_argument("--workers", type=int, default=1)
+    timing.set_defaults(run=bench)
 
     args = parser.parse_args(argv)
     args.run(args)

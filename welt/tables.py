@@ -96,6 +96,17 @@ def device(name):
         raise TableError(f"unknown device {name}; tables exist for {', '.join(DEVICES)}")
 
 
+def kit_digest(files):
+    """SHA-256 over the names and contents of kit files."""
+    digest = hashlib.sha256()
+    for path in files:
+        if not path.is_file():
+            raise TableError(f"kit file {path.name} missing under $PDK_ROOT")
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
 @functools.cache
 def kit_fingerprint():
     models = ngspice.models()
@@ -103,13 +114,7 @@ def kit_fingerprint():
         "cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib",
         "cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")]
     files.append(ngspice.kit_root() / "libs.tech/ngspice/osdi/psp103.osdi")
-    digest = hashlib.sha256()
-    for path in files:
-        if not path.is_file():
-            raise TableError(f"kit file {path.name} missing under $PDK_ROOT")
-        digest.update(path.name.encode())
-        digest.update(path.read_bytes())
-    return {"kit": ngspice.KIT, "models_sha256": digest.hexdigest()}
+    return {"kit": ngspice.KIT, "models_sha256": kit_digest(files)}
 
 
 # ----------------------------------------------------------------------------
@@ -338,7 +343,8 @@ def load(device_name, corner_name, folder=FOLDER):
     if not path.is_file():
         raise TableError(f"no table {path}; build it with 'welt tables'")
     try:
-        with np.load(path, allow_pickle=False) as archive:
+        # the file is opened here because np.load leaves it open when the archive is garbled
+        with open(path, "rb") as handle, np.load(handle, allow_pickle=False) as archive:
             values = archive["values"]
             axes = [np.asarray(archive[key], dtype=float) for key in ("length", "vsb", "vds", "vgs")]
             info = json.loads(str(archive["settings"]))

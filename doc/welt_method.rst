@@ -1,0 +1,435 @@
+.. ===========================================================================
+.. welt_method.rst  Loop model of the DCF regulator and its studies
+.. ===========================================================================
+
+=======================================
+Welt: loop model of the DCF regulator
+=======================================
+
+1. Design
+=========
+
+``welt.loop`` evaluates the regulator at every point of a grid of load
+currents, load capacitances and corners, for many candidate designs at once.
+At each point it solves the DC operating point from the device tables (see
+welt_tables.rst), builds the small-signal network of the whole regulator and
+finds the loop gain, the phase margin, the unity-gain frequency, PSRR and the
+closed-loop poles from it. A large-signal estimate of the load ramp, the
+headroom of every stack and the quiescent current complete the figures that
+the optimiser will be held to. The model follows the direct current feedback
+loop of "Adaptively-Biased Capacitor-Less CMOS Low Dropout Regulator with
+Direct Current Feedback" (section II) with the additions of the design
+review: current-buffer compensation, a feed-forward capacitor across the
+upper divider resistor, a gate-drive boost and a gate clamp.
+
+The circuit, its grid and a starting design are described in
+design/ldo/welt.toml. ``welt predict`` prints the figures of that design per
+corner, marks every point that misses a limit and with ``--plot FOLDER``
+draws phase margin and unity-gain frequency against load.
+``welt study`` prints the studies of section 5, and ``welt bench`` times the
+model (section 7).
+
+2. Circuit description
+======================
+
+2.1 Topology
+------------
+
+Every device is an HV device of the kit, so that any node may see the full
+input range. The branches of the model are listed in the table below.
+
+==========================  ==========================================================================
+Branch                      Devices and connection
+==========================  ==========================================================================
+Power stage                 Mo and MS, PMOS fingers of 2.2 um by 0.5 um with shared gate and source
+Sense voltage mirror        MV1 (diode, source at VOUT) and MV2 (source at the drain of MS)
+Sense mirror                NMOS diode MN1 of ``sense_units`` units, copied into the tail, the
+                            buffer sinks and MN2
+Minimum bias                NMOS diode MB0 over an rhigh resistor (Ib1 = VGS/R), copied into the
+                            fixed parts of the tail and the buffer sinks
+Error amplifier             NMOS pair MA1 (FB) and MA2 (VREF), PMOS mirror load MA3 (diode) and MA4
+                            of ``load_fingers`` pass fingers
+Compensation                Cc from VOUT into the source of the common-gate buffer MC, whose drain
+                            is the gate of Mo; MC2 loads the diode side symmetrically
+Feedback                    rhigh divider from SENSE to FB, Cff across the upper resistor
+Boost                       Cb from VOUT into the PMOS diode MP1, copied by MP2 into the NMOS diode
+                            MW1 and by MW2 onto the gate of Mo
+Gate clamp                  ``clamp_stack`` PMOS diodes from VIN to the gate of Mo
+==========================  ==========================================================================
+
+The buffer source node is held at ``buffer_source_v`` by the gate bias of
+MC, which the model takes as ideal. The start-up branch is not modelled. Its
+current once released is counted in the quiescent current as
+``startup_rest``.
+
+2.2 Grid
+--------
+
+The grid of design/ldo/welt.toml is given in the table below. The corners are
+those of the locked specification, and the points of every row that the model
+predicts lie on it.
+
+=========================  =================================================================
+Axis                       Points
+=========================  =================================================================
+Load current               0, 50, 100, 200, 500 uA, 1, 2, 3, 5, 10 mA
+Load capacitance           0, 10, 33, 100 pF
+Corners                    tt_nom, ss_cold_min, ss_hot_min, ff_hot_max, ff_cold_max
+Quiescent supply           1.5 V and 3.6 V at no load
+Load ramp                  100 uA to 10 mA in 100 ns, at 0 pF and 100 pF
+=========================  =================================================================
+
+2.3 Starting design
+-------------------
+
+The starting design was chosen by hand calculation before any optimisation.
+Its main choices and their reasons are listed in the table below. The
+reasons are repeated beside the sizes in design/ldo/welt.toml. The figures
+were printed by ``welt predict``.
+
+=============================  ==================  ==============================================
+Size                           Value               Reason
+=============================  ==================  ==============================================
+Mo, MS                         1400 and 8 fingers  3.08 mm, above the 1.8 mm that 10 mA needs at
+                                                   ss, -40 C and 1.5 V. The gate then sits at
+                                                   0.47 V (ss, -40 C) and 0.56 V (ss, 125 C) at
+                                                   10 mA, so one VREF serves both ss corners.
+                                                   N = 175.
+MA3, MA4                       9 pass fingers      9/1400 of 10 mA is 64 uA, against 69 uA in
+                                                   MA4 at 10 mA, so MA4 runs near the current
+                                                   density of Mo.
+MA1, MA2                       200/1 um            Weak inversion at light load, and the VREF
+                                                   window of design review finding 5.
+Tail, buffer sinks             10/8 and 4/8 of the Tail of 73 uA and buffer gm of 0.6 mS at
+                               sensed current      10 mA (tt).
+Ib1 reference                  20/1 um over 108 um Ib1 of 1.68 uA (tt), 1.34 uA to 2.17 uA over
+                               of rhigh            the corners.
+Fixed bias parts               Ib1 in the tail,    Keep the amplifier and the buffer alive at no
+                               2 Ib1 per buffer    load.
+Divider                        58.7 and 261.3 um   1.04 Mohm and 1.16 uA (tt). VREF 0.98 V sets
+                                                   1.2 V and lies in the window 0.963 V to
+                                                   1.052 V of both ss corners.
+Cc, Cff                        3.04 pF, 0.34 pF    Inside the ranges of the plan. The zero of
+                                                   Cff (2.46 MHz, tt) sits near the feedback-node
+                                                   pole at 10 mA.
+Boost                          gains 4 and 8,      Held near rest, see section 5.4.
+                               idle 0.0003 Ib1
+Clamp                          4 PMOS diodes       About 0.83 V each when the gate of Mo reaches
+                               20/0.5 um           VIN - 3.3 V at 3.6 V.
+=============================  ==================  ==============================================
+
+3. Model
+========
+
+3.1 Operating point
+-------------------
+
+The operating point is solved per design, corner and load, with arrays of
+shape (designs, loads). Ib1 is found by iterating VGS/R of the reference
+diode. Mo carries the load, the divider current and the sensed share, and
+its VGS follows from the table at the present VIN, so the model holds Mo in
+saturation or in triode as the corner demands (Mo is in triode at 10 mA at
+ss_cold_min). The tail is Ib1 plus the sensed current times
+``tail_units/sense_units``, and the buffer current is 2 Ib1 plus
+``buffer_units/sense_units`` of it. The split of the tail between MA1 and MA2
+is found from the copy ratio of MA3 and MA4 at their actual drain voltages,
+which gives the systematic offset of the current feedback. Every device takes
+its small-signal values from the tables at its own VDS and VSB.
+
+A point outside a table, a pair that cannot balance or a pass device whose
+leakage exceeds the current it must carry is marked invalid. Every figure of
+an invalid point is NaN, and no exception is raised in the vectorised form.
+
+The headroom of each stacked device is its VDS less VDSAT (the overdrive, at
+least zero, plus four thermal voltages) less ``saturation_margin``. The VREF
+window of a corner is the range of VREF over which the tail and MA2 both keep
+that headroom.
+
+3.2 Small-signal network
+------------------------
+
+Every device adds gm, gds, gmb, Cgs, Cgd (split between gate and drain),
+Cgb and Cdb between its own nodes. The divider adds its resistors with half
+of each resistor's capacitance at either end, and the MIM capacitors add
+their area and fringe values per corner, measured by ``welt tables``
+(passives.CORNER.json). Each node also has a conductance of 1e-12 S to
+ground, so that a branch without current leaves the matrices solvable.
+
+The loop is broken at SENSE, as the phase margin row asks, or at the joined
+gates of Mo and MS (second review, case 1). The loop gain is found by Tian's
+method from a voltage and a current injection at the break, so the loading of
+both sides is kept. PSRR is the gain from VIN to VOUT of the closed loop at
+100 kHz and 10 MHz. The DC loop gain is the loop gain at zero frequency.
+
+3.3 Margins and closed-loop poles
+---------------------------------
+
+The loop gain is evaluated at 73 frequencies from 10 Hz to 10 GHz. Every
+downward crossing of unity is found by interpolation, and the least margin
+over all of them is kept. A loop with no crossing, a negative DC gain or a
+non-finite sample has no margin (NaN). The closed-loop poles below 1 GHz are
+the eigenvalues of the network with the loop closed. A point with a pole in
+the right half plane has no margin either, because a loop gain can show a
+positive margin for a loop that is unstable inside.
+
+3.4 Paper's formulas
+--------------------
+
+The paper's dominant pole pa = 1/(Ca Ra), output pole po = 1/(Co Ro) and
+unity-gain frequency b gmA1 gmo Ro / Ca are kept as named figures
+(paper_pa_hz, paper_po_hz, paper_ugf_hz). With Cc in place they no longer
+describe the loop. At tt_nom and 1 mA the paper's unity-gain frequency is
+56.4 MHz, while the full loop crosses at 3.3 MHz, close to b gmA1/(2 pi Cc)
+of a current-buffer compensated stage.
+
+3.5 Load ramp
+-------------
+
+The undershoot of the 100 ns ramp is estimated by integrating three nodes
+(VOUT, the gate of Mo and the boost input) with a linearly implicit Euler
+step of 0.1 ns over 1 us. Mo is taken from the table over VSG and VSD. The
+amplifier is a hyperbolic tangent of the feedback error that delivers at
+most the tail current, and the tail follows the current of Mo without delay,
+which is optimistic. The boost output follows its input through the time
+constant of its mirror node, and the clamp conducts through its diode curve.
+The estimate also reports the largest gate drive of Mo (VIN less the gate
+voltage).
+
+3.6 Quiescent current
+---------------------
+
+The quiescent current is the current drawn from VIN at no load: the divider,
+the sensed share, both mirror-load branches (which carry the tail and both
+buffers), the reference branches of Ib1, the boost at rest, the clamp and
+the start-up allowance. The model holds Ib1 at VGS/R, so the quiescent
+current does not depend on VIN apart from the clamp.
+
+4. Starting design
+==================
+
+The worst point of every check over the grid is listed in the table below,
+as printed by ``welt predict`` for the starting design. Each binding limit is
+the locked specification's, and the headroom and gate voltage limits are the
+project's.
+
+=====================  ===========  ==========  =========================  ===========
+Check                  Limit        Worst       Where                      Misses
+=====================  ===========  ==========  =========================  ===========
+phase_margin           >= 45 deg    45.8 deg    ff_cold_max, 50 uA, 100 pF 0 of 180
+phase_margin_gate      >= 45 deg    33.0 deg    tt_nom, 10 mA, 33 pF       76 of 180
+psrr_100k              >= 30 dB     36.3 dB     ff_hot_max, 50 uA, 100 pF  0 of 180
+psrr_10m (stretch)     >= 30 dB     4.8 dB      ss_hot_min, 50 uA, 0 pF    178 of 180
+quiescent_current      <= 30 uA     17.45 uA    ff_hot_max, 1.5 V          0 of 10
+undershoot             <= 80 mV     331.2 mV    ff_hot_max, 100 pF         10 of 10
+load_regulation        <= 5 mV      38.6 mV     ff_hot_max                 3 of 5
+headroom               >= 0 V       0.01 V      ss_hot_min, 10 mA          0 of 50
+gate_voltage           <= 3.3 V     1.03 V      ss_cold_min, 100 pF        0 of 10
+=====================  ===========  ==========  =========================  ===========
+
+The starting design meets the phase margin, 100 kHz PSRR, quiescent current,
+headroom and gate voltage checks at every point and misses the rest. The
+load regulation miss comes from the no-load point. At ff_hot_max Mo needs
+only 0.12 V of VSG to carry the divider current, so MA4, whose drain sits at
+the gate of Mo, is pushed into triode, the pair unbalances and VOUT rises by
+38.6 mV. At ss_cold_min the check passes with 4.98 mV. The undershoot is
+155 mV to 331 mV against 80 mV, because neither the tail nor the boost can
+move the 5.7 pF gate of Mo in time (section 5.4). At no load,
+which the phase margin row does not cover, the margin with 100 pF is
+12.7 degrees to 16.9 degrees at three corners, and the least closed-loop
+damping ratio of the grid is 0.11 (ff_cold_max, no load, 100 pF).
+
+The phase margin at SENSE and the unity-gain frequency of the starting
+design are plotted against load in the figures below, one per corner, as
+drawn by ``welt predict --plot doc/figures``.
+
+.. image:: figures/loop_tt_nom.png
+.. image:: figures/loop_ss_cold_min.png
+.. image:: figures/loop_ss_hot_min.png
+.. image:: figures/loop_ff_hot_max.png
+.. image:: figures/loop_ff_cold_max.png
+
+5. Study
+========
+
+Every figure of this section was printed by ``welt study`` for the starting
+design, and tests/test_study.py asserts each one.
+
+5.1 Miller against current buffer
+---------------------------------
+
+The two compensations are compared at tt_nom, 50 uA and 100 pF over a range
+of Cc, with everything else as in the starting design. The table below gives
+the phase margin at SENSE and PSRR at 100 kHz.
+
+=======  ====================  ====================
+Cc (pF)  Current buffer        Miller
+=======  ====================  ====================
+0.15     0.8 deg, 37.5 dB      unstable, 36.8 dB
+1.35     26.8 deg, 37.5 dB     18.7 deg, 28.2 dB
+2.41     46.1 deg, 37.4 dB     32.0 deg, 23.8 dB
+3.04     55.5 deg, 37.4 dB     38.3 deg, 21.9 dB
+3.76     64.0 deg, 37.4 dB     44.2 deg, 20.2 dB
+5.06     74.5 deg, 37.4 dB     52.5 deg, 17.7 dB
+=======  ====================  ====================
+
+No Miller capacitor meets 45 degrees and 30 dB together, since the
+capacitor that brings the margin to 45 degrees (about 3.8 pF) ties the gate of
+Mo to VOUT and leaves 20 dB. The current buffer keeps 37.4 dB at every Cc and
+reaches 45 degrees from 2.4 pF. This repeats design review finding 1 with the
+full model.
+
+5.2 Feedback-node pole and feed-forward zero
+--------------------------------------------
+
+At 10 mA the divider's source resistance and the pair's gate capacitance
+place a pole inside the crossover. The table below gives that pole, the zero
+of Cff and the least phase margin over the four load capacitances, without
+Cff and with the 0.34 pF of the starting design.
+
+============  ==============  ===================  ===============  ==================
+Corner        Pole, no Cff    Least margin, no Cff  Pole and zero    Least margin, Cff
+============  ==============  ===================  ===============  ==================
+tt_nom        1.89 MHz        15.5 deg             1.16, 2.46 MHz   82.3 deg
+ss_cold_min   1.23 MHz        13.7 deg             0.74, 1.54 MHz   85.7 deg
+ss_hot_min    1.94 MHz        22.3 deg             1.14, 2.25 MHz   83.6 deg
+ff_hot_max    3.24 MHz        18.2 deg             2.05, 4.58 MHz   74.6 deg
+ff_cold_max   2.05 MHz        10.5 deg             1.34, 3.13 MHz   75.0 deg
+============  ==============  ===================  ===============  ==================
+
+Without Cff no corner reaches 45 degrees at 10 mA, and with it every corner
+does. Cff adds to the capacitance of the feedback node and lowers its pole,
+and its zero lies about twice as high. Above the zero the feedback node is a
+capacitive divider with a flat response, so the crossover at 8 MHz to
+22 MHz sees no lag from it. This repeats design review finding 2.
+
+5.3 Sizing at one point
+-----------------------
+
+A design sized at one point only takes the least Cc (in steps of 2 um of
+side) that gives 45 degrees at tt_nom, 10 mA and 100 pF. That is 1.35 pF
+(side 30 um), with 45.3 degrees there. Over the grid the same design has
+19.8 degrees at ff_cold_max, 50 uA and 100 pF, and misses 45 degrees at 50 uA
+and 100 pF in every corner. The paper's argument that a loop stable at light
+load is stable at heavy load says nothing about the reverse, and with Cc and
+the feedback-node pole in the loop the light-load points are the critical
+ones. Only the grid exposes them.
+
+5.4 Boost at rest
+-----------------
+
+The boost is coupled from VOUT through Cb and mirrored from VIN, so it is a
+second loop at rest and a path from VIN to the gate of Mo. The table below
+gives its effect at tt_nom, 50 uA and 100 pF against its idle current, with
+the undershoot at 100 pF.
+
+==========  ==========  =================  =================  ==============  ============
+Idle ratio  Idle (nA)   Margin at SENSE    Margin at gate     PSRR 100 kHz    Undershoot
+==========  ==========  =================  =================  ==============  ============
+0.0003      0.50        55.5 deg           52.3 deg           37.4 dB         229.7 mV
+0.001       1.68        55.6 deg           51.6 deg           26.6 dB         228.6 mV
+0.003       5.05        60.0 deg           48.3 deg           19.3 dB         221.8 mV
+0.01        16.83       85.0 deg           42.8 deg           15.9 dB         207.7 mV
+==========  ==========  =================  =================  ==============  ============
+
+Above about 1 nA of idle current the boost fails the PSRR row, and it never
+brings the undershoot near 80 mV. Its rising margin at SENSE is hidden
+compensation through Cb, which the margin at the gate does not share. The
+starting design therefore holds the boost at rest. Design review finding 3
+still stands, and a boost that does not couple VIN into the gate of Mo is
+left to the schematic work.
+
+5.5 Margin at the gate
+----------------------
+
+Broken at the gates of Mo and MS, the loop has 33.0 degrees at tt_nom, 10 mA
+and 33 pF, where the margin at SENSE is 97.3 degrees, and 76 of the 180 points
+of the row miss 45 degrees. The inner loop through Cc and the buffer closes at
+the gate and is invisible at SENSE, which is second review case 1. The
+closed-loop damping ratio at that point is 0.28, with a natural frequency of
+88 MHz, so the regulator rings there but is stable.
+
+6. Agreement
+============
+
+The figures of the model are held to a second simulation or a hand
+calculation by the tests in the table below.
+
+=========================  ==================================================================
+Test file                  What is compared
+=========================  ==================================================================
+test_loop_spice.py         Loop gain at 100 kHz, 3 MHz and 30 MHz against an ngspice AC run
+                           of the network that Welt writes (``loop.netlist``) at tt_nom,
+                           1 mA, 33 pF, broken at SENSE and at the gate, within 0.5 % and
+                           0.5 degrees, and PSRR at 100 kHz and 10 MHz and the DC loop
+                           gain of the same network within 0.5 %. Doubling Cc, the load
+                           capacitance or gm of MA1, halving Cc or moving Cc onto the gate
+                           each fail the comparison.
+test_transient.py          Undershoot against an ngspice transient of the same reduced
+                           regulator with the kit's PMOS as Mo, within 10 % (197.2 mV
+                           against 192.2 mV at 0 pF, 229.7 mV against 226.0 mV at
+                           100 pF), and the fall with a frozen gate against the charge
+                           deficit of the ramp, within 2 %
+test_operating_point.py    Gate of Mo, offset, VOUT and the split of the pair against an
+                           ngspice operating point of Mo, MS, the pair, its mirror load and
+                           the divider drawn from the kit's devices, with the tail and the
+                           buffer currents as sources at Welt's values, at tt_nom and
+                           ff_hot_max with 0, 1 mA and 10 mA. The gate agrees within
+                           3 mV and the offset within 0.02 mV, except at ff_hot_max with no
+                           load (31.8 mV against 28.9 mV), where MA4 sits between two VDS
+                           points of the table.
+test_loop.py               Tian's loop gain of hand-solved one-pole, bilateral and two-stage
+                           networks, margins of an analytic two-pole loop, damping of a
+                           known pole pair, the paper's formulas, the feedback-node pole
+                           and zero, Ib1, the quiescent current by KCL and the headroom of
+                           two devices, each recomputed in the test
+test_predict.py            Every check just past and just inside its limit, the worst point
+                           in both orders, missing tables, garbled descriptions, points
+                           outside the tables marked and not raised
+=========================  ==================================================================
+
+The ngspice comparison checks the solution of Welt's own network, not the
+network against the circuit. That comparison needs the schematic and its
+loop benches, and the agreement row ``welt:agreement`` stays pending until
+then.
+
+7. Benchmark
+============
+
+``welt bench`` times the model on one design and on 1,000 designs scattered
+within 20 % of the starting design (seed 1, lengths kept on the tables). Of
+the 1,000, 943 are valid at every grid point. The machine offers 8 cores to
+the process, and CI gives it 2. The AC figures of a batch are spread over
+forked workers, and the load ramp runs in one process in every case. The
+wall-clock times of the three runs are given in the table below.
+
+=========================================  ======  ===========  ===========  ============
+Command                                    Cores   One design   AC, 1,000    Ramp, 1,000
+=========================================  ======  ===========  ===========  ============
+``welt bench --workers 1``                 8       3.3 s        315.6 s      52.9 s
+``welt bench --workers 8``                 8       2.8 s        46.3 s       62.3 s
+``taskset -c 0,1 welt bench --workers 2``  2       2.5 s        141.8 s      45.9 s
+=========================================  ======  ===========  ===========  ============
+
+One design takes 0.8 s to 1.2 s for its AC figures and 1.7 s to 2.1 s for
+the ramp, most of which is the fixed cost of 10,000 time steps. In a batch
+the AC figures cost 46 ms a design on 8 cores, about 0.23 ms per grid point,
+and the ramp 46 ms to 62 ms. Repeated runs on this machine differed by up to
+15 %. The plan expected well under a millisecond
+per candidate for the whole grid, so the model is about a hundred times
+slower than planned. Each grid point solves the network at 73 frequencies
+for two loop breaks and finds its closed-loop poles. A population of 50 over
+100 generations would take about 9 minutes on 8 cores.
+
+8. Open items
+=============
+
+The items below are known shortcomings of the starting design or of the
+model. None is waived, and each is carried by its row in signoff/pending.
+
+- The starting design misses the undershoot, load regulation and gate margin
+  checks (section 4). Sizing them is the optimiser's work, and the boost and
+  the no-load bias need circuit changes first.
+- The tail follows Mo without delay in the ramp estimate, and the feedback
+  node is taken as instant there.
+- The bias of the buffer source and of the start-up branch are ideal.
+- The supply dependence of Ib1 is not modelled.

@@ -1,0 +1,229 @@
+# ============================================================================
+# test_study.py  Compensation and one-point studies of the loop model
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from conftest import DESCRIPTION, LIMITS
+from welt import cli, design, loop, study
+
+
+# Every number below was printed by `welt study` on the starting design of
+# design/ldo/welt.toml with the tables of `make tables`. The bounds are a
+# tenth of a degree, a tenth of a decibel or a percent wide.
+DEGREES = 0.1
+DECIBELS = 0.1
+RELATIVE = 0.01
+
+
+# ----------------------------------------------------------------------------
+# Shared inputs
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def comparison(description, model):
+    return study.miller_versus_buffer(description, model)
+
+
+@pytest.fixture(scope="module")
+def feedforward(description, model):
+    return study.feedforward(description, model)
+
+
+@pytest.fixture(scope="module")
+def one_point(description, model):
+    return study.one_point(description, model)
+
+
+def row_of(rows, compensation, cc_pf):
+    found = [row for row in rows if row["compensation"] == compensation and abs(row["cc"] * 1e12 - cc_pf) < 0.005]
+    assert len(found) == 1, f"no single {compensation} row at {cc_pf} pF"
+    return found[0]
+
+
+# ----------------------------------------------------------------------------
+# Miller against current buffer at 50 uA, 100 pF
+# ----------------------------------------------------------------------------
+
+# compensation, Cc (pF), phase margin (degrees), PSRR at 100 kHz (dB)
+COMPARISON = [
+    ("buffer", 1.35, 26.8, 37.5),
+    ("buffer", 2.41, 46.1, 37.4),
+    ("buffer", 3.04, 55.5, 37.4),
+    ("buffer", 5.06, 74.5, 37.4),
+    ("miller", 1.35, 18.7, 28.2),
+    ("miller", 3.04, 38.3, 21.9),
+    ("miller", 3.76, 44.2, 20.2),
+    ("miller", 5.06, 52.5, 17.7),
+]
+
+
+@pytest.mark.parametrize("compensation, cc_pf, margin, psrr", COMPARISON)
+def test_comparison_figures(comparison, compensation, cc_pf, margin, psrr):
+    row = row_of(comparison, compensation, cc_pf)
+    assert row["pm_deg"] == pytest.approx(margin, abs=DEGREES)
+    assert row["psrr_100k_db"] == pytest.approx(psrr, abs=DECIBELS)
+
+
+def test_miller_trades_supply_rejection_for_margin(comparison, rows):
+    """No Miller capacitor meets both the margin and the 100 kHz PSRR rows; a buffer one does."""
+    margin, supply = rows["phase_margin"].low, rows["psrr_100k"].low
+    meets = lambda row: row["pm_deg"] >= margin and row["psrr_100k_db"] >= supply
+    assert not any(meets(row) for row in comparison if row["compensation"] == "miller")
+    assert any(meets(row) for row in comparison if row["compensation"] == "buffer")
+
+
+def test_buffer_rejection_does_not_depend_on_cc(comparison):
+    psrr = [row["psrr_100k_db"] for row in comparison if row["compensation"] == "buffer"]
+    assert max(psrr) - min(psrr) < 0.5
+
+
+def test_smallest_miller_capacitor_has_no_stable_loop(comparison):
+    row = row_of(comparison, "miller", 0.15)
+    assert np.isnan(row["pm_deg"])
+
+
+# ----------------------------------------------------------------------------
+# Feedback-node pole with and without the feed-forward capacitor at 10 mA
+# ----------------------------------------------------------------------------
+
+# corner: pole without Cff (MHz), pole with Cff (MHz), zero (MHz),
+# least margin without and with Cff over the load capacitances (degrees)
+FEEDFORWARD = {
+    "tt_nom":      (1.89, 1.16, 2.46, 15.5, 82.3),
+    "ss_cold_min": (1.23, 0.74, 1.54, 13.7, 85.7),
+    "ss_hot_min":  (1.94, 1.14, 2.25, 22.3, 83.6),
+    "ff_hot_max":  (3.24, 2.05, 4.58, 18.2, 74.6),
+    "ff_cold_max": (2.05, 1.34, 3.13, 10.5, 75.0),
+}
+
+
+@pytest.mark.parametrize("corner", sorted(FEEDFORWARD))
+def test_feedforward_figures(description, feedforward, corner):
+    c = [item.name for item in description.grid.corners].index(corner)
+    pole, pole_with, zero, without, with_cff = FEEDFORWARD[corner]
+    assert feedforward["fb_pole_hz"][0, c] == pytest.approx(pole * 1e6, rel=RELATIVE)
+    assert feedforward["fb_pole_hz"][1, c] == pytest.approx(pole_with * 1e6, rel=RELATIVE)
+    assert np.isinf(feedforward["ff_zero_hz"][0, c])
+    assert feedforward["ff_zero_hz"][1, c] == pytest.approx(zero * 1e6, rel=RELATIVE)
+    assert feedforward["pm_deg"][0, c].min() == pytest.approx(without, abs=DEGREES)
+    assert feedforward["pm_deg"][1, c].min() == pytest.approx(with_cff, abs=DEGREES)
+
+
+def test_feedforward_capacitor_is_needed_at_the_top_load(feedforward, rows):
+    margin = rows["phase_margin"].low
+    assert np.all(feedforward["pm_deg"][0] < margin)
+    assert np.all(feedforward["pm_deg"][1] >= margin)
+
+
+# ----------------------------------------------------------------------------
+# Sizing at one point
+# ----------------------------------------------------------------------------
+
+def test_one_point_design(one_point):
+    assert one_point["cc_side"] == pytest.approx(30e-6)
+    assert one_point["cc"] == pytest.approx(1.35e-12, rel=RELATIVE)
+    assert one_point["pm_point"] == pytest.approx(45.3, abs=DEGREES)
+    assert one_point["pm_least"] == pytest.approx(19.8, abs=DEGREES)
+    assert one_point["where"] == ("ff_cold_max", 50e-6, 100e-12)
+
+
+def test_one_point_design_fails_at_light_load(one_point, description, rows):
+    """It meets the margin at its own point and misses it at 50 uA in every corner."""
+    margin = rows["phase_margin"].low
+    light = list(description.grid.loads).index(50e-6)
+    heavy = list(description.grid.cloads).index(100e-12)
+    assert np.all(one_point["pm_deg"][:, light, heavy] < margin)
+
+
+def test_one_point_study_needs_a_meeting_capacitor(description, model):
+    with pytest.raises(loop.LoopError, match="no Cc in the range"):
+        study.one_point(description, model, sides=np.array([10e-6, 12e-6]))
+
+
+def test_study_point_must_lie_on_the_grid(description, model):
+    with pytest.raises(loop.LoopError, match="no point at 7e-05"):
+        study.miller_versus_buffer(description, model, load=70e-6)
+    with pytest.raises(loop.LoopError, match="no corner zz_nom"):
+        study.one_point(description, model, corner="zz_nom")
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_study_command_stops_on_missing_tables(tmp_path):
+    with pytest.raises(SystemExit, match="welt: .*sg13_hv_nmos"):
+        cli.main(["study", "--design", str(DESCRIPTION), "--limits", str(LIMITS), "--tables", str(tmp_path)])
+
+
+# ----------------------------------------------------------------------------
+# Benchmark batch
+# ----------------------------------------------------------------------------
+
+def test_scattered_designs_keep_ranges_and_lengths(description):
+    sizes = study.scattered(description, 200, seed=3)
+    for name, values in sizes.items():
+        _, low, high, whole = design.SIZES[name]
+        assert values.shape == (200,)
+        assert np.all((values >= low) & (values <= high)), name
+        if whole:
+            assert np.all(values == np.round(values)), name
+        if name.endswith("_l"):
+            assert np.all(values == description.sizes[name]), name
+    again = study.scattered(description, 200, seed=3)
+    assert all(np.array_equal(sizes[name], again[name]) for name in sizes)
+
+
+def test_forked_workers_give_the_same_figures(description, model):
+    sizes = study.scattered(description, 30, seed=5)
+    alone = loop.evaluate(description, sizes=sizes, model=model, step=False)
+    shared = loop.evaluate(description, sizes=sizes, model=model, step=False, workers=2)
+    assert shared["ops"] is None
+    for key in ("pm_deg", "ugf_hz", "psrr_100k_db", "iq_ua", "valid"):
+        assert np.array_equal(alone[key], shared[key], equal_nan=True), key
+
+
+def test_design_without_bias_is_marked_not_raised(description, model):
+    """A reference length off the tables zeroes every bias branch; the matrices stay solvable."""
+    sizes = description.batch(bias_l=[description.sizes["bias_l"], 0.85e-6], boost_idle_ratio=0)
+    result = loop.evaluate(description, sizes=sizes, model=model, step=False)
+    assert np.isfinite(result["pm_deg"][0]).any()
+    assert not result["valid"][1].any()
+    assert np.isnan(result["pm_deg"][1]).all()
+
+
+# ----------------------------------------------------------------------------
+# Boost at rest
+# ----------------------------------------------------------------------------
+
+# idle ratio: idle (nA), phase margin (degrees), PSRR at 100 kHz (dB), undershoot at 100 pF (mV)
+BOOST = {
+    0.0003: (0.50, 55.5, 37.4, 229.7),
+    0.001:  (1.68, 55.6, 26.6, 228.6),
+    0.003:  (5.05, 60.0, 19.3, 221.8),
+    0.01:   (16.83, 85.0, 15.9, 207.7),
+}
+
+
+@pytest.fixture(scope="module")
+def boost(description, model):
+    return study.boost_idle(description, model, ratios=np.array(sorted(BOOST)))
+
+
+@pytest.mark.parametrize("j, ratio", list(enumerate(sorted(BOOST))))
+def test_boost_figures(boost, j, ratio):
+    idle, margin, psrr, fall = BOOST[ratio]
+    assert boost["idle_a"][j] * 1e9 == pytest.approx(idle, rel=RELATIVE)
+    assert boost["pm_deg"][j] == pytest.approx(margin, abs=DEGREES)
+    assert boost["psrr_100k_db"][j] == pytest.approx(psrr, abs=DECIBELS)
+    assert boost["undershoot_mv"][j] == pytest.approx(fall, abs=DECIBELS)
+
+
+def test_idling_boost_costs_rejection_not_undershoot(boost, rows):
+    """Above a few nA the boost fails the PSRR row long before it meets the undershoot row."""
+    assert boost["psrr_100k_db"][0] >= rows["psrr_100k"].low
+    assert np.all(boost["psrr_100k_db"][1:] < rows["psrr_100k"].low)
+    assert np.all(boost["undershoot_mv"] > rows["undershoot"].high)
+    assert np.all(np.diff(boost["psrr_100k_db"]) < 0)

@@ -1,0 +1,710 @@
+# ============================================================================
+# loop.py  DCF regulator loop over load, load capacitance and corner
+# ============================================================================
+
+import multiprocessing
+
+import numpy as np
+
+from . import passives, tables
+from .design import DesignError, check_sizes
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+FREQUENCIES = np.logspace(1, 10, 73)
+PSRR_FREQUENCIES = (1e5, 1e7)
+CHUNK = 40000
+GMIN = 1e-12
+TAIL_ROUNDS = 16
+
+# Small-signal nodes; bias gates and ground are AC ground (None).
+NODES = ("vin", "out", "probe", "fb", "tail", "diode", "gate", "buffer", "buffer2",
+         "sense", "mirror", "sensegate", "boostin", "boostmid")
+INDEX = {name: k for k, name in enumerate(NODES)}
+SOURCE_VIN = len(NODES)
+SOURCE_PROBE = len(NODES) + 1
+SIZE = len(NODES) + 2
+
+# Device terminals (drain, gate, source, bulk) in the closed loop
+TERMINALS = {
+    "mo":   (PMOS, ("out", "gate", "vin", "vin")),
+    "ms":   (PMOS, ("sense", "gate", "vin", "vin")),
+    "mv1":  (PMOS, ("mirror", "mirror", "out", "out")),
+    "mv2":  (PMOS, ("sensegate", "mirror", "sense", "sense")),
+    "mn1":  (NMOS, ("sensegate", "sensegate", None, None)),
+    "mn2":  (NMOS, ("mirror", "sensegate", None, None)),
+    "mt":   (NMOS, ("tail", "sensegate", None, None)),
+    "mt0":  (NMOS, ("tail", None, None, None)),
+    "ma1":  (NMOS, ("diode", "fb", "tail", None)),
+    "ma2":  (NMOS, ("gate", None, "tail", None)),
+    "ma3":  (PMOS, ("diode", "diode", "vin", "vin")),
+    "ma4":  (PMOS, ("gate", "diode", "vin", "vin")),
+    "mc":   (NMOS, ("gate", None, "buffer", None)),
+    "mc2":  (NMOS, ("diode", None, "buffer2", None)),
+    "mq":   (NMOS, ("buffer", "sensegate", None, None)),
+    "mq2":  (NMOS, ("buffer2", "sensegate", None, None)),
+    "mq0":  (NMOS, ("buffer", None, None, None)),
+    "mq02": (NMOS, ("buffer2", None, None, None)),
+    "mp1":  (PMOS, ("boostin", "boostin", "vin", "vin")),
+    "mp2":  (PMOS, ("boostmid", "boostin", "vin", "vin")),
+    "my0":  (NMOS, ("boostin", None, None, None)),
+    "mw1":  (NMOS, ("boostmid", "boostmid", None, None)),
+    "mw2":  (NMOS, ("gate", "boostmid", None, None)),
+    "mwd":  (NMOS, ("diode", None, None, None)),
+}
+
+ROWS = {
+    "pm_deg":          ("phase_margin", "min"),
+    "psrr_100k_db":    ("psrr_100k", "min"),
+    "psrr_10m_db":     ("psrr_10m", "min"),
+    "iq_ua":           ("quiescent_current", "max"),
+    "undershoot_mv":   ("undershoot", "max"),
+    "load_reg_mv":     ("load_regulation", "max"),
+}
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Tables and passives of the grid's corners
+# ----------------------------------------------------------------------------
+
+def models(corners, folder=tables.FOLDER):
+    """Device tables and passive values per corner; raises TableError when missing."""
+    found = {}
+    for corner in corners:
+        found[corner.name] = {
+            NMOS: tables.load(NMOS, corner.name, folder),
+            PMOS: tables.load(PMOS, corner.name, folder),
+            "passives": passives.load(corner.name, folder),
+        }
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Device lookups
+# ----------------------------------------------------------------------------
+
+def _mos(table, width, length, vds, vsb, current=None, vgs=None):
+    """Small-signal values of one device; current is a magnitude (A)."""
+    given = current if vgs is None else vgs
+    width, length, vds, vsb, given = np.broadcast_arrays(*(np.asarray(item, dtype=float)
+                                                           for item in (width, length, vds, vsb, given)))
+    shape = width.shape
+    p = table.device.polarity
+    if vgs is None:
+        current = given
+        active = (width > 0) & (current > 0)
+        given = {"id_w": np.where(active, p * current / np.where(width > 0, width, 1.0), p * 1e-3)}
+    else:
+        active = width > 0
+        given = {"vgs": given}
+    found = table.lookup_many(np.where(active, length, table.length[0]).ravel(), vds.ravel(), vsb.ravel(),
+                              **{key: value.ravel() for key, value in given.items()})
+    w = np.where(active, width, 0.0)
+    i = p * found["id_w"].reshape(shape) * w
+    out = {
+        "vgs": found["vgs"].reshape(shape),
+        "vds": vds,
+        "vsb": vsb,
+        "vth": found["vth"].reshape(shape),
+        "i": i,
+        "gm": found["gm_id"].reshape(shape) * i,
+        "gds": found["gds_id"].reshape(shape) * i,
+        "gmb": found["gmb_id"].reshape(shape) * i,
+        "cgs": found["cgs_w"].reshape(shape) * w,
+        "cgd": found["cgd_w"].reshape(shape) * w,
+        "cdb": found["cdb_w"].reshape(shape) * w,
+        "leak": p * found["ileak_w"].reshape(shape) * w,
+    }
+    out["cgb"] = np.maximum(found["cgg_w"].reshape(shape) * w - out["cgs"] - out["cgd"], 0.0)
+    out["valid"] = found["valid"].reshape(shape) | ~active
+    out["polarity"] = p
+    for key in ("vgs", "vth", "i", "gm", "gds", "gmb", "cgs", "cgd", "cdb", "leak", "cgb"):
+        out[key] = np.where(active, np.nan_to_num(out[key]), 0.0)
+    return out
+
+
+def _diode(table, width, length, current, vsb=0.0, start=0.7, rounds=4):
+    p = table.device.polarity
+    shape = np.broadcast_shapes(np.shape(width), np.shape(current), np.shape(vsb), np.shape(start))
+    vds = np.broadcast_to(p * np.asarray(start, dtype=float), shape).copy()
+    for _ in range(rounds - 1):
+        op = _mos(table, width, length, np.clip(np.abs(vds), 0.03, 3.5) * p, vsb, current=current)
+        vds = np.where(op["valid"] & (np.abs(op["vgs"]) > 0), op["vgs"], vds)
+    return _mos(table, width, length, np.clip(np.abs(vds), 0.03, 3.5) * p, vsb, current=current)
+
+
+def vdsat(op, temp):
+    """Saturation voltage: overdrive (never below zero) plus four thermal voltages."""
+    p = op["polarity"]
+    return np.maximum(p * (op["vgs"] - op["vth"]), 0.0) + 4 * BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+
+def _resistor(values, length):
+    return values["rhigh_ohm_per_m"] * length + values["rhigh_fixed_ohm"]
+
+
+def _resistor_cap(values, length):
+    return values["rhigh_cap_f_per_m"] * length + values["rhigh_cap_fixed_f"]
+
+
+def _mim(values, side):
+    return np.where(side > 0, values["mim_f_per_m2"] * side ** 2 + values["mim_f_per_m"] * 4 * side, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+def operating_point(sizes, fixed, corner, model, loads, vin=None):
+    """DC solution at every design and load of one corner; arrays (designs, loads)."""
+    check_sizes(sizes)
+    s = {name: np.asarray(value, dtype=float)[:, None] for name, value in sizes.items()}
+    load = np.asarray(loads, dtype=float)[None, :]
+    vin = np.asarray(corner.vdd if vin is None else vin, dtype=float)
+    temp = corner.temp
+    nmos, pmos, values = model[NMOS], model[PMOS], model["passives"]
+    shape = np.broadcast_shapes(s["vref"].shape, load.shape)
+    full = lambda value: np.broadcast_to(np.asarray(value), shape).copy()
+    op = {"vin": full(vin), "load": full(load), "temp": temp, "corner": corner.name}
+    bad = {}
+
+    # Divider and target
+    r_top = _resistor(values, s["divider_top_length"])
+    r_bottom = _resistor(values, s["divider_bottom_length"])
+    beta = r_bottom / (r_top + r_bottom)
+    vout = s["vref"] / beta
+    op.update(r_top=full(r_top), r_bottom=full(r_bottom), beta=full(beta), vout_nominal=full(vout))
+    op["c_top"] = full(_resistor_cap(values, s["divider_top_length"]))
+    op["c_bottom"] = full(_resistor_cap(values, s["divider_bottom_length"]))
+    op["cc"] = full(_mim(values, s["cc_side"]))
+    op["cff"] = full(_mim(values, s["cff_side"]))
+    op["cb"] = full(_mim(values, s["cb_side"]))
+    divider = vout / (r_top + r_bottom)
+
+    # Minimum bias: VGS over R reference
+    r_bias = _resistor(values, s["bias_r_length"])
+    ib1 = np.full(s["bias_w"].shape, 0.6) / r_bias
+    for _ in range(8):
+        reference = _diode(nmos, s["bias_w"], s["bias_l"], ib1)
+        ib1 = np.where(reference["valid"], reference["vgs"] / r_bias, ib1)
+    bad["bias"] = full(~reference["valid"])
+    ib1 = full(ib1)
+    op["ib1"] = ib1
+
+    # Pass device and sense device
+    finger = fixed["pass_finger_w"]
+    w_mo = s["mo_fingers"] * finger
+    ratio = s["mo_fingers"] / s["ms_fingers"]
+    total = (load + divider) * ratio / (ratio - 1)
+    mo = _mos(pmos, w_mo, fixed["pass_l"], vout - vin, 0.0, current=total)
+    channel = total - np.maximum(mo["leak"], 0.0)
+    bad["leakage"] = full(channel <= 0)
+    mo = _mos(pmos, w_mo, fixed["pass_l"], vout - vin, 0.0, current=np.maximum(channel, 1e-15))
+    bad["mo"] = full(~mo["valid"])
+    sensed = total / ratio
+    ms = _mos(pmos, s["ms_fingers"] * finger, fixed["pass_l"], vout - vin, 0.0, current=sensed)
+    gate = vin + mo["vgs"]
+    op.update(vout=full(vout), gate=full(gate), sensed=full(sensed), mo_total=full(total),
+              divider=full(divider))
+    op["mo_triode"] = full(np.abs(mo["vds"]) < np.maximum(mo["polarity"] * (mo["vgs"] - mo["vth"]), 0.0))
+
+    # Sense mirror
+    w_sense = s["sense_units"] * s["unit_w"]
+    mn1 = _diode(nmos, w_sense, s["unit_l"], sensed)
+    sensegate = mn1["vgs"]
+    mv1 = _diode(pmos, s["mirror_w"], s["mirror_l"], sensed)
+    mirror = vout + mv1["vgs"]
+    mv2 = _mos(pmos, s["mirror_w"], s["mirror_l"], sensegate - vout, 0.0, current=sensed)
+    mn2 = _mos(nmos, w_sense, s["unit_l"], mirror, 0.0, current=sensed)
+
+    # Tail and buffer currents
+    tail_fixed = s["tail_bias_ratio"] * ib1
+    tail_adaptive = s["tail_units"] / s["sense_units"] * sensed
+    tail = tail_fixed + tail_adaptive
+    buffer_fixed = s["buffer_bias_ratio"] * ib1
+    buffer_adaptive = s["buffer_units"] / s["sense_units"] * sensed
+    if fixed.get("compensation", "buffer") != "buffer":
+        buffer_fixed = buffer_fixed * 0.0
+        buffer_adaptive = buffer_adaptive * 0.0
+    buffer = buffer_fixed + buffer_adaptive
+
+    # Boost at rest
+    idle = s["boost_idle_ratio"] * ib1
+    boost_mid = s["boost_gain_p"] * idle
+    boost_out = s["boost_gain_n"] * boost_mid
+    mp1 = _diode(pmos, s["boost_in_w"], s["boost_in_l"], idle)
+    boostin = vin + mp1["vgs"]
+    mw1 = _diode(nmos, s["boost_out_w"], s["boost_out_l"], boost_mid)
+    boostmid = mw1["vgs"]
+    mp2 = _mos(pmos, s["boost_gain_p"] * s["boost_in_w"], s["boost_in_l"], boostmid - vin, 0.0,
+               current=boost_mid)
+    mw2 = _mos(nmos, s["boost_gain_n"] * s["boost_out_w"], s["boost_out_l"], gate, 0.0, current=boost_out)
+    w_idle = s["boost_idle_ratio"] * s["bias_w"]
+    my0 = _mos(nmos, w_idle, s["bias_l"], boostin, 0.0, current=idle)
+
+    # Gate clamp: diode stack from VIN to the gate
+    share = (gate - vin) / s["clamp_stack"]
+    clamp = _mos(pmos, s["clamp_w"], s["clamp_l"], np.minimum(share, -0.026), 0.0, vgs=share)
+    clamp_current = np.maximum(clamp["i"], 0.0)
+
+    # Mirror load and pair balance
+    w_load = s["load_fingers"] * finger
+    left = tail / 2
+    start = -mo["vgs"]
+    for _ in range(4):
+        ma3 = _diode(pmos, w_load, fixed["pass_l"], left + buffer + boost_out, start=start, rounds=2)
+        start = np.where(ma3["valid"], -ma3["vgs"], start)
+        ma4 = _mos(pmos, w_load, fixed["pass_l"], gate - vin, 0.0, vgs=ma3["vgs"])
+        copy = ma4["i"] / np.where(ma3["i"] > 0, ma3["i"], 1.0)
+        left = (tail - copy * (buffer + boost_out) - clamp_current + buffer + boost_out) / (1 + copy)
+    right = tail - left
+    bad["balance"] = full((left <= 0) | (right <= 0))
+    left = np.clip(left, 1e-3 * tail, tail)
+    right = np.clip(right, 1e-3 * tail, tail)
+    diode = vin + ma3["vgs"]
+    op.update(tail_current=full(tail), buffer_current=full(buffer), left=full(left), right=full(right),
+              diode=full(diode), boost_idle=full(idle), clamp_current=full(clamp_current))
+
+    # Pair and its tail node
+    vref = s["vref"]
+    # body effect feeds the tail node back into VGS, and each round removes about two thirds of the error
+    node = np.full(shape, 0.2)
+    for _ in range(TAIL_ROUNDS):
+        ma2 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(gate - node, 0.03), node, current=right)
+        node = np.where(ma2["valid"], vref - ma2["vgs"], node)
+        node = np.clip(node, 0.0, 1.2)
+    ma2 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(gate - node, 0.03), node, current=right)
+    ma1 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(diode - node, 0.03), node, current=left)
+    fb = node + ma1["vgs"]
+    offset = fb - vref
+    op.update(tail=full(node), fb=full(fb), offset=full(offset), vout_dc=full(fb / beta))
+
+    # Tail devices, buffer and sinks
+    w_tail_fixed = s["tail_bias_ratio"] * s["bias_w"]
+    mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, current=tail_fixed)
+    mt = _mos(nmos, s["tail_units"] * s["unit_w"], s["unit_l"], np.maximum(node, 0.03), 0.0,
+              current=tail_adaptive)
+    x = fixed["buffer_source_v"]
+    w_buffer = np.where(buffer > 0, s["buffer_w"], 0.0)
+    mc = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(gate - x, 0.03), x, current=buffer)
+    mc2 = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(diode - x, 0.03), x, current=buffer)
+    w_sink = s["buffer_units"] * s["unit_w"] * (buffer > 0)
+    w_sink_fixed = s["buffer_bias_ratio"] * s["bias_w"] * (buffer > 0)
+    mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, current=buffer_adaptive)
+    mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, current=buffer_fixed)
+    mwd = _mos(nmos, s["boost_gain_n"] * s["boost_out_w"], s["boost_out_l"], diode, 0.0, current=boost_out)
+
+    devices = {"mo": mo, "ms": ms, "mv1": mv1, "mv2": mv2, "mn1": mn1, "mn2": mn2, "mt": mt, "mt0": mt0,
+               "ma1": ma1, "ma2": ma2, "ma3": ma3, "ma4": ma4, "mc": mc, "mc2": mc2, "mq": mq,
+               "mq2": mq, "mq0": mq0, "mq02": mq0, "mp1": mp1, "mp2": mp2, "my0": my0, "mw1": mw1,
+               "mw2": mw2, "mwd": mwd}
+    op["devices"] = {name: {key: (full(value) if isinstance(value, np.ndarray) else value)
+                            for key, value in device.items()} for name, device in devices.items()}
+    op["clamp"] = {"g": full(clamp["gm"] / s["clamp_stack"]),
+                   "c": full((clamp["cgs"] + clamp["cgb"]) / s["clamp_stack"])}
+    for name, device in devices.items():
+        bad[name] = bad.get(name, np.zeros(shape, bool)) | full(~device["valid"])
+    bad["clamp"] = full(~clamp["valid"])
+
+    # Headroom of the stacks: drain-source voltage less saturation voltage
+    margin = fixed["saturation_margin"]
+    room = {
+        "ma1": np.abs(ma1["vds"]) - vdsat(ma1, temp),
+        "ma2": np.abs(ma2["vds"]) - vdsat(ma2, temp),
+        "mt": node - vdsat(mt, temp),
+        "mt0": np.where(w_tail_fixed > 0, node - vdsat(mt0, temp), np.inf),
+        "mc": np.where(buffer > 0, gate - x - vdsat(mc, temp), np.inf),
+        "mq": np.where(w_sink > 0, x - vdsat(mq, temp), np.inf),
+        "mq0": np.where(w_sink_fixed > 0, x - vdsat(mq0, temp), np.inf),
+        "mv2": np.abs(mv2["vds"]) - vdsat(mv2, temp),
+    }
+    room = {name: full(value) - margin for name, value in room.items()}
+    op["headroom"] = room
+    op["headroom_v"] = np.min(np.stack(list(room.values())), axis=0)
+    op["vref_low"] = full(vref + (vdsat(mt, temp) + margin - node))
+    op["vref_high"] = full(vref + (gate - vdsat(ma2, temp) - margin - node))
+    op["gate_swing_v"] = full(vin - gate)
+
+    # Current drawn from VIN
+    branches = fixed["reference_branches"] * ib1
+    supply = (total + sensed + ma3["i"] + ma4["i"] + branches + idle + boost_mid + clamp_current
+              + fixed["startup_rest"])
+    op["supply"] = full(supply)
+    op["iq"] = full(supply - load)
+    op["bad"] = bad
+    op["valid"] = ~np.any(np.stack(list(bad.values())), axis=0)
+    return op
+
+
+# ----------------------------------------------------------------------------
+# Small-signal network
+# ----------------------------------------------------------------------------
+
+def elements(op, cload, compensation="buffer", break_at="sense"):
+    """Conductances, capacitances and transconductances of the loop, as arrays.
+
+    Each entry is (kind, name, nodes, value); kind g is a conductance, c a
+    capacitance, t a transconductance from (control+, control-) to a current
+    leaving nodes[0] and entering nodes[1].
+    """
+    if compensation not in ("buffer", "miller", "none"):
+        raise DesignError(f"unknown compensation {compensation}")
+    if break_at not in ("sense", "gate"):
+        raise DesignError(f"unknown loop break {break_at}")
+    out = []
+    skip = {"mc", "mc2", "mq", "mq2", "mq0", "mq02"} if compensation != "buffer" else set()
+    for name, (_, terminals) in TERMINALS.items():
+        if name in skip:
+            continue
+        device = op["devices"][name]
+        d, g, s, b = terminals
+        if break_at == "gate" and name in ("mo", "ms"):
+            g = "probe"
+        out += [("t", f"{name}.gm", (d, s, g, s), device["gm"]),
+                ("g", f"{name}.gds", (d, s), device["gds"]),
+                ("t", f"{name}.gmb", (d, s, b, s), device["gmb"]),
+                ("c", f"{name}.cgs", (g, s), device["cgs"]),
+                ("c", f"{name}.cgd", (g, d), device["cgd"]),
+                ("c", f"{name}.cgb", (g, b), device["cgb"]),
+                ("c", f"{name}.cdb", (d, b), device["cdb"])]
+    top = "probe" if break_at == "sense" else "out"
+    out += [("g", "clamp.g", ("vin", "gate"), op["clamp"]["g"]),
+            ("c", "clamp.c", ("vin", "gate"), op["clamp"]["c"]),
+            ("g", "r_top", (top, "fb"), 1 / op["r_top"]),
+            ("g", "r_bottom", ("fb", None), 1 / op["r_bottom"]),
+            ("c", "c_divider.top", (top, None), op["c_top"] / 2),
+            ("c", "c_divider.fb", ("fb", None), op["c_top"] / 2 + op["c_bottom"] / 2),
+            ("c", "cff", (top, "fb"), op["cff"]),
+            ("c", "cb", ("out", "boostin"), op["cb"]),
+            ("c", "cload", ("out", None), np.broadcast_to(cload, np.shape(op["vin"])))]
+    # a node whose devices carry no current would leave G singular, so each gets SPICE's gmin
+    out += [("g", f"gmin.{node}", (node, None), np.full(np.shape(op["vin"]), GMIN)) for node in NODES]
+    if compensation == "buffer":
+        out.append(("c", "cc", ("out", "buffer"), op["cc"]))
+    else:
+        # the buffer's nodes are left without devices, so they are tied down to keep G invertible
+        out += [("g", "unused.buffer", ("buffer", None), np.ones(np.shape(op["vin"]))),
+                ("g", "unused.buffer2", ("buffer2", None), np.ones(np.shape(op["vin"])))]
+        if compensation == "miller":
+            out.append(("c", "cc", ("out", "gate"), op["cc"]))
+    return out
+
+
+def driver(break_at):
+    """Node on the driving side of the loop break."""
+    return "out" if break_at == "sense" else "gate"
+
+
+def matrices(items, shape, break_at="sense"):
+    """Conductance and capacitance matrices (..., SIZE, SIZE) with both sources."""
+    conductance = np.zeros(shape + (SIZE, SIZE))
+    capacitance = np.zeros(shape + (SIZE, SIZE))
+    for kind, _, nodes, value in items:
+        value = np.broadcast_to(value, shape)
+        target = capacitance if kind == "c" else conductance
+        if kind in ("g", "c"):
+            a, b = (INDEX.get(node) for node in nodes)
+            _pair(target, a, b, a, b, value)
+        else:
+            p, q, plus, minus = (INDEX.get(node) for node in nodes)
+            _pair(target, p, q, plus, minus, value)
+    for row, (plus, minus) in ((SOURCE_VIN, (INDEX["vin"], None)),
+                               (SOURCE_PROBE, (INDEX["probe"], INDEX[driver(break_at)]))):
+        conductance[..., plus, row] += 1
+        conductance[..., row, plus] += 1
+        if minus is not None:
+            conductance[..., minus, row] -= 1
+            conductance[..., row, minus] -= 1
+    return conductance, capacitance
+
+
+def _pair(matrix, p, q, plus, minus, value):
+    for row, sign_row in ((p, 1), (q, -1)):
+        if row is None:
+            continue
+        for column, sign_column in ((plus, 1), (minus, -1)):
+            if column is not None:
+                matrix[..., row, column] += sign_row * sign_column * value
+
+
+def responses(conductance, capacitance, frequencies, break_at="sense"):
+    """Tian's loop gain at the probe and VIN-to-VOUT gain; arrays (..., frequencies)."""
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    shape = conductance.shape[:-2]
+    system = conductance[..., None, :, :] + s[:, None, None] * capacitance[..., None, :, :]
+    drive = np.zeros((SIZE, 3))
+    drive[SOURCE_PROBE, 0] = 1.0
+    drive[INDEX["probe"], 1] = 1.0
+    drive[SOURCE_VIN, 2] = 1.0
+    flat = system.reshape((-1, SIZE, SIZE))
+    solution = np.empty((flat.shape[0], SIZE, 3), complex)
+    for start in range(0, flat.shape[0], CHUNK):
+        solution[start:start + CHUNK] = np.linalg.solve(flat[start:start + CHUNK], drive)
+    solution = solution.reshape(shape + (s.size, SIZE, 3))
+    side, probe = INDEX[driver(break_at)], INDEX["probe"]
+    current = solution[..., SOURCE_PROBE, 1]
+    # an out-of-table point may leave a zero probe voltage; its NaN is marked by the caller
+    with np.errstate(divide="ignore", invalid="ignore"):
+        voltage_gain = -solution[..., side, 0] / solution[..., probe, 0]
+        current_gain = current / (1 - current)
+        loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+    return loop, solution[..., INDEX["out"], 2]
+
+
+# ----------------------------------------------------------------------------
+# Margins from the loop gain
+# ----------------------------------------------------------------------------
+
+def margins(loop, frequencies):
+    """Unity-gain frequency and least phase margin over every downward crossing."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    # a zero or infinite sample is undecided below; its warnings are not errors
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return _margins(loop, frequencies)
+
+
+def _margins(loop, frequencies):
+    magnitude = np.log(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop), axis=-1))
+    phase = phase - 360 * np.round(phase[..., :1] / 360)
+    above = magnitude >= 0
+    crossing = above[..., :-1] & ~above[..., 1:]
+    lf = np.log(frequencies)
+    t = magnitude[..., :-1] / np.where(crossing, magnitude[..., :-1] - magnitude[..., 1:], 1.0)
+    at = np.exp(lf[:-1] + t * np.diff(lf))
+    phase_at = phase[..., :-1] + t * np.diff(phase, axis=-1)
+    # a phase that rises past zero (right-half-plane poles) wraps into a small or negative margin
+    margin = np.where(crossing, np.mod(phase_at + 360, 360) - 180, np.inf).min(axis=-1)
+    ugf = np.where(crossing, at, -np.inf).max(axis=-1)
+    count = crossing.sum(axis=-1)
+    undecided = (count == 0) | (np.real(loop[..., 0]) <= 0) | ~np.all(np.isfinite(loop), axis=-1)
+    margin = np.where(undecided, np.nan, margin)
+    ugf = np.where(undecided, np.nan, ugf)
+    return margin, ugf, count
+
+
+def damping(conductance, capacitance, highest=1e9):
+    """Least damping ratio of the closed loop's poles below highest (Hz), and that pole's frequency.
+
+    The poles are the inverse eigenvalues of -inv(G) C, because C is singular
+    and G, the closed loop at DC, is not.
+    """
+    flat_g = conductance.reshape((-1, SIZE, SIZE))
+    flat_c = capacitance.reshape((-1, SIZE, SIZE))
+    least = np.empty(flat_g.shape[0])
+    where = np.empty(flat_g.shape[0])
+    for start in range(0, flat_g.shape[0], CHUNK):
+        block = slice(start, start + CHUNK)
+        inverse = -np.linalg.solve(flat_g[block], flat_c[block])
+        values = np.linalg.eigvals(inverse)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            poles = np.where(np.abs(values) > 0, 1 / values, np.inf)
+        keep = np.isfinite(poles) & (np.abs(poles) < 2 * np.pi * highest)
+        ratio = np.where(keep, -poles.real / np.abs(np.where(keep, poles, 1.0)), np.inf)
+        pick = np.argmin(ratio, axis=-1)
+        least[block] = np.take_along_axis(ratio, pick[:, None], axis=-1)[:, 0]
+        where[block] = np.abs(np.take_along_axis(poles, pick[:, None], axis=-1)[:, 0]) / (2 * np.pi)
+    shape = conductance.shape[:-2]
+    least = np.where(np.isfinite(least), least, 1.0)
+    return least.reshape(shape), where.reshape(shape)
+
+
+# ----------------------------------------------------------------------------
+# Whole grid
+# ----------------------------------------------------------------------------
+
+def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, frequencies=FREQUENCIES,
+             compensation=None, step=True, workers=1):
+    """Figures of a batch of designs over the grid; arrays lead with (designs, corners).
+
+    With more than one worker the blocks of designs go to forked processes,
+    which inherit the tables, and result["ops"] is None.
+    """
+    grid = description.grid
+    sizes = description.batch() if sizes is None else sizes
+    compensation = compensation or description.compensation
+    fixed = dict(description.fixed, compensation=compensation)
+    model = model or models(grid.corners, folder)
+    designs = next(iter(sizes.values())).size
+    block = max(1, CHUNK // (grid.loads.size * grid.cloads.size * len(frequencies)))
+    blocks = [{name: np.asarray(value)[start:start + block] for name, value in sizes.items()}
+              for start in range(0, designs, block)]
+    if workers > 1 and len(blocks) > 1:
+        global _SHARED
+        _SHARED = (grid, fixed, model, frequencies, compensation)
+        try:
+            context = multiprocessing.get_context("fork")
+            with context.Pool(min(workers, len(blocks))) as pool:
+                parts = pool.map(_evaluate_shared, blocks, chunksize=1)
+        finally:
+            _SHARED = None
+        ops = None
+    else:
+        parts = [_evaluate(grid, part, fixed, model, frequencies, compensation) for part in blocks]
+        ops = [part["ops"] for part in parts]
+    result = {key: np.concatenate([part[key] for part in parts]) for key in parts[0] if key != "ops"}
+    result["ops"] = ops
+    if step:
+        from . import transient
+        result.update(transient.undershoot(description, sizes, model, fixed))
+    else:
+        blank = np.full((designs, len(grid.corners), len(grid.step_cloads)), np.nan)
+        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), boost_peak_ua=blank.copy())
+    return result
+
+
+_SHARED = None
+
+
+def _evaluate_shared(sizes):
+    result = _evaluate(*_SHARED[:1], sizes, *_SHARED[1:])
+    result.pop("ops")
+    return result
+
+
+def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
+    figures = {}
+    ops = []
+    for corner in grid.corners:
+        op = operating_point(sizes, fixed, corner, model[corner.name], grid.loads)
+        ops.append(op)
+        shape = op["vin"].shape + (grid.cloads.size,)
+        cload = np.broadcast_to(grid.cloads, shape)
+        expand = lambda value: np.broadcast_to(np.asarray(value)[..., None], shape)
+        widened = {**op, "vin": expand(op["vin"]), **_expanded(op, expand)}
+        found = {}
+        for break_at, key in (("sense", ""), ("gate", "_gate")):
+            items = elements(widened, cload, compensation, break_at)
+            conductance, capacitance = matrices(items, shape, break_at)
+            loop, _ = responses(conductance, capacitance, frequencies, break_at)
+            found[f"pm_deg{key}"], found[f"ugf_hz{key}"], found[f"crossings{key}"] = margins(loop, frequencies)
+            if break_at == "sense":
+                found["damping"], found["ring_hz"] = damping(conductance, capacitance)
+                points, supply = responses(conductance, capacitance, (0.0,) + PSRR_FREQUENCIES)
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    found["gain_db"] = 20 * np.log10(np.abs(points[..., 0]))
+                    found["psrr_100k_db"] = -20 * np.log10(np.abs(supply[..., 1]))
+                    found["psrr_10m_db"] = -20 * np.log10(np.abs(supply[..., 2]))
+        found.update(paper(op, cload, expand))
+        pole, zero = feedback_node(op)
+        found["fb_pole_hz"], found["ff_zero_hz"] = pole, zero
+        for key in ("iq", "offset", "vout_dc", "headroom_v", "vref_low", "vref_high", "gate", "tail_current",
+                    "buffer_current", "ib1", "sensed", "gate_swing_v"):
+            found[key] = np.where(op["valid"], op[key], np.nan)
+        found["valid"] = op["valid"]
+        found["mo_triode"] = op["mo_triode"] & op["valid"]
+        supplies = np.asarray(grid.quiescent_vdd, dtype=float)
+        rest = operating_point(sizes, fixed, corner, model[corner.name], np.zeros(supplies.size),
+                               vin=supplies[None, :])
+        found["iq_vdd"] = np.where(rest["valid"], rest["iq"], np.nan)
+        for key, value in found.items():
+            figures.setdefault(key, []).append(value)
+    result = {key: np.stack(value, axis=1) for key, value in figures.items()}
+    result["iq_ua"] = result.pop("iq_vdd") * 1e6
+    result["iq_load_ua"] = result.pop("iq") * 1e6
+    vout = result["vout_dc"]
+    result["load_reg_mv"] = 1e3 * (vout.max(axis=2) - vout.min(axis=2))
+    for key in [name for name in result if name.startswith(("pm_deg", "ugf_hz", "psrr", "gain_db", "damping",
+                                                            "ring_hz"))]:
+        result[key] = np.where(result["valid"][..., None], result[key], np.nan)
+
+    # A closed loop with a pole in the right half plane has no margin to speak of
+    stable = result["damping"] > 0
+    for key in ("pm_deg", "pm_deg_gate", "ugf_hz", "ugf_hz_gate"):
+        result[key] = np.where(stable, result[key], np.nan)
+    result["stable"] = stable
+    result["ops"] = ops
+    return result
+
+
+def _expanded(op, expand):
+    devices = {name: {key: (expand(value) if isinstance(value, np.ndarray) else value)
+                      for key, value in device.items()} for name, device in op["devices"].items()}
+    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cff", "cb")}
+    return {"devices": devices, "clamp": {key: expand(value) for key, value in op["clamp"].items()}, **plain}
+
+
+def paper(op, cload, expand):
+    """The paper's dominant pole, output pole and unity-gain frequency."""
+    devices = op["devices"]
+    mo, ms, ma1, ma2, ma4 = (devices[name] for name in ("mo", "ms", "ma1", "ma2", "ma4"))
+    ca = expand(mo["cgs"] + mo["cgd"] + mo["cgb"] + ms["cgs"] + ms["cgd"] + ms["cgb"])
+    ra = expand(1 / (ma2["gds"] + ma4["gds"]))
+    load = expand(op["load"])
+    with np.errstate(divide="ignore"):
+        conductance = expand(mo["gds"]) + load / expand(op["vout"]) + 1 / expand(op["r_top"] + op["r_bottom"])
+    ro = 1 / conductance
+    co = cload + expand(mo["cdb"])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ugf = expand(op["beta"] * ma1["gm"] * mo["gm"]) * ro / ca
+        return {"paper_pa_hz": 1 / (2 * np.pi * ca * ra), "paper_po_hz": 1 / (2 * np.pi * co * ro),
+                "paper_ugf_hz": ugf / (2 * np.pi)}
+
+
+def feedback_node(op):
+    """Pole of the feedback node and zero of the feed-forward capacitor (Hz)."""
+    ma1 = op["devices"]["ma1"]
+    resistance = op["r_top"] * op["r_bottom"] / (op["r_top"] + op["r_bottom"])
+    capacitance = ma1["cgs"] + ma1["cgd"] + ma1["cgb"] + op["c_top"] / 2 + op["c_bottom"] / 2 + op["cff"]
+    pole = 1 / (2 * np.pi * resistance * capacitance)
+    with np.errstate(divide="ignore"):
+        zero = 1 / (2 * np.pi * op["r_top"] * op["cff"])
+    return pole, zero
+
+
+# ----------------------------------------------------------------------------
+# Small-signal netlist for ngspice
+# ----------------------------------------------------------------------------
+
+def netlist(items, point, frequencies, break_at="sense", title="welt loop small-signal network"):
+    """SPICE deck of the network at one grid point, printing Tian's loop gain."""
+    name = lambda node: "0" if node is None else node
+    lines = [f"* {title}", "vsupply vin 0 dc 0", f"vprobe probe {driver(break_at)} dc 0 ac 1",
+             "iprobe 0 probe dc 0 ac 0"]
+    for count, (kind, label, nodes, value) in enumerate(items):
+        value = float(np.asarray(value)[point])
+        if value == 0:
+            continue
+        if kind == "c":
+            lines.append(f"c{count} {name(nodes[0])} {name(nodes[1])} {value:.12g}")
+        elif kind == "g":
+            lines.append(f"g{count} {name(nodes[0])} {name(nodes[1])} {name(nodes[0])} {name(nodes[1])} {value:.12g}")
+        else:
+            lines.append(f"g{count} {' '.join(name(node) for node in nodes)} {value:.12g}")
+    lines += [".control", "set num_threads=1"]
+    side = driver(break_at)
+    for k, frequency in enumerate(frequencies):
+        band = f"ac lin 1 {frequency:.12g} {frequency:.12g}"
+        first = f"ac{2 * k + 1}"
+        lines += ["alter vprobe ac = 1", "alter iprobe ac = 0", band,
+                  f"let voltage_gain = -v({side})/v(probe)",
+                  "alter vprobe ac = 0", "alter iprobe ac = 1", band,
+                  "let current_gain = i(vprobe)/(1 - i(vprobe))",
+                  f"let loop = ({first}.voltage_gain*current_gain - 1)/({first}.voltage_gain + current_gain + 2)",
+                  f"let loop_mag_{k} = mag(loop)",
+                  f"let loop_phase_{k} = ph(loop)*180/pi",
+                  f"print loop_mag_{k}", f"print loop_phase_{k}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def supply_netlist(items, point, frequencies, title="welt closed-loop supply rejection"):
+    """SPICE deck of the closed loop at one grid point, printing VOUT per volt of VIN."""
+    deck = netlist(items, point, (), "sense", title).splitlines()
+    deck[1] = "vsupply vin 0 dc 0 ac 1"
+    deck[2] = "vprobe probe out dc 0 ac 0"
+    end = deck.index(".endc")
+    for k, frequency in enumerate(frequencies):
+        deck[end:end] = [f"ac lin 1 {frequency:.12g} {frequency:.12g}", f"let supply_mag_{k} = mag(v(out))",
+                         f"print supply_mag_{k}"]
+        end += 3
+    return "\n".join(deck)

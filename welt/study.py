@@ -1,0 +1,136 @@
+# ============================================================================
+# study.py  Compensation and grid studies of the loop model
+# ============================================================================
+
+import time
+
+import numpy as np
+
+from . import design, loop, transient
+
+MILLER_SIDES = np.array([10e-6, 20e-6, 30e-6, 40e-6, 45e-6, 50e-6, 58e-6])
+ONE_POINT_SIDES = np.arange(10e-6, 46e-6, 2e-6)
+BOOST_RATIOS = np.array([0.0003, 0.001, 0.003, 0.01])
+MARGIN = 45.0
+
+
+def _index(values, value):
+    found = np.flatnonzero(np.isclose(values, value, rtol=1e-9, atol=0.0))
+    if found.size != 1:
+        raise loop.LoopError(f"the grid holds no point at {value:g}")
+    return int(found[0])
+
+
+def _corner(description, name):
+    names = [corner.name for corner in description.grid.corners]
+    if name not in names:
+        raise loop.LoopError(f"the grid holds no corner {name}")
+    return names.index(name)
+
+
+def _capacitance(model, corner, sides):
+    return loop._mim(model[corner]["passives"], np.asarray(sides, dtype=float))
+
+
+def miller_versus_buffer(description, model, corner="tt_nom", load=50e-6, cload=100e-12, sides=MILLER_SIDES):
+    """Phase margin and PSRR at 100 kHz of both compensations over a range of Cc."""
+    c = _corner(description, corner)
+    l = _index(description.grid.loads, load)
+    k = _index(description.grid.cloads, cload)
+    rows = []
+    for compensation in ("buffer", "miller"):
+        result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model,
+                               compensation=compensation, step=False)
+        for j, side in enumerate(sides):
+            rows.append({"compensation": compensation, "cc_side": side,
+                         "pm_deg": result["pm_deg"][j, c, l, k],
+                         "psrr_100k_db": result["psrr_100k_db"][j, c, l, k],
+                         "pm_deg_gate": result["pm_deg_gate"][j, c, l, k]})
+    capacitance = _capacitance(model, corner, sides)
+    for row in rows:
+        row["cc"] = float(capacitance[list(sides).index(row["cc_side"])])
+    return rows
+
+
+def feedforward(description, model, load=10e-3):
+    """Phase margin at one load without and with the feed-forward capacitor."""
+    l = _index(description.grid.loads, load)
+    sides = np.array([0.0, description.sizes["cff_side"]])
+    result = loop.evaluate(description, sizes=description.batch(cff_side=sides), model=model, step=False)
+    return {"cff_side": sides, "pm_deg": result["pm_deg"][:, :, l, :],
+            "fb_pole_hz": result["fb_pole_hz"][:, :, l], "ff_zero_hz": result["ff_zero_hz"][:, :, l]}
+
+
+def one_point(description, model, corner="tt_nom", load=10e-3, cload=100e-12, sides=ONE_POINT_SIDES):
+    """Least Cc that gives 45 degrees at one point, and its margins over the grid."""
+    c = _corner(description, corner)
+    l = _index(description.grid.loads, load)
+    k = _index(description.grid.cloads, cload)
+    result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model, step=False)
+    at_point = result["pm_deg"][:, c, l, k]
+    meeting = np.flatnonzero(at_point >= MARGIN)
+    if meeting.size == 0:
+        raise loop.LoopError(f"no Cc in the range meets {MARGIN:g} degrees at the point")
+    j = int(meeting[0])
+    margins = result["pm_deg"][j]
+    rated = description.grid.loads > 0
+    least = np.nanmin(margins[:, rated])
+    where = np.unravel_index(np.nanargmin(np.where(rated[None, :, None], margins, np.inf)), margins.shape)
+    return {"cc_side": float(sides[j]), "cc": float(_capacitance(model, corner, [sides[j]])[0]),
+            "pm_point": float(at_point[j]), "pm_least": float(least),
+            "where": (description.grid.corners[where[0]].name, float(description.grid.loads[where[1]]),
+                      float(description.grid.cloads[where[2]])),
+            "pm_deg": margins}
+
+
+def boost_idle(description, model, corner="tt_nom", load=50e-6, cload=100e-12, ratios=BOOST_RATIOS):
+    """Margin, PSRR and undershoot against the idle current of the boost."""
+    c = _corner(description, corner)
+    l = _index(description.grid.loads, load)
+    k = _index(description.grid.cloads, cload)
+    step = _index(np.asarray(description.grid.step_cloads, dtype=float), cload)
+    result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=ratios), model=model)
+    ratios = np.asarray(ratios, dtype=float)
+    return {"ratio": ratios, "idle_a": ratios * result["ib1"][:, c, 0], "pm_deg": result["pm_deg"][:, c, l, k],
+            "pm_deg_gate": result["pm_deg_gate"][:, c, l, k], "psrr_100k_db": result["psrr_100k_db"][:, c, l, k],
+            "undershoot_mv": result["undershoot_mv"][:, c, step]}
+
+
+# ----------------------------------------------------------------------------
+# Benchmark
+# ----------------------------------------------------------------------------
+
+def scattered(description, count, seed, spread=0.2):
+    """Designs scattered around the described one, each size within its range.
+
+    Channel lengths stay as described because the tables hold a few lengths only.
+    """
+    generator = np.random.default_rng(seed)
+    sizes = {}
+    for name, value in description.sizes.items():
+        _, low, high, whole = design.SIZES[name]
+        if name.endswith("_l"):
+            sizes[name] = np.full(count, float(value))
+            continue
+        values = value * generator.uniform(1 - spread, 1 + spread, count)
+        values = np.clip(values, low, high)
+        sizes[name] = np.round(values) if whole else values
+    return sizes
+
+
+def benchmark(description, model, count=1000, seed=1, workers=1, clock=time.perf_counter):
+    """Wall-clock seconds of one design and of a batch, AC figures and load ramp apart."""
+    single = description.batch()
+    batch = scattered(description, count, seed)
+    timed = {}
+    for label, sizes, processes in (("one", single, 1), ("batch", batch, workers)):
+        started = clock()
+        result = loop.evaluate(description, sizes=sizes, model=model, step=False, workers=processes)
+        middle = clock()
+        ramp = transient.undershoot(description, sizes, model, dict(description.fixed,
+                                                                    compensation=description.compensation))
+        timed[label] = {"designs": next(iter(sizes.values())).size, "ac_s": middle - started,
+                        "ramp_s": clock() - middle,
+                        "valid": int(np.all(result["valid"], axis=(1, 2)).sum()),
+                        "ramp_valid": int(np.isfinite(ramp["undershoot_mv"]).all(axis=(1, 2)).sum())}
+    return timed

@@ -10,9 +10,11 @@ Welt's own device primitives, and signed off after extraction over the
 specification's corners.
 
 So far the power stage `ldo_pass` (pass device Mo with its sense device MS)
-is built and signed off, and Welt builds its device tables (`welt tables`,
-described in doc/welt_tables.rst). Everything else of the regulator is listed
-in `signoff/pending`.
+is built and signed off. Welt builds its device tables (`welt tables`,
+described in doc/welt_tables.rst) and evaluates the regulator's loop over the
+whole load range for a starting design (`welt predict`, described in
+doc/welt_method.rst). Everything else of the regulator is listed in
+`signoff/pending`.
 
 ## 1. Commands
 
@@ -22,7 +24,10 @@ The commands below are used from the repository's root.
 |-------------|--------------|
 | `make`      | Builds every view from source (xschem netlists, KLayout GDS) and runs `signoff run signoff/ldo.toml` |
 | `make tables` | Builds the MOS device tables in build/tables with ngspice, one run per core |
-| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, rebuilds every view from source, runs the whole sign-off and prints `signoff/pending` |
+| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the starting design, rebuilds every view from source, runs the whole sign-off and prints `signoff/pending` |
+| `.venv/bin/welt predict --plot doc/figures` | Figures of the design in design/ldo/welt.toml over the load grid, per corner, with every miss marked, and plots of phase margin and unity-gain frequency against load |
+| `.venv/bin/welt study` | Compensation, feed-forward, one-point and boost studies of doc/welt_method.rst, section 5 |
+| `.venv/bin/welt bench --workers N` | Run time of the loop model on one design and on 1,000 scattered designs |
 
 Each sets up a virtual environment in `.venv` with the Python packages of
 `pyproject.toml` on first use. CI runs `.ci/run`, which calls `make test`.
@@ -46,14 +51,15 @@ on the pending list, which is not a sign-off.
 
 Every Python package the plan names (NumPy, SciPy and KLayout's `klayout.db`)
 is served by PyPI, so no replacement is used. Matplotlib draws the gm/ID
-charts. SciPy will be added to the package's requirements with the optimiser.
+charts and the loop plots. The loop model needs NumPy only, and SciPy will be
+added to the package's requirements with the optimiser.
 
 ## 3. Repository
 
 | Folder          | Contents |
 |-----------------|----------|
-| `welt/`         | Python package: device tables, ngspice runs, corners, and the layout primitives in `welt/layout/` |
-| `design/ldo/`   | xschem schematics and symbols, layout scripts, netlisting script |
+| `welt/`         | Python package: device tables, ngspice runs, corners, the loop model with its checks and studies, and the layout primitives in `welt/layout/` |
+| `design/ldo/`   | xschem schematics and symbols, layout scripts, netlisting script, the loop model's description of the regulator (`welt.toml`) |
 | `benches/ldo/`  | ngspice benches |
 | `signoff/`      | Sign-off configuration, locked limits and the pending list |
 | `tests/`        | pytest suite |
