@@ -284,7 +284,8 @@ full model.
 At 10 mA the divider's source resistance and the pair's gate capacitance
 place a pole inside the crossover. The table below gives that pole, the zero
 of Cff and the least phase margin over the four load capacitances, without
-Cff and with the 0.34 pF of the starting design.
+Cff and with the Cff of the starting design (0.34 pF typical, 0.31 pF to
+0.37 pF over the corners).
 
 ============  ==============  ===================  ===============  ==================
 Corner        Pole, no Cff    Least margin, no Cff  Pole and zero    Least margin, Cff
@@ -424,12 +425,21 @@ for two loop breaks and finds its closed-loop poles. A population of 50 over
 =============
 
 The items below are known shortcomings of the starting design or of the
-model. None is waived, and each is carried by its row in signoff/pending.
+model, and none is waived.
 
 - The starting design misses the undershoot, load regulation and gate margin
   checks (section 4). Sizing them is the optimiser's work, and the boost and
-  the no-load bias need circuit changes first.
+  the no-load bias need circuit changes first. These misses are carried by
+  the rows ``ldo:spec:undershoot*``, ``ldo:spec:load_regulation*``,
+  ``ldo:spec:phase_margin*`` and ``welt:optimiser`` of signoff/pending.
+- The starting design also misses the 10 MHz PSRR stretch row (4.8 dB
+  against 30 dB). Stretch rows have no entry in signoff/pending.
 - The tail follows Mo without delay in the ramp estimate, and the feedback
   node is taken as instant there.
 - The bias of the buffer source and of the start-up branch are ideal.
 - The supply dependence of Ib1 is not modelled.
+
+The last three are simplifications of the model, not unmet figures, and no
+row of signoff/pending names them. The schematic benches will measure what
+they leave out, and the agreement row ``welt:agreement`` holds the model to
+those benches.

@@ -2,8 +2,6 @@
 # test_loop_spice.py  Loop gain of the model against an ngspice AC run
 # ============================================================================
 
-import re
-
 import numpy as np
 import pytest
 
@@ -20,7 +18,6 @@ FREQUENCIES = (1e5, 3e6, 3e7)
 # ngspice prints seven digits, so the two agree far inside this bound; a
 # factor of 2 in one element or a swapped pole moves the loop gain by more.
 TOLERANCE = 0.005
-PRINTED = re.compile(r"^(loop_(?:mag|phase)_\d+)\s*=\s*(\S+)\s*$", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -46,15 +43,16 @@ def welt_gain(op, break_at, **scaled):
     return items, gain[0, 0]
 
 
+def loop_figures(output, count):
+    names = [f"loop_{part}_{k}" for k in range(count) for part in ("mag", "phase")]
+    printed = ngspice.figures(output, names)
+    return np.array([printed[f"loop_mag_{k}"] * np.exp(1j * np.radians(printed[f"loop_phase_{k}"]))
+                     for k in range(count)])
+
+
 def spice_gain(items, break_at, folder):
     output = ngspice.run(loop.netlist(items, (0, 0), FREQUENCIES, break_at), folder, timeout=120)
-    printed = {name: float(value) for name, value in PRINTED.findall(output)}
-    gain = []
-    for k in range(len(FREQUENCIES)):
-        if f"loop_mag_{k}" not in printed or f"loop_phase_{k}" not in printed:
-            raise AssertionError(f"ngspice printed no loop gain at {FREQUENCIES[k]:g} Hz")
-        gain.append(printed[f"loop_mag_{k}"] * np.exp(1j * np.radians(printed[f"loop_phase_{k}"])))
-    return np.array(gain)
+    return loop_figures(output, len(FREQUENCIES))
 
 
 def error(found, reference):
@@ -110,16 +108,13 @@ def test_swapped_nodes_are_caught(point, tmp_path):
 def test_garbled_ngspice_output_fails(point, tmp_path, monkeypatch):
     items, _ = welt_gain(point, "sense")
     monkeypatch.setattr(ngspice, "run", lambda deck, folder, timeout: "loop_mag_0 = 1.0\n")
-    with pytest.raises(AssertionError, match="printed no loop gain"):
+    with pytest.raises(ngspice.NgspiceError, match="printed no loop_phase_0"):
         spice_gain(items, "sense", tmp_path)
 
 
 # ----------------------------------------------------------------------------
 # Closed loop: supply rejection and DC loop gain
 # ----------------------------------------------------------------------------
-
-SUPPLY_PRINTED = re.compile(r"^(supply_mag_\d+)\s*=\s*(\S+)\s*$", re.M)
-
 
 def test_supply_rejection_matches_ngspice(point, tmp_path):
     shape = point["vin"].shape
@@ -128,9 +123,9 @@ def test_supply_rejection_matches_ngspice(point, tmp_path):
     frequencies = loop.PSRR_FREQUENCIES
     _, supply = loop.responses(conductance, capacitance, frequencies)
     output = ngspice.run(loop.supply_netlist(items, (0, 0), frequencies), tmp_path, timeout=120)
-    printed = dict(SUPPLY_PRINTED.findall(output))
-    assert len(printed) == len(frequencies), "ngspice printed no supply gain"
-    reference = np.array([float(printed[f"supply_mag_{k}"]) for k in range(len(frequencies))])
+    names = [f"supply_mag_{k}" for k in range(len(frequencies))]
+    printed = ngspice.figures(output, names)
+    reference = np.array([printed[name] for name in names])
 
     # Figures of this test's run: 6.09 mV/V at 100 kHz and 0.233 V/V at 10 MHz
     assert np.abs(np.abs(supply[0, 0]) / reference - 1).max() < TOLERANCE
@@ -146,7 +141,6 @@ def test_dc_loop_gain_matches_ngspice(point, tmp_path):
     conductance, capacitance = loop.matrices(items, shape, "sense")
     gain, _ = loop.responses(conductance, capacitance, (0.0,))
     output = ngspice.run(loop.netlist(items, (0, 0), (0.01,), "sense"), tmp_path, timeout=120)
-    printed = {name: float(value) for name, value in PRINTED.findall(output)}
-    assert "loop_mag_0" in printed, "ngspice printed no loop gain"
-    assert abs(gain[0, 0, 0]) == pytest.approx(printed["loop_mag_0"], rel=TOLERANCE)
-    assert abs(printed["loop_phase_0"]) < 0.05
+    reference = loop_figures(output, 1)[0]
+    assert abs(gain[0, 0, 0]) == pytest.approx(abs(reference), rel=TOLERANCE)
+    assert abs(np.angle(reference, deg=True)) < 0.05

@@ -2,8 +2,6 @@
 # test_operating_point.py  Loop model DC point against ngspice
 # ============================================================================
 
-import re
-
 import numpy as np
 import pytest
 
@@ -29,7 +27,6 @@ NODE_TOLERANCE = 50e-6
 # Pair current against the tail source; the rest is drain junction leakage
 LEAKAGE_SHARE = 0.01
 
-PRINTED = re.compile(r"^(\w+?)_(\d+)\s*=\s*(\S+)\s*$", re.M)
 FIGURES = {
     "gate":   "v(gate)",
     "vout":   "v(out)",
@@ -124,14 +121,8 @@ def deck(corner, sizes, fixed, op):
 
 
 def figures(output, count):
-    printed = {(name, int(k)): float(value) for name, k, value in PRINTED.findall(output)}
-    found = {}
-    for name in FIGURES:
-        missing = [k for k in range(count) if (name, k) not in printed]
-        if missing:
-            raise AssertionError(f"ngspice printed no {name} at load {missing[0]}")
-        found[name] = np.array([printed[name, k] for k in range(count)])
-    return found
+    printed = ngspice.figures(output, [f"{name}_{k}" for name in FIGURES for k in range(count)])
+    return {name: np.array([printed[f"{name}_{k}"] for k in range(count)]) for name in FIGURES}
 
 
 # ----------------------------------------------------------------------------

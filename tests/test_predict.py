@@ -302,6 +302,7 @@ def test_missing_passive_values_name_them(description, tmp_path):
     (r"^pair_w\s*=.*$",           'pair_w = "wide"',            r"sizes\.pair_w is not a number: 'wide'"),
     (r"^corners\s*=.*$",          'corners = ["nocorner"]',     r"grid\.corners names nocorner"),
     (r"^mo_fingers\s*=.*$",       "mo_fingers = 50",            r"sizes\.mo_fingers = 50 outside"),
+    (r"^mo_fingers\s*=.*$",       "mo_fingers = 1400.5",        r"size mo_fingers must be a whole number"),
     (r"^\[sizes\]$",              "[sizes]\nspare_fingers = 2", r"unknown sizes spare_fingers"),
 ])
 def test_faulty_description_names_the_problem(tmp_path, pattern, replacement, expected):

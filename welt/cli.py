@@ -4,13 +4,18 @@
 
 import argparse
 import importlib.util
+import os
 import sys
 import time
 from pathlib import Path
 
-from . import design, ngspice, passives, spec, tablecheck
+from . import design, loop, ngspice, passives, spec, study, tablecheck
+from . import predict as forecast
 from . import tables as table_module
 from .layout import primitives
+
+# Errors of the loop model's inputs, reported as one line
+MODEL_ERRORS = (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError)
 
 
 def load_design(script):
@@ -99,15 +104,12 @@ def tables(args):
 
 
 def predict(args):
-    from . import loop
-    from . import predict as forecast
-
     try:
         description = design.read(args.design, args.limits)
         rows = spec.rows(args.limits)
         result = loop.evaluate(description, folder=args.tables, step=not args.no_step)
         outcomes = forecast.judge(result, description, rows)
-    except (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
+    except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
     print(forecast.report(result, description, outcomes))
     if args.plot:
@@ -119,8 +121,6 @@ def predict(args):
 
 
 def studies(args):
-    from . import loop, study
-
     try:
         description = design.read(args.design, args.limits)
         model = loop.models(description.grid.corners, args.tables)
@@ -128,7 +128,7 @@ def studies(args):
         feedforward = study.feedforward(description, model)
         point = study.one_point(description, model)
         boost = study.boost_idle(description, model)
-    except (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
+    except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
 
     print("Compensation at tt_nom, 50 uA, 100 pF")
@@ -140,11 +140,11 @@ def studies(args):
     print("\nFeedback node at 10 mA: phase margin per load capacitance "
           + "/".join(f"{value * 1e12:g}" for value in description.grid.cloads) + " pF")
     print(f"{'corner':<12s} {'Cff_pF':>6s} {'pole_MHz':>9s} {'zero_MHz':>9s}  pm_deg")
-    capacitance = study._capacitance(model, description.grid.corners[0].name, feedforward["cff_side"])
     for j, side in enumerate(feedforward["cff_side"]):
         for c, corner in enumerate(description.grid.corners):
             margins = " ".join(f"{value:6.1f}" for value in feedforward["pm_deg"][j, c])
-            print(f"{corner.name:<12s} {capacitance[j] * 1e12:6.2f} {feedforward['fb_pole_hz'][j, c] / 1e6:9.2f}"
+            capacitance = study._capacitance(model, corner.name, [side])[0]
+            print(f"{corner.name:<12s} {capacitance * 1e12:6.2f} {feedforward['fb_pole_hz'][j, c] / 1e6:9.2f}"
                   f" {feedforward['ff_zero_hz'][j, c] / 1e6:9.2f}  {margins}")
 
     print("\nBoost idle current at tt_nom, 50 uA, 100 pF")
@@ -161,17 +161,13 @@ def studies(args):
 
 
 def bench(args):
-    import os
-
-    from . import loop, study
-
     try:
         description = design.read(args.design, args.limits)
         started = time.perf_counter()
         model = loop.models(description.grid.corners, args.tables)
         loading = time.perf_counter() - started
         timed = study.benchmark(description, model, args.designs, args.seed, args.workers)
-    except (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
+    except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
     grid = description.grid
     points = len(grid.corners) * grid.loads.size * grid.cloads.size

@@ -126,9 +126,10 @@ def read(path=DESCRIPTION, limits=spec.LIMITS):
     fixed = _numbers({key: value for key, value in data["fixed"].items() if key != "compensation"},
                      FIXED, path, "fixed")
     sizes = _numbers(data["sizes"], SIZES, path, "sizes")
-    for name, (_, _, _, whole) in SIZES.items():
-        if whole and sizes[name] != int(sizes[name]):
-            raise DesignError(f"{path}: sizes.{name} must be a whole number, not {sizes[name]}")
+    try:
+        check_sizes(sizes)
+    except DesignError as error:
+        raise DesignError(f"{path}: {error}")
     compensation = data["fixed"].get("compensation", "buffer")
     if compensation not in COMPENSATIONS:
         raise DesignError(f"{path}: fixed.compensation is {compensation!r}, not one of {', '.join(COMPENSATIONS)}")

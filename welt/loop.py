@@ -54,15 +54,6 @@ TERMINALS = {
     "mwd":  (NMOS, ("diode", None, None, None)),
 }
 
-ROWS = {
-    "pm_deg":          ("phase_margin", "min"),
-    "psrr_100k_db":    ("psrr_100k", "min"),
-    "psrr_10m_db":     ("psrr_10m", "min"),
-    "iq_ua":           ("quiescent_current", "max"),
-    "undershoot_mv":   ("undershoot", "max"),
-    "load_reg_mv":     ("load_regulation", "max"),
-}
-
 
 class LoopError(RuntimeError):
     pass

@@ -11,6 +11,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.I | re.M)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 class NgspiceError(RuntimeError):
@@ -66,3 +67,23 @@ def run(deck, folder, timeout=1800):
         tail = "\n".join(output.splitlines()[-20:])
         raise NgspiceError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
     return output
+
+
+def figures(output, names):
+    """Values that a deck printed as 'name = value'; each named one exactly once."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match is None or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise NgspiceError(f"figure {name} printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise NgspiceError(f"figure {name} is not a number: {text!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise NgspiceError(f"ngspice printed no {', '.join(missing)}")
+    return found

@@ -6,7 +6,6 @@ import functools
 import json
 import math
 import os
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,7 +25,6 @@ SECTIONS = {"": "typ", "wcs": "wcs", "bcs": "bcs"}
 VALUES = ("rhigh_ohm_per_m", "rhigh_fixed_ohm", "rhigh_cap_f_per_m", "rhigh_cap_fixed_f",
           "mim_f_per_m2", "mim_f_per_m")
 FIGURES = ("rhigh_r1", "rhigh_r2", "rhigh_c1", "rhigh_c2", "mim_c1", "mim_c2")
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 @functools.cache
@@ -86,21 +84,10 @@ def deck(corner):
 
 
 def figures(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match is None or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise TableError(f"figure {name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise TableError(f"figure {name} is not a number: {text!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise TableError(f"ngspice printed no {', '.join(missing)}")
+    try:
+        found = ngspice.figures(output, names)
+    except ngspice.NgspiceError as error:
+        raise TableError(str(error))
     bad = [name for name in names if not math.isfinite(found[name]) or found[name] <= 0]
     if bad:
         raise TableError(f"figures not finite and positive: {', '.join(f'{name} = {found[name]}' for name in bad)}")
