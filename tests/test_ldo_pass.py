@@ -3,12 +3,14 @@
 # ============================================================================
 
 import importlib.util
+import re
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT, BenchError, run_bench
+from conftest import DESCRIPTION, LIMITS, ROOT, BenchError, run_bench
+from welt import design
 from welt.layout import primitives as prim
 from welt.layout import tech
 
@@ -56,20 +58,57 @@ def sense_fingers(library, cell):
     return len(lonely), len(touching), len(gates)
 
 
+@pytest.fixture(scope="module")
+def drawn_fingers(layout):
+    _, sense, total = sense_fingers(*layout)
+    return {"mo_fingers": total - sense, "ms_fingers": sense}
+
+
+def sizing_mismatch(drawn, path):
+    """Drawn finger counts that differ from the sizes of a description, by name."""
+    sizes = design.read(path, LIMITS).sizes
+    return {name: (count, sizes[name]) for name, count in drawn.items() if count != sizes[name]}
+
+
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
 def test_fingers_read_back(layout):
     library, cell = layout
-    assert prim.finger_sizes(library, cell) == [(0.5, 2.2)] * 1008
+    assert prim.finger_sizes(library, cell) == [(0.5, 2.2)] * 1408
 
 
 def test_sense_ratio_from_drawn_fingers(layout):
     library, cell = layout
     strips, sense, total = sense_fingers(library, cell)
-    assert (strips, sense, total) == (4, 8, 1008)
-    assert (total - sense) / sense == load_script().sense_ratio() == 125
+    assert (strips, sense, total) == (4, 8, 1408)
+    assert (total - sense) / sense == load_script().sense_ratio() == 175
+
+
+def test_drawn_fingers_follow_the_sizing(drawn_fingers):
+    assert sizing_mismatch(drawn_fingers, DESCRIPTION) == {}
+
+
+@pytest.mark.parametrize("name, count", [
+    ("mo_fingers", 1399), ("mo_fingers", 1401), ("ms_fingers", 7), ("ms_fingers", 9),
+])
+def test_sizing_one_finger_off_is_caught(drawn_fingers, tmp_path, name, count):
+    text = DESCRIPTION.read_text()
+    changed = re.sub(rf"^{name}\s*=\s*\d+", f"{name} = {count}", text, flags=re.MULTILINE)
+    assert changed != text
+    path = tmp_path / "welt.toml"
+    path.write_text(changed)
+    assert sizing_mismatch(drawn_fingers, path) == {name: (drawn_fingers[name], count)}
+
+
+def test_sizing_without_a_readable_description_fails(drawn_fingers, tmp_path):
+    with pytest.raises(design.DesignError):
+        sizing_mismatch(drawn_fingers, tmp_path / "missing.toml")
+    garbled = tmp_path / "welt.toml"
+    garbled.write_text(DESCRIPTION.read_text().replace("mo_fingers", "mo_fingers = = ", 1))
+    with pytest.raises(design.DesignError):
+        sizing_mismatch(drawn_fingers, garbled)
 
 
 def test_sense_strips_in_common_centroid(layout):
@@ -120,9 +159,9 @@ def scaled_netlist(source, folder, device, factor):
 
 
 def test_ratio_matches_drawn_fingers_in_saturation(schematic_netlist, tmp_path):
-    # hand calculation: 8 of 1008 drawn fingers, so I(MS)/I(Mo) = 8/1000
+    # hand calculation: 8 of 1408 drawn fingers, so I(MS)/I(Mo) = 8/1400
     figures = run_bench(RATIO, schematic_netlist, tmp_path, params={"vdd": 3.3})
-    assert figures["ratio"] == pytest.approx(8 / 1000, rel=0.005)
+    assert figures["ratio"] == pytest.approx(8 / 1400, rel=0.005)
     assert figures["ratio_err_pct"] < 0.5
 
 

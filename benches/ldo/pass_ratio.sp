@@ -7,7 +7,7 @@
 .param vdd = 3.3
 .param iload = 10m
 .param vtarget = 1.2
-.param nsense = 125
+.param nsense = 175
 
 vin   vin  0 {vdd}
 vss   vss  0 0

@@ -15,11 +15,11 @@ from welt.layout import tech
 DEVICE        = "sg13_hv_pmos"
 FINGER_W      = 2.2      # um
 LENGTH        = 0.5      # um
-PAIRS         = 6        # row pairs sharing a gate strap
-FINGERS       = 84       # per row, source strip at both ends
-SENSE_ROWS    = (3, 8)   # rows holding MS drain strips
-SENSE_DRAINS  = (13, 28) # drain strip index within those rows
-TIE_AFTER     = 2        # pair below the centre well tie
+PAIRS         = 8        # row pairs sharing a gate strap
+FINGERS       = 88       # per row, source strip at both ends
+SENSE_ROWS    = (5, 10)  # rows holding MS drain strips
+SENSE_DRAINS  = (14, 29) # drain strip index within those rows
+TIE_AFTER     = 3        # pair below the centre well tie
 
 # ----------------------------------------------------------------------------
 # Spacing (nm)

@@ -33,8 +33,8 @@ C {devices/iopin.sym} -220 100 1 0 {name=p4 lab=VSNS}
 C {devices/iopin.sym} 140 100 1 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
 l=0.5u
-w=2200u
-ng=1000
+w=3080u
+ng=1400
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
