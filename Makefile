@@ -5,12 +5,15 @@
 PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
-CELLS  := ldo_pass
+CELLS  := ldo_pass ldo
+OPEN   := build/netlist/ldo_open.spice
+DRAWN  := ldo_pass
 CONFIG := signoff/ldo.toml
 
-TABLES   := build/tables/built
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS  := $(CELLS:%=build/gds/%.gds)
+TABLES    := build/tables/built
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS   := $(DRAWN:%=build/gds/%.gds)
+SHEETS    := $(wildcard design/ldo/*.sch design/ldo/*.sym)
 PACKAGE  := $(wildcard welt/*.py welt/layout/*.py)
 KIT_MOS  := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOS*.lib \
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_mos*.lib \
@@ -63,10 +66,17 @@ $(TABLES): welt/tables.py welt/passives.py welt/ngspice.py welt/spec.py signoff/
 # Views
 # ----------------------------------------------------------------------------
 
-views: $(NETLISTS) $(LAYOUTS)
+views: $(NETLISTS) $(OPEN) $(LAYOUTS)
 
-build/netlist/%.spice: design/ldo/%.sch design/ldo/netlist.sh
+build/netlist/%.spice: $(SHEETS) design/ldo/netlist.sh
 	design/ldo/netlist.sh $* build/netlist
+
+# The regulator with the gate of Mo and MS brought out apart from the
+# amplifier output, for the bench that opens the loop there
+$(OPEN): build/netlist/ldo.spice
+	sed -e 's/^\.subckt ldo VIN VOUT SENSE VREF VSS$$/.subckt ldo_open VIN VOUT SENSE VREF VSS GATE PASS/' \
+	    -e 's/^\.ends ldo$$/.ends ldo_open/' -e 's/^xpass VIN GATE /xpass VIN PASS /' $< > $@
+	grep -q '^xpass VIN PASS ' $@ && grep -q '^\.subckt ldo_open ' $@
 
 build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
 	$(BIN)/welt layout $* --out build/gds
@@ -76,13 +86,16 @@ build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
 # ----------------------------------------------------------------------------
 
 # Views are removed first so that sign-off judges what the sources make now.
+# The schematic comparison reads the sign-off run, so it follows it.
 test: install tables
 	$(BIN)/python -m pytest
 	$(BIN)/welt tables --check
 	$(BIN)/welt predict
+	$(BIN)/welt apply --check
 	rm -rf build/netlist build/gds
 	$(MAKE) --no-print-directory views
 	signoff run $(CONFIG) -v
+	$(BIN)/welt compare --schematic
 	@$(MAKE) --no-print-directory pending
 
 clean:

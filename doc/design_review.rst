@@ -10,9 +10,10 @@ Design review
 ===============
 
 The plan of the regulator was reviewed before any design work. Each finding
-below changed the plan, and the fix shown is the one the plan now carries. The
-regulator is not built yet, so no finding is covered. An open status names the
-part of the work that adds the last test or run the finding needs. The parts
+below changed the plan, and the fix shown is the one the plan now carries. A
+finding is covered once its last test or run exists and passes. An open
+status names the part of the work that adds that test or run, or the figure
+that still misses. The parts
 follow in this order: power stage, device tables, loop model, optimiser,
 schematic with benches, full layout, own rule measurements, fault, corner
 crossings and charge pump.
@@ -41,8 +42,11 @@ The findings are listed in the table below.
        comparison case in Welt.
      - Loop and psrr testbenches over the locked grid. A Welt test repeats the
        Miller and current-buffer comparison at 50 uA and 100 pF.
-     - open: schematic with benches. The Welt comparison is in
-       tests/test_study.py (welt_method.rst, section 5.1).
+     - open: psrr_100k. On the schematic the loop testbench meets 45
+       degrees at all 100 points of the grid (48.4 degrees worst), but the
+       psrr testbench misses 30 dB at 50 uA (25.9 dB worst), because the
+       boost carries VIN ripple at rest (ldo.rst, section 5.2). The Welt
+       comparison is in tests/test_study.py (welt_method.rst, section 5.1).
    * - 2
      - At 10 mA about 110 kohm of divider source resistance and 0.4 pF of
        pair gate capacitance give a pole at 4 MHz to 9 MHz, inside the
@@ -54,9 +58,10 @@ The findings are listed in the table below.
        cancels the pole. The loop model includes both.
      - Loop testbench at 10 mA and every load capacitance. ``welt compare``
        at 10 mA.
-     - open: schematic with benches. The loop model holds the pole and the
-       zero, and tests/test_study.py asserts the margin at 10 mA with and
-       without Cff (welt_method.rst, section 5.2).
+     - covered. The loop testbench on the schematic has 76 to 116 degrees at
+       10 mA at every load capacitance and corner, and ``welt compare
+       --schematic`` holds Welt within 20 % there (welt_agreement.rst,
+       section 2). The extracted comparison follows the layout.
    * - 3
      - A load ramp from 0.1 mA to 10 mA in 100 ns needs about 1 pC of gate
        charge on Mo, or 16 uA to 40 uA in the first 9 ns, while the tail
@@ -70,10 +75,10 @@ The findings are listed in the table below.
        undershoot at 0 pF and 100 pF.
      - Step testbench at 0 pF and 100 pF. Welt's estimate compared with the
        step testbench at one point.
-     - open: schematic with benches. Welt's estimate exists and agrees with
+     - open: transient testbenches. Welt's estimate exists and agrees with
        an ngspice transient of a reduced regulator within 3 %
        (tests/test_transient.py). The starting design misses 80 mV at every
-       corner (155 mV to 331 mV), and the boost of the base circuit costs
+       corner (160 mV to 328 mV), and the boost of the base circuit costs
        PSRR at rest before it helps (welt_method.rst, section 5.4).
    * - 4
      - For the HV PMOS at L 0.5 um, gm/ID stays near 25.5 /V from 1e-4 to
@@ -101,9 +106,11 @@ The findings are listed in the table below.
        pair together with it.
      - Welt headroom test at both ss corners. Accuracy and dcload
        testbenches at both ss corners.
-     - open: schematic with benches. The loop model checks the headroom of
-       every stack at every corner with one VREF, with tests in
-       tests/test_predict.py and tests/test_loop.py.
+     - covered. With one VREF of 0.98 V the accuracy testbench keeps every
+       one of 40 mismatch samples in the window at both ss corners at 1.5 V
+       and 10 mA, and the dcload testbench gives 4.95 mV at ss_cold_min. Its
+       16.1 mV at ss_hot_min is the no-load miss of the load regulation row,
+       a different cause (ldo.rst, section 5.2).
    * - 6
      - Halving N in the sizing file shrinks MS, the mirror load and the tail
        by the same factor. The regulator stays balanced with twice the bias,
@@ -132,7 +139,7 @@ The findings are listed in the table below.
      - The soa testbench at 3.6 V, in DC and over the step and start-up
        transients, under row ``welt:soa`` and run by ``make test``
        (section 2, case 3).
-     - open: schematic with benches
+     - open: transient testbenches
    * - 8
      - A signoff run of the locked specification takes 380 to 420 testbench
        runs, where about 300 were assumed. Its 30 transients cost 20 to 300
@@ -146,8 +153,11 @@ The findings are listed in the table below.
        run time is recorded.
      - Timing of the first whole ``signoff run``, followed by the testbench
        and optimiser times each later issue records.
-     - open: schematic with benches. The first whole ``signoff run`` is
-       timed in ldo_pass.rst, section 5. The loop model is vectorised and
+     - open: transient testbenches. The whole ``signoff run`` with the
+       small-signal testbenches of the schematic takes 1 min 47 s on two
+       cores, and each testbench's CPU time per run is recorded (ldo.rst,
+       section 5). The first whole ``signoff run`` is timed in ldo_pass.rst,
+       section 5. The loop model is vectorised and
        takes about 0.1 s a design over the whole grid on 8 cores
        (welt_method.rst, section 7), a hundred times the plan's estimate.
    * - 9
@@ -158,7 +168,7 @@ The findings are listed in the table below.
      - minor
      - The startup testbench loads VOUT with a resistor of 1.2 V/iload.
      - Startup testbench at 0 pF and 100 pF.
-     - open: schematic with benches
+     - open: transient testbenches
    * - 10
      - The plan ran ``welt compare`` ahead of ``signoff run``. At that point
        report.json is absent or left from an earlier run, because signoff
@@ -168,7 +178,10 @@ The findings are listed in the table below.
        the extracted part after it, and it fails on a report that is missing
        or older than the GDS.
      - Tests of ``welt compare`` against a missing and a stale report.
-     - open: schematic with benches
+     - covered for the schematic part, which tests/test_compare.py holds to
+       a missing, foreign and stale report and which ``make test`` runs
+       after the sign-off run of the schematic. The extracted part follows
+       the layout.
    * - 11
      - The optimiser drives the width of Mo onto the headroom limit. Rounding
        to whole fingers after the run then violates that limit, and the
@@ -185,9 +198,9 @@ The findings are listed in the table below.
 ================
 
 A second review read the plan and the locked specification only, and nothing
-was simulated. The circuit parts each case concerns are not built, so none can
-be run yet. Each case is answered by a rule in the regulator's datasheet
-(ldo.rst, section 4). The pending list takes no new rows, so each case is
+was simulated. Each case is answered by a rule in the regulator's datasheet
+(ldo.rst, section 4). Of the runs those rules ask for, only the gate probe of
+case 1 is built so far. The pending list takes no new rows, so each case is
 carried there by the entry of the row it extends.
 
 The cases and their answers are listed in the table below.
@@ -212,10 +225,11 @@ The cases and their answers are listed in the table below.
        over the locked grid, and small load steps at every point of the loop
        grid fail on ringing that does not decay. Carried by
        ``ldo:spec:phase_margin*``.
-     - open: schematic with benches. The loop model breaks the loop at the
-       gate as well and finds the closed-loop poles. The starting design
-       misses 45 degrees at the gate at 76 of 180 points
-       (welt_method.rst, section 5.5).
+     - open: phase_margin_gate and the ring testbench. The gate probe is
+       built: on the schematic the loop opened at the gates of Mo and MS
+       misses 45 degrees at 31 of 100 points (34.2 degrees worst, ss_cold_min,
+       1 mA, 100 pF), and Welt's model misses at 98 of 180 (welt_method.rst,
+       section 5.5). The small load steps are not built.
    * - 2
      - At ff_cold_max with no load and 100 pF, VIN rises at 0.36 V/us while
        the gate of Mo is held low. Only Ib1 (about 3 uA) can lift about 4 pF
@@ -226,7 +240,7 @@ The cases and their answers are listed in the table below.
      - The startup testbench prints the peak of VOUT, and a project row
        holds it to at most 1.32 V. A fast turn-off of Mo at start-up is the
        circuit fix, still to be designed. Carried by ``ldo:spec:startup*``.
-     - open: schematic with benches
+     - open: transient testbenches
    * - 3
      - At 3.6 V and a step from 0.1 mA to 10 mA, the boost pulls about
        0.5 mA from the gate of Mo and a slow clamp lets the gate reach 0.1 V,
@@ -236,7 +250,7 @@ The cases and their answers are listed in the table below.
      - ``make test`` runs the soa testbench at ff_hot_max and ff_cold_max
        with 0 pF and 100 pF and fails on any device past \|VGS\| 3.3 V,
        \|VGD\| 3.3 V or \|VDS\| 3.6 V. Carried by ``welt:soa``.
-     - open: schematic with benches
+     - open: transient testbenches
    * - 4
      - VREF comes from the PLL's bias block, and the plan does not say what
        supplies that block. If it runs from VOUT, VREF and with it the target
@@ -246,4 +260,4 @@ The cases and their answers are listed in the table below.
      - The VREF port is specified as coming from a block supplied from VIN
        and valid while VOUT is 0 V. The startup testbench adds a case in
        which VREF rises after VIN. Carried by ``ldo:spec:startup*``.
-     - open: schematic with benches
+     - open: transient testbenches

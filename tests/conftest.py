@@ -22,7 +22,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
+def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, passives="typ"):
     """Run a bench deck on a netlist with the kit's models; figures by name.
 
     The deck's title line is kept and the models, temperature, parameters
@@ -36,6 +36,8 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None):
     head = [
         f".lib {models}/cornerMOShv.lib mos_{corner}",
         f".lib {models}/cornerMOSlv.lib mos_{corner}",
+        f".lib {models}/cornerRES.lib res_{passives}",
+        f".lib {models}/cornerCAP.lib cap_{passives}",
         f".temp {temp}",
         f".include {netlist}",
     ]
@@ -60,14 +62,24 @@ def printed_figures(output):
     return figures
 
 
-@pytest.fixture(scope="session")
-def schematic_netlist(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
+def netlist_of(cell, tmp_path_factory):
+    """Netlist of one cell of design/ldo, written by netlist.sh under an empty HOME."""
+    folder = tmp_path_factory.mktemp(cell)
     environment = dict(os.environ, HOME=str(tmp_path_factory.mktemp("home")))
-    result = subprocess.run(["bash", str(ROOT / "design/ldo/netlist.sh"), "ldo_pass", str(folder)],
+    result = subprocess.run(["bash", str(ROOT / "design/ldo/netlist.sh"), cell, str(folder)],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
-    return folder / "ldo_pass.spice"
+    return folder / f"{cell}.spice"
+
+
+@pytest.fixture(scope="session")
+def schematic_netlist(tmp_path_factory):
+    return netlist_of("ldo_pass", tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def regulator_netlist(tmp_path_factory):
+    return netlist_of("ldo", tmp_path_factory)
 
 
 # ----------------------------------------------------------------------------

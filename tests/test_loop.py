@@ -8,8 +8,8 @@ import warnings
 import numpy as np
 import pytest
 
-from conftest import BUILT
-from welt import loop, passives
+from conftest import BUILT, ROOT
+from welt import apply, loop, passives
 
 
 # Pass device fingers at the bottom of their range, too few for the top load
@@ -488,18 +488,25 @@ def test_divider_sets_the_output(description, op, values, point):
     assert at(op["vout_nominal"], point) == pytest.approx(description.fixed["vout"], abs=5e-3)
 
 
-def test_reference_current_is_vgs_over_r(description, model, corner, op, values, point):
-    """Ib1 R_bias equals the VGS of the reference diode at Ib1, looked up in the NMOS table."""
+def test_reference_current_is_delta_vgs_over_r(description, model, corner, op, values, point):
+    """Ib1 R_bias equals the VGS of the unit diode less that of the wide side, looked up in the NMOS table."""
     sizes = description.sizes
     r_bias = rhigh(values, sizes["bias_r_length"])
     ib1 = at(op["ib1"], point)
     table = model[corner.name][loop.NMOS]
-    # Diode: VDS follows VGS
-    vgs = 0.7
+    # Unit diode: VDS follows VGS
+    unit = 0.7
     for _ in range(6):
-        vgs = table.lookup(sizes["bias_l"], vgs, 0.0, id_w=ib1 / sizes["bias_w"])["vgs"]
-    assert ib1 * r_bias == pytest.approx(vgs, rel=1e-6)
-    assert 0.3 < vgs < 1.0
+        unit = table.lookup(sizes["bias_l"], unit, 0.0, id_w=ib1 / sizes["bias_w"])["vgs"]
+    # Wide side: source on the resistor, drain one PMOS diode below VIN
+    source = ib1 * r_bias
+    drain = max(corner.vdd - loop.MIRROR_VSG, 0.3) - source
+    wide = table.lookup(sizes["bias_l"], drain, source,
+                        id_w=ib1 / (sizes["bias_ratio"] * sizes["bias_w"]))["vgs"]
+    assert ib1 * r_bias == pytest.approx(unit - wide, rel=2e-3)
+    # weak inversion: about n Vt ln 8, with n between 1 and 2
+    thermal = loop.BOLTZMANN_OVER_Q * (corner.temp + 273.15)
+    assert thermal * np.log(sizes["bias_ratio"]) < unit - wide < 2 * thermal * np.log(sizes["bias_ratio"])
 
 
 def test_quiescent_current_returns_to_ground(description, op):
@@ -510,10 +517,9 @@ def test_quiescent_current_returns_to_ground(description, op):
     # its idle and middle currents, and the reference its branches.
     sizes, fixed = description.sizes, description.fixed
     idle = op["boost_idle"]
-    middle = sizes["boost_gain_p"] * idle
-    boost_out = sizes["boost_gain_n"] * middle
+    middle = op["boost_middle"]
     branches = ((op["mo_total"] - op["load"]) + op["sensed"] + op["tail_current"]
-                + 2 * op["buffer_current"] + 2 * boost_out + middle + idle
+                + 2 * op["buffer_current"] + op["boost_out"] + op["boost_held"] + middle + idle
                 + fixed["reference_branches"] * op["ib1"] + fixed["startup_rest"])
     np.testing.assert_allclose(op["iq"], branches, rtol=1e-6)
 
@@ -575,6 +581,115 @@ def test_pass_device_below_threshold_is_not_in_triode(hot_low):
     assert overdrive == pytest.approx(-0.38, abs=0.01)
     assert abs(at(mo["vds"], 0)) > thermal
     assert not bool(hot_low["mo_triode"][0, 0])
+
+
+# ----------------------------------------------------------------------------
+# Buffer bias from the replica
+# ----------------------------------------------------------------------------
+
+# Residual of the buffer source after the rounds of the solver, and the share
+# by which a copy may differ from the current its device carries after the
+# last round of the tail and sink solution
+SOURCE_TOLERANCE = 0.2e-3
+COPY_TOLERANCE = 1e-3
+
+
+def replica_length(sizes, fixed):
+    return sizes["bias_r_length"] * fixed["buffer_source_v"] / loop.REPLICA_DROP
+
+
+@pytest.fixture(scope="module")
+def heavy(description, model, corner):
+    """Operating point at tt_nom and 10 mA, where the tail and sinks sit lowest."""
+    return loop.operating_point(description.batch(), description.fixed, corner, model[corner.name], [10e-3])
+
+
+def test_replica_resistor_is_the_schematic_one(description, op, values, point):
+    """RX of the model has the length that the schematic mapping gives it."""
+    entry = apply.mapping(ROOT / "design/ldo/instances.toml")["ldo_buffer"]["RX"]
+    length = apply.evaluate(entry["l"], apply.sizes(ROOT / "design/ldo/welt.toml"))
+    assert length == pytest.approx(replica_length(description.sizes, description.fixed), rel=1e-12)
+    assert at(op["r_replica"], point) == pytest.approx(rhigh(values, length), rel=1e-12)
+
+
+def test_buffer_gate_is_the_replica_diode_on_rx(description, model, corner, op, values, point):
+    """The buffer gate is Ib1 RX plus the VGS of MCB at Ib1 with its source on RX."""
+    sizes, fixed = description.sizes, description.fixed
+    table = model[corner.name][loop.NMOS]
+    ib1 = at(op["ib1"], point)
+    drop = ib1 * rhigh(values, replica_length(sizes, fixed))
+    width = sizes["buffer_w"] / sizes["buffer_bias_ratio"]
+    vgs = 0.7
+    for _ in range(6):
+        vgs = table.lookup(sizes["buffer_l"], vgs, drop, id_w=ib1 / width)["vgs"]
+    assert at(op["buffergate"], point) == pytest.approx(drop + vgs, abs=VOLTAGE_TOLERANCE)
+    # near buffer_source_v at no load, where MC runs at the density of MCB
+    assert at(op["buffer_source"], 0) == pytest.approx(fixed["buffer_source_v"], abs=0.03)
+
+
+@pytest.mark.parametrize("name", ["op", "heavy"])
+def test_buffer_source_is_one_vgs_below_the_gate(description, model, corner, request, name):
+    """MC carries the buffer current with its gate on the replica and its source one VGS lower."""
+    state = request.getfixturevalue(name)
+    sizes = description.sizes
+    table = model[corner.name][loop.NMOS]
+    for k in range(state["load"].shape[1]):
+        source = at(state["buffer_source"], k)
+        found = table.lookup(sizes["buffer_l"], at(state["gate"], k) - source, source,
+                             id_w=at(state["buffer_current"], k) / sizes["buffer_w"])
+        assert source + found["vgs"] == pytest.approx(at(state["buffergate"], k), abs=SOURCE_TOLERANCE)
+
+
+def test_sinks_copy_at_their_own_drain_voltage(description, model, corner, heavy):
+    """At 10 mA the tail and the sinks sit well below the diode MN1 and carry less than their unit ratios."""
+    sizes = description.sizes
+    table = model[corner.name][loop.NMOS]
+    sensegate = at(heavy["devices"]["mn1"]["vgs"], 0)
+    nb = 0.6
+    for _ in range(6):
+        nb = table.lookup(sizes["bias_l"], nb, 0.0, id_w=at(heavy["ib1"], 0) / sizes["bias_w"])["vgs"]
+
+    def copied(width, length, vds, vgs):
+        return table.lookup(length, vds, 0.0, vgs=vgs)["id_w"] * width
+
+    node, source = at(heavy["tail"], 0), at(heavy["buffer_source"], 0)
+    tail = (copied(sizes["tail_units"] * sizes["unit_w"], sizes["unit_l"], node, sensegate)
+            + copied(sizes["tail_bias_ratio"] * sizes["bias_w"], sizes["bias_l"], node, nb))
+    buffer = (copied(sizes["buffer_units"] * sizes["unit_w"], sizes["unit_l"], source, sensegate)
+              + copied(sizes["buffer_bias_ratio"] * sizes["bias_w"], sizes["bias_l"], source, nb))
+    assert at(heavy["tail_current"], 0) == pytest.approx(tail, rel=COPY_TOLERANCE)
+    assert at(heavy["buffer_current"], 0) == pytest.approx(buffer, rel=COPY_TOLERANCE)
+
+    # unit ratios of the sensed current and of Ib1
+    sensed, ib1 = at(heavy["sensed"], 0), at(heavy["ib1"], 0)
+    ideal_tail = sizes["tail_units"] / sizes["sense_units"] * sensed + sizes["tail_bias_ratio"] * ib1
+    ideal_buffer = sizes["buffer_units"] / sizes["sense_units"] * sensed + sizes["buffer_bias_ratio"] * ib1
+    assert node < sensegate and source < sensegate
+    assert at(heavy["tail_current"], 0) < 0.97 * ideal_tail
+    assert at(heavy["buffer_current"], 0) < 0.95 * ideal_buffer
+
+
+def test_buffer_gates_sit_on_the_replica_node(op):
+    """MC and MC2 are driven from the buffer gate, which MCB and RX hold to ground."""
+    items = {name: nodes for kind, name, nodes, _ in loop.elements(op, np.zeros(op["vin"].shape))}
+    assert items["mc.gm"] == ("gate", "buffer", "buffergate", "buffer")
+    assert items["mc2.gm"] == ("diode", "buffer2", "buffergate", "buffer2")
+    assert items["mc.cgs"] == ("buffergate", "buffer")
+    assert items["mcb.gm"] == ("buffergate", "replica", "buffergate", "replica")
+    assert items["r_replica"] == ("replica", None)
+
+
+@pytest.mark.parametrize("compensation, valid", [("buffer", False), ("miller", True), ("none", True)])
+def test_replica_without_width_is_marked(description, model, corner, compensation, valid):
+    """A buffer bias ratio of zero leaves MCB without width; only the buffer compensation needs it."""
+    sizes = description.batch(buffer_bias_ratio=[0.0, 0.5])
+    fixed = dict(description.fixed, compensation=compensation)
+    state = loop.operating_point(sizes, fixed, corner, model[corner.name], description.grid.loads)
+    assert bool(state["valid"][0].all()) is valid
+    assert not state["bad"]["replica"][1].any()
+    result = loop.evaluate(description, sizes=sizes, model=model, compensation=compensation, step=False)
+    assert np.isfinite(result["pm_deg"][1]).any()
+    assert bool(np.isnan(result["pm_deg"][0]).all()) is not valid
 
 
 # ----------------------------------------------------------------------------

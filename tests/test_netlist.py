@@ -14,7 +14,7 @@ CELL = "ldo_pass"
 
 PORTS = ["VIN", "VG", "VOUT", "VSNS", "VSS"]
 DEVICES = {
-    "VOUT": {"nodes": ["VOUT", "VG", "VIN", "VIN"], "w": "2200u", "l": "0.5u", "ng": "1000", "m": "1"},
+    "VOUT": {"nodes": ["VOUT", "VG", "VIN", "VIN"], "w": "3080u", "l": "0.5u", "ng": "1400", "m": "1"},
     "VSNS": {"nodes": ["VSNS", "VG", "VIN", "VIN"], "w": "17.6u", "l": "0.5u", "ng": "8",    "m": "1"},
 }
 

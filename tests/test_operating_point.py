@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from welt import loop, ngspice
+from welt import loop, ngspice, passives
 
 
 # Points of the comparison
@@ -233,3 +233,86 @@ def test_tail_node_gives_back_the_reference(description, model):
                                   description.grid.loads)
         vgs = op["devices"]["ma2"]["vgs"]
         assert np.abs(op["tail"] + vgs - description.sizes["vref"]).max() < NODE_TOLERANCE, corner.name
+
+
+# ----------------------------------------------------------------------------
+# Buffer bias and tail against the schematic
+# ----------------------------------------------------------------------------
+
+# The tables hold 2 um fingers and MCB and MC have 20 um ones, which puts the
+# table's VGS up to 12 mV below the schematic's. The buffer source is the
+# difference of two such VGS, so most of that error cancels there.
+SCHEMATIC_CORNERS = ("tt_nom", "ss_cold_min")
+BUFFER_GATE_TOLERANCE = 20e-3
+BUFFER_SOURCE_TOLERANCE = 5e-3
+COPY_SHARE = 0.03
+
+BIAS = {
+    "buffergate":    "v(xdut.xcore.ib)",
+    "buffer_source": "v(xdut.xcore.xbuffer.buf)",
+    "tail_current":  ("@n.xdut.xcore.xamp.xmt.nsg13_hv_nmos[ids] + "
+                      "@n.xdut.xcore.xamp.xmt0.nsg13_hv_nmos[ids]"),
+    "buffer_current": ("@n.xdut.xcore.xbuffer.xmq.nsg13_hv_nmos[ids] + "
+                       "@n.xdut.xcore.xbuffer.xmq0.nsg13_hv_nmos[ids]"),
+}
+SCHEMATIC_POINTS = [pytest.param(corner, load, id=label(corner, load))
+                    for corner in SCHEMATIC_CORNERS for load in LOADS]
+
+
+@pytest.fixture(scope="module")
+def regulator(regulator_netlist):
+    return regulator_netlist
+
+
+def schematic_deck(corner, netlist, vref):
+    lines = [f"* welt buffer bias of the schematic at {corner.name}",
+             f".lib {ngspice.models()}/cornerMOShv.lib mos_{corner.process}",
+             *(f".lib {ngspice.models()}/{library}" for library in passives.libraries(corner)),
+             f".temp {corner.temp:g}",
+             f".include {netlist}",
+             f"vin vin 0 dc {corner.vdd:g}",
+             f"vref vref 0 dc {vref:.9g}",
+             "iload vout 0 dc 0",
+             "xdut vin vout vout vref 0 ldo",
+             ".nodeset v(vout) = 1.2",
+             ".options itl1=1000",
+             ".control",
+             "set num_threads=1"]
+    for k, load in enumerate(LOADS):
+        lines += [f"alter iload dc = {load:.9g}", "op"]
+        for name, vector in BIAS.items():
+            lines += [f"let {name}_{k} = {vector}", f"print {name}_{k}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def bias_points(description, model, regulator, tmp_path_factory):
+    found = {}
+    for corner in description.grid.corners:
+        if corner.name not in SCHEMATIC_CORNERS:
+            continue
+        op = loop.operating_point(description.batch(), description.fixed, corner, model[corner.name], LOADS)
+        output = ngspice.run(schematic_deck(corner, regulator, description.sizes["vref"]),
+                             tmp_path_factory.mktemp(corner.name), timeout=120)
+        printed = ngspice.figures(output, [f"{name}_{k}" for name in BIAS for k in range(len(LOADS))])
+        found[corner.name] = (op, {name: np.array([printed[f"{name}_{k}"] for k in range(len(LOADS))])
+                                   for name in BIAS})
+    assert sorted(found) == sorted(SCHEMATIC_CORNERS)
+    return found
+
+
+@pytest.mark.parametrize("corner, load", SCHEMATIC_POINTS)
+def test_buffer_bias_matches_the_schematic(bias_points, corner, load):
+    op, spice = bias_points[corner]
+    k = LOADS.index(load)
+    assert op["buffergate"][0, k] == pytest.approx(spice["buffergate"][k], abs=BUFFER_GATE_TOLERANCE)
+    assert op["buffer_source"][0, k] == pytest.approx(spice["buffer_source"][k], abs=BUFFER_SOURCE_TOLERANCE)
+
+
+@pytest.mark.parametrize("corner, load", SCHEMATIC_POINTS)
+def test_tail_and_sinks_match_the_schematic(bias_points, corner, load):
+    op, spice = bias_points[corner]
+    k = LOADS.index(load)
+    assert op["tail_current"][0, k] == pytest.approx(spice["tail_current"][k], rel=COPY_SHARE)
+    assert op["buffer_current"][0, k] == pytest.approx(spice["buffer_current"][k], rel=COPY_SHARE)

@@ -48,14 +48,14 @@ def row_of(rows, compensation, cc_pf):
 
 # compensation, Cc (pF), phase margin (degrees), PSRR at 100 kHz (dB)
 COMPARISON = [
-    ("buffer", 1.35, 26.8, 37.5),
-    ("buffer", 2.41, 46.1, 37.4),
-    ("buffer", 3.04, 55.5, 37.4),
-    ("buffer", 5.06, 74.5, 37.4),
-    ("miller", 1.35, 18.7, 28.2),
-    ("miller", 3.04, 38.3, 21.9),
-    ("miller", 3.76, 44.2, 20.2),
-    ("miller", 5.06, 52.5, 17.7),
+    ("buffer", 1.35, 33.1, 30.8),
+    ("buffer", 2.41, 54.5, 30.9),
+    ("buffer", 3.04, 64.2, 31.0),
+    ("buffer", 5.06, 81.6, 31.3),
+    ("miller", 1.35, 24.9, 24.5),
+    ("miller", 3.04, 46.2, 18.9),
+    ("miller", 3.76, 52.3, 17.2),
+    ("miller", 5.06, 60.2, 14.8),
 ]
 
 
@@ -74,14 +74,30 @@ def test_miller_trades_supply_rejection_for_margin(comparison, rows):
     assert any(meets(row) for row in comparison if row["compensation"] == "buffer")
 
 
+# Listed miss: with the replica bias of the buffer gate in the model the spread
+# over Cc is 0.56 dB (30.69 dB to 31.26 dB).
+@pytest.mark.xfail(strict=True, reason="buffer PSRR spreads 0.56 dB over Cc since the buffer gate is modelled")
 def test_buffer_rejection_does_not_depend_on_cc(comparison):
     psrr = [row["psrr_100k_db"] for row in comparison if row["compensation"] == "buffer"]
     assert max(psrr) - min(psrr) < 0.5
 
 
+def test_buffer_rejection_barely_moves_with_cc(comparison):
+    """The buffer's PSRR moves a tenth as much over Cc as Miller's does."""
+    spread = lambda kind: np.ptp([row["psrr_100k_db"] for row in comparison if row["compensation"] == kind])
+    assert spread("buffer") < 0.1 * spread("miller")
+
+
+# Listed miss: the model now finds a loop with 0.52 degrees at 0.15 pF.
+@pytest.mark.xfail(strict=True, reason="0.15 pF of Miller capacitance leaves 0.52 degrees, not an unstable loop")
 def test_smallest_miller_capacitor_has_no_stable_loop(comparison):
     row = row_of(comparison, "miller", 0.15)
     assert np.isnan(row["pm_deg"])
+
+
+def test_smallest_miller_capacitor_has_no_margin(comparison):
+    row = row_of(comparison, "miller", 0.15)
+    assert row["pm_deg"] == pytest.approx(0.52, abs=DEGREES)
 
 
 # ----------------------------------------------------------------------------
@@ -91,11 +107,11 @@ def test_smallest_miller_capacitor_has_no_stable_loop(comparison):
 # corner: pole without Cff (MHz), pole with Cff (MHz), zero (MHz),
 # least margin without and with Cff over the load capacitances (degrees)
 FEEDFORWARD = {
-    "tt_nom":      (1.89, 1.16, 2.46, 15.5, 82.3),
-    "ss_cold_min": (1.23, 0.74, 1.54, 13.7, 85.7),
-    "ss_hot_min":  (1.94, 1.14, 2.25, 22.3, 83.6),
-    "ff_hot_max":  (3.24, 2.05, 4.58, 18.2, 74.6),
-    "ff_cold_max": (2.05, 1.34, 3.13, 10.5, 75.0),
+    "tt_nom":      (1.916, 1.171, 2.459, 20.4, 83.4),
+    "ss_cold_min": (1.255, 0.754, 1.539, 17.1, 89.1),
+    "ss_hot_min":  (1.956, 1.144, 2.252, 25.5, 87.3),
+    "ff_hot_max":  (3.249, 2.057, 4.576, 22.2, 78.0),
+    "ff_cold_max": (2.083, 1.349, 3.128, 15.9, 76.4),
 }
 
 
@@ -124,17 +140,30 @@ def test_feedforward_capacitor_is_needed_at_the_top_load(feedforward, rows):
 def test_one_point_design(one_point):
     assert one_point["cc_side"] == pytest.approx(30e-6)
     assert one_point["cc"] == pytest.approx(1.35e-12, rel=RELATIVE)
-    assert one_point["pm_point"] == pytest.approx(45.3, abs=DEGREES)
-    assert one_point["pm_least"] == pytest.approx(19.8, abs=DEGREES)
-    assert one_point["where"] == ("ff_cold_max", 50e-6, 100e-12)
+    assert one_point["pm_point"] == pytest.approx(47.3, abs=DEGREES)
+    assert one_point["pm_least"] == pytest.approx(21.3, abs=DEGREES)
+    assert one_point["where"] == ("ff_hot_max", 50e-6, 100e-12)
 
 
+# Listed miss: at ss_cold_min the one-point design keeps 48.2 degrees at 50 uA.
+@pytest.mark.xfail(strict=True, reason="the one-point design keeps 48.2 degrees at ss_cold_min, 50 uA, 100 pF")
 def test_one_point_design_fails_at_light_load(one_point, description, rows):
     """It meets the margin at its own point and misses it at 50 uA in every corner."""
     margin = rows["phase_margin"].low
     light = list(description.grid.loads).index(50e-6)
     heavy = list(description.grid.cloads).index(100e-12)
     assert np.all(one_point["pm_deg"][:, light, heavy] < margin)
+
+
+def test_one_point_design_misses_at_light_load(one_point, description, rows):
+    """It meets the margin at its own point and misses it at 50 uA and 100 pF in four corners of five."""
+    margin = rows["phase_margin"].low
+    light = list(description.grid.loads).index(50e-6)
+    heavy = list(description.grid.cloads).index(100e-12)
+    tt = [corner.name for corner in description.grid.corners].index("tt_nom")
+    assert one_point["pm_point"] >= margin
+    assert np.sum(one_point["pm_deg"][:, light, heavy] < margin) == 4
+    assert one_point["pm_deg"][tt, light, heavy] < margin
 
 
 def test_one_point_study_needs_a_meeting_capacitor(description, model):
@@ -200,10 +229,10 @@ def test_design_without_bias_is_marked_not_raised(description, model):
 
 # idle ratio: idle (nA), phase margin (degrees), PSRR at 100 kHz (dB), undershoot at 100 pF (mV)
 BOOST = {
-    0.0003: (0.50, 55.5, 37.4, 229.7),
-    0.001:  (1.68, 55.6, 26.6, 228.6),
-    0.003:  (5.05, 60.0, 19.3, 221.8),
-    0.01:   (16.83, 85.0, 15.9, 207.7),
+    0.0003: (0.496, 64.2, 31.0, 232.9),
+    0.001:  (1.642, 65.8, 20.5, 231.7),
+    0.003:  (4.893, 78.9, 13.7, 224.8),
+    0.01:   (16.19, 116.7, 10.2, 210.7),
 }
 
 

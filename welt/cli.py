@@ -9,6 +9,9 @@ import sys
 import time
 from pathlib import Path
 
+from . import apply as schematic_sizes
+from . import bode as bode_plot
+from . import compare as agreement
 from . import design, loop, ngspice, passives, spec, study, tablecheck
 from . import predict as forecast
 from . import tables as table_module
@@ -181,6 +184,31 @@ def bench(args):
               f" {total:8.2f} {1e3 * total / row['designs']:14.1f}")
 
 
+def bode(args):
+    try:
+        description = design.read(args.design, args.limits)
+        corner = next((item for item in description.grid.corners if item.name == args.corner), None)
+        if corner is None:
+            raise SystemExit(f"welt: no corner {args.corner} in {args.design}")
+        model = loop.models([corner], args.tables)
+        for load, cload in args.point:
+            work = Path("build/bode") / f"{corner.name}_{load:g}_{cload:g}"
+            target, bench, welt = bode_plot.plot(description, model, args.netlist, corner, load, cload, args.out,
+                                                 work)
+            print(f"welt: wrote {target}: ngspice pm {bench['pm_deg']:.1f} deg, ugf {bench['ugf_hz']:.4g} Hz;"
+                  f" Welt pm {welt['pm_deg']:.1f} deg, ugf {welt['ugf_hz']:.4g} Hz")
+    except MODEL_ERRORS + (bode_plot.BodeError, ngspice.NgspiceError) as error:
+        raise SystemExit(f"welt: {error}")
+
+
+def _point(text):
+    try:
+        load, cload = (float(item) for item in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text} is not LOAD,CLOAD in A and F")
+    return load, cload
+
+
 def _description_arguments(parser):
     parser.add_argument("--design", type=Path, default=design.DESCRIPTION)
     parser.add_argument("--limits", type=Path, default=spec.LIMITS)
@@ -235,9 +263,25 @@ def main(argv=None):
     timing.add_argument("--workers", type=int, default=1)
     timing.set_defaults(run=bench)
 
+    curve = commands.add_parser("bode", help="loop gain of the schematic beside the prediction at grid points")
+    _description_arguments(curve)
+    curve.add_argument("--netlist", type=Path, default=Path("build/netlist/ldo.spice"))
+    curve.add_argument("--corner", default="tt_nom")
+    curve.add_argument("--point", type=_point, nargs="+", default=[(50e-6, 100e-12), (10e-3, 0.0)],
+                       metavar="LOAD,CLOAD")
+    curve.add_argument("--out", type=Path, default=Path("build/bode"))
+    curve.set_defaults(run=bode)
+
+    sizing = commands.add_parser("apply", help="write the sizes into the instances of the schematics")
+    schematic_sizes.configure(sizing)
+    sizing.set_defaults(run=schematic_sizes.command)
+
+    check = commands.add_parser("compare", help="hold the predicted loop to the loop bench of the sign-off run")
+    agreement.configure(check)
+    check.set_defaults(run=agreement.command)
+
     args = parser.parse_args(argv)
-    args.run(args)
-    return 0
+    return args.run(args) or 0
 
 
 if __name__ == "__main__":

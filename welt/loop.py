@@ -17,10 +17,16 @@ PSRR_FREQUENCIES = (1e5, 1e7)
 CHUNK = 40000
 GMIN = 1e-12
 TAIL_ROUNDS = 16
+BIAS_ROUNDS = 40
+BUFFER_ROUNDS = 6
+COPY_ROUNDS = 3
+MIRROR_VSG = 0.8
+# Ib1 times the reference resistor at tt_nom, from which the schematic sizes RX
+REPLICA_DROP = 0.066
 
 # Small-signal nodes; bias gates and ground are AC ground (None).
 NODES = ("vin", "out", "probe", "fb", "tail", "diode", "gate", "buffer", "buffer2",
-         "sense", "mirror", "sensegate", "boostin", "boostmid")
+         "sense", "mirror", "sensegate", "boostin", "boostmid", "buffergate", "replica")
 INDEX = {name: k for k, name in enumerate(NODES)}
 SOURCE_VIN = len(NODES)
 SOURCE_PROBE = len(NODES) + 1
@@ -40,8 +46,9 @@ TERMINALS = {
     "ma2":  (NMOS, ("gate", None, "tail", None)),
     "ma3":  (PMOS, ("diode", "diode", "vin", "vin")),
     "ma4":  (PMOS, ("gate", "diode", "vin", "vin")),
-    "mc":   (NMOS, ("gate", None, "buffer", None)),
-    "mc2":  (NMOS, ("diode", None, "buffer2", None)),
+    "mc":   (NMOS, ("gate", "buffergate", "buffer", None)),
+    "mc2":  (NMOS, ("diode", "buffergate", "buffer2", None)),
+    "mcb":  (NMOS, ("buffergate", "buffergate", "replica", None)),
     "mq":   (NMOS, ("buffer", "sensegate", None, None)),
     "mq2":  (NMOS, ("buffer2", "sensegate", None, None)),
     "mq0":  (NMOS, ("buffer", None, None, None)),
@@ -181,15 +188,23 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op["cb"] = full(_mim(values, s["cb_side"]))
     divider = vout / (r_top + r_bottom)
 
-    # Minimum bias: VGS over R reference
+    # Minimum bias: beta multiplier, a unit diode against bias_ratio units over R
     r_bias = _resistor(values, s["bias_r_length"])
-    ib1 = np.full(s["bias_w"].shape, 0.6) / r_bias
-    for _ in range(8):
-        reference = _diode(nmos, s["bias_w"], s["bias_l"], ib1)
-        ib1 = np.where(reference["valid"], reference["vgs"] / r_bias, ib1)
-    bad["bias"] = full(~reference["valid"])
+    wide = s["bias_ratio"] * s["bias_w"]
+    # the wide side's drain sits one PMOS diode below VIN
+    drain = np.maximum(vin - MIRROR_VSG, 0.3)
+    ib1 = np.full(np.broadcast_shapes(s["bias_w"].shape, np.shape(drain)), 1e-6)
+    for _ in range(BIAS_ROUNDS):
+        unit = _diode(nmos, s["bias_w"], s["bias_l"], ib1)
+        multiple = _mos(nmos, wide, s["bias_l"], np.maximum(drain - ib1 * r_bias, 0.03), ib1 * r_bias,
+                        current=ib1)
+        step = (unit["vgs"] - multiple["vgs"]) / r_bias
+        settled = unit["valid"] & multiple["valid"] & (step > 0)
+        ib1 = np.where(settled, np.sqrt(ib1 * np.where(step > 0, step, ib1)), ib1)
+    bad["bias"] = full(~settled | (np.abs(step / ib1 - 1) > 1e-3))
     ib1 = full(ib1)
     op["ib1"] = ib1
+    nb = _diode(nmos, s["bias_w"], s["bias_l"], ib1)["vgs"]
 
     # Pass device and sense device
     finger = fixed["pass_finger_w"]
@@ -208,16 +223,19 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
               divider=full(divider))
     op["mo_triode"] = full(np.abs(mo["vds"]) < np.maximum(mo["polarity"] * (mo["vgs"] - mo["vth"]), 0.0))
 
-    # Sense mirror
+    # Sense mirror: MN2 copies MN1 at its own drain voltage into the diode MV1
     w_sense = s["sense_units"] * s["unit_w"]
     mn1 = _diode(nmos, w_sense, s["unit_l"], sensed)
     sensegate = mn1["vgs"]
-    mv1 = _diode(pmos, s["mirror_w"], s["mirror_l"], sensed)
-    mirror = vout + mv1["vgs"]
+    copied = sensed
+    for _ in range(COPY_ROUNDS):
+        mv1 = _diode(pmos, s["mirror_w"], s["mirror_l"], copied)
+        mirror = vout + mv1["vgs"]
+        mn2 = _mos(nmos, w_sense, s["unit_l"], mirror, 0.0, vgs=sensegate)
+        copied = np.where(mn2["valid"] & (mn2["i"] > 0), mn2["i"], copied)
     mv2 = _mos(pmos, s["mirror_w"], s["mirror_l"], sensegate - vout, 0.0, current=sensed)
-    mn2 = _mos(nmos, w_sense, s["unit_l"], mirror, 0.0, current=sensed)
 
-    # Tail and buffer currents
+    # Tail and buffer currents at their unit ratios, a first estimate
     tail_fixed = s["tail_bias_ratio"] * ib1
     tail_adaptive = s["tail_units"] / s["sense_units"] * sensed
     tail = tail_fixed + tail_adaptive
@@ -228,51 +246,102 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
         buffer_adaptive = buffer_adaptive * 0.0
     buffer = buffer_fixed + buffer_adaptive
 
-    # Boost at rest
-    idle = s["boost_idle_ratio"] * ib1
-    boost_mid = s["boost_gain_p"] * idle
-    boost_out = s["boost_gain_n"] * boost_mid
-    mp1 = _diode(pmos, s["boost_in_w"], s["boost_in_l"], idle)
-    boostin = vin + mp1["vgs"]
-    mw1 = _diode(nmos, s["boost_out_w"], s["boost_out_l"], boost_mid)
-    boostmid = mw1["vgs"]
-    mp2 = _mos(pmos, s["boost_gain_p"] * s["boost_in_w"], s["boost_in_l"], boostmid - vin, 0.0,
-               current=boost_mid)
-    mw2 = _mos(nmos, s["boost_gain_n"] * s["boost_out_w"], s["boost_out_l"], gate, 0.0, current=boost_out)
+    # Boost at rest. MY0 copies the bias unit, MP2 copies MP1 and MW2 copies MW1, each at its own
+    # drain voltage, since in weak inversion a copy at a higher drain carries several times more.
     w_idle = s["boost_idle_ratio"] * s["bias_w"]
-    my0 = _mos(nmos, w_idle, s["bias_l"], boostin, 0.0, current=idle)
+    idle = s["boost_idle_ratio"] * ib1
+    for _ in range(COPY_ROUNDS):
+        mp1 = _diode(pmos, s["boost_in_w"], s["boost_in_l"], idle)
+        boostin = vin + mp1["vgs"]
+        my0 = _mos(nmos, w_idle, s["bias_l"], boostin, 0.0, vgs=nb)
+        idle = np.where(my0["valid"] & (my0["i"] > 0), my0["i"], idle)
+    mp1 = _diode(pmos, s["boost_in_w"], s["boost_in_l"], idle)
+    boost_mid = s["boost_gain_p"] * idle
+    for _ in range(COPY_ROUNDS):
+        mw1 = _diode(nmos, s["boost_out_w"], s["boost_out_l"], boost_mid)
+        mp2 = _mos(pmos, s["boost_gain_p"] * s["boost_in_w"], s["boost_in_l"], mw1["vgs"] - vin, 0.0,
+                   vgs=mp1["vgs"])
+        boost_mid = np.where(mp2["valid"] & (mp2["i"] > 0), mp2["i"], boost_mid)
+    mw1 = _diode(nmos, s["boost_out_w"], s["boost_out_l"], boost_mid)
+    mw2 = _mos(nmos, s["boost_gain_n"] * s["boost_out_w"], s["boost_out_l"], gate, 0.0, vgs=mw1["vgs"])
+    boost_out = np.where(mw2["valid"], mw2["i"], s["boost_gain_n"] * boost_mid)
+    # MWD holds the diode side at the rest current from a copy of the bias unit
+    w_held = s["boost_idle_ratio"] * s["boost_gain_p"] * s["boost_gain_n"] * s["bias_w"]
+    held = boost_out
 
     # Gate clamp: diode stack from VIN to the gate
     share = (gate - vin) / s["clamp_stack"]
     clamp = _mos(pmos, s["clamp_w"], s["clamp_l"], np.minimum(share, -0.026), 0.0, vgs=share)
     clamp_current = np.maximum(clamp["i"], 0.0)
 
-    # Mirror load and pair balance
+    # Buffer gate: the replica MCB of MC runs Ib1 over RX, sized for buffer_source_v at tt_nom
+    used = buffer > 0
+    ratio_buffer = s["buffer_bias_ratio"]
+    w_replica = np.where(used & (ratio_buffer > 0),
+                         s["buffer_w"] / np.where(ratio_buffer > 0, ratio_buffer, 1.0), 0.0)
+    x_length = s["bias_r_length"] * fixed["buffer_source_v"] / REPLICA_DROP
+    r_replica = _resistor(values, x_length)
+    drop = ib1 * r_replica
+    mcb = _diode(nmos, w_replica, s["buffer_l"], ib1, vsb=drop)
+    buffergate = drop + mcb["vgs"]
+    bad["replica"] = full(used & ~(ratio_buffer > 0))
+    op.update(r_replica=full(r_replica), c_replica=full(_resistor_cap(values, x_length)),
+              buffergate=full(buffergate))
+
+    # Mirror load, pair and buffer sources. The tail and the sinks copy MN1 and MB1 at the drain
+    # voltages that the pair and the replica set, so the three are solved in turn.
     w_load = s["load_fingers"] * finger
+    w_tail = s["tail_units"] * s["unit_w"]
+    w_tail_fixed = s["tail_bias_ratio"] * s["bias_w"]
+    w_sink = s["buffer_units"] * s["unit_w"] * used
+    w_sink_fixed = s["buffer_bias_ratio"] * s["bias_w"] * used
+    w_buffer = np.where(used, s["buffer_w"], 0.0)
+    vref = s["vref"]
+    node = np.full(shape, 0.2)
+    x = np.full(shape, fixed["buffer_source_v"])
     left = tail / 2
     start = -mo["vgs"]
-    for _ in range(4):
-        ma3 = _diode(pmos, w_load, fixed["pass_l"], left + buffer + boost_out, start=start, rounds=2)
-        start = np.where(ma3["valid"], -ma3["vgs"], start)
-        ma4 = _mos(pmos, w_load, fixed["pass_l"], gate - vin, 0.0, vgs=ma3["vgs"])
-        copy = ma4["i"] / np.where(ma3["i"] > 0, ma3["i"], 1.0)
-        left = (tail - copy * (buffer + boost_out) - clamp_current + buffer + boost_out) / (1 + copy)
-    right = tail - left
-    bad["balance"] = full((left <= 0) | (right <= 0))
-    left = np.clip(left, 1e-3 * tail, tail)
-    right = np.clip(right, 1e-3 * tail, tail)
-    diode = vin + ma3["vgs"]
-    op.update(tail_current=full(tail), buffer_current=full(buffer), left=full(left), right=full(right),
-              diode=full(diode), boost_idle=full(idle), clamp_current=full(clamp_current))
+    for step in range(COPY_ROUNDS):
+        if step:
+            mt = _mos(nmos, w_tail, s["unit_l"], np.maximum(node, 0.03), 0.0, vgs=sensegate)
+            mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, vgs=nb)
+            mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, vgs=sensegate)
+            mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
+            tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"], tail)
+            buffer = np.where(mq["valid"] & mq0["valid"], mq["i"] + mq0["i"], buffer)
 
-    # Pair and its tail node
-    vref = s["vref"]
-    # body effect feeds the tail node back into VGS, and each round removes about two thirds of the error
-    node = np.full(shape, 0.2)
-    for _ in range(TAIL_ROUNDS):
-        ma2 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(gate - node, 0.03), node, current=right)
-        node = np.where(ma2["valid"], vref - ma2["vgs"], node)
-        node = np.clip(node, 0.0, 1.2)
+        # Mirror load balance
+        for _ in range(4):
+            ma3 = _diode(pmos, w_load, fixed["pass_l"], left + buffer + held, start=start, rounds=2)
+            start = np.where(ma3["valid"], -ma3["vgs"], start)
+            ma4 = _mos(pmos, w_load, fixed["pass_l"], gate - vin, 0.0, vgs=ma3["vgs"])
+            copy = ma4["i"] / np.where(ma3["i"] > 0, ma3["i"], 1.0)
+            left = (tail - copy * (buffer + held) - clamp_current + buffer + boost_out) / (1 + copy)
+            mwd = _mos(nmos, w_held, s["bias_l"], np.maximum(vin + ma3["vgs"], 0.03), 0.0, vgs=nb)
+            held = np.where(mwd["valid"], mwd["i"], held)
+        right = tail - left
+        balanced = (left > 0) & (right > 0)
+        left = np.clip(left, 1e-3 * tail, tail)
+        right = np.clip(right, 1e-3 * tail, tail)
+        diode = vin + ma3["vgs"]
+
+        # Tail node: body effect feeds it back into VGS, and each round removes about two thirds of the error
+        for _ in range(TAIL_ROUNDS):
+            ma2 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(gate - node, 0.03), node, current=right)
+            node = np.clip(np.where(ma2["valid"], vref - ma2["vgs"], node), 0.0, 1.2)
+
+        # Buffer sources one VGS of MC below the buffer gate
+        for _ in range(BUFFER_ROUNDS):
+            mc = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(gate - x, 0.03), x, current=buffer)
+            x = np.where(mc["valid"] & used, np.clip(buffergate - mc["vgs"], 0.03, 1.2), x)
+
+    bad["balance"] = full(~balanced)
+    op.update(tail_current=full(tail), buffer_current=full(buffer), left=full(left), right=full(right),
+              diode=full(diode), boost_idle=full(idle), boost_middle=full(boost_mid),
+              boost_out=full(boost_out), boost_held=full(held), clamp_current=full(clamp_current),
+              buffer_source=full(x))
+
+    # Pair
     ma2 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(gate - node, 0.03), node, current=right)
     ma1 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(diode - node, 0.03), node, current=left)
     fb = node + ma1["vgs"]
@@ -280,24 +349,18 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op.update(tail=full(node), fb=full(fb), offset=full(offset), vout_dc=full(fb / beta))
 
     # Tail devices, buffer and sinks
-    w_tail_fixed = s["tail_bias_ratio"] * s["bias_w"]
-    mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, current=tail_fixed)
-    mt = _mos(nmos, s["tail_units"] * s["unit_w"], s["unit_l"], np.maximum(node, 0.03), 0.0,
-              current=tail_adaptive)
-    x = fixed["buffer_source_v"]
-    w_buffer = np.where(buffer > 0, s["buffer_w"], 0.0)
+    mt = _mos(nmos, w_tail, s["unit_l"], np.maximum(node, 0.03), 0.0, vgs=sensegate)
+    mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, vgs=nb)
     mc = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(gate - x, 0.03), x, current=buffer)
     mc2 = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(diode - x, 0.03), x, current=buffer)
-    w_sink = s["buffer_units"] * s["unit_w"] * (buffer > 0)
-    w_sink_fixed = s["buffer_bias_ratio"] * s["bias_w"] * (buffer > 0)
-    mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, current=buffer_adaptive)
-    mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, current=buffer_fixed)
-    mwd = _mos(nmos, s["boost_gain_n"] * s["boost_out_w"], s["boost_out_l"], diode, 0.0, current=boost_out)
+    mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, vgs=sensegate)
+    mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
+    mwd = _mos(nmos, w_held, s["bias_l"], diode, 0.0, vgs=nb)
 
     devices = {"mo": mo, "ms": ms, "mv1": mv1, "mv2": mv2, "mn1": mn1, "mn2": mn2, "mt": mt, "mt0": mt0,
                "ma1": ma1, "ma2": ma2, "ma3": ma3, "ma4": ma4, "mc": mc, "mc2": mc2, "mq": mq,
                "mq2": mq, "mq0": mq0, "mq02": mq0, "mp1": mp1, "mp2": mp2, "my0": my0, "mw1": mw1,
-               "mw2": mw2, "mwd": mwd}
+               "mw2": mw2, "mwd": mwd, "mcb": mcb}
     op["devices"] = {name: {key: (full(value) if isinstance(value, np.ndarray) else value)
                             for key, value in device.items()} for name, device in devices.items()}
     op["clamp"] = {"g": full(clamp["gm"] / s["clamp_stack"]),
@@ -352,7 +415,7 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
     if break_at not in ("sense", "gate"):
         raise DesignError(f"unknown loop break {break_at}")
     out = []
-    skip = {"mc", "mc2", "mq", "mq2", "mq0", "mq02"} if compensation != "buffer" else set()
+    skip = {"mc", "mc2", "mq", "mq2", "mq0", "mq02", "mcb"} if compensation != "buffer" else set()
     for name, (_, terminals) in TERMINALS.items():
         if name in skip:
             continue
@@ -376,6 +439,8 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
             ("c", "c_divider.fb", ("fb", None), op["c_top"] / 2 + op["c_bottom"] / 2),
             ("c", "cff", (top, "fb"), op["cff"]),
             ("c", "cb", ("out", "boostin"), op["cb"]),
+            ("g", "r_replica", ("replica", None), 1 / op["r_replica"]),
+            ("c", "c_replica", ("replica", None), op["c_replica"] / 2),
             ("c", "cload", ("out", None), np.broadcast_to(cload, np.shape(op["vin"])))]
     # a node whose devices carry no current would leave G singular, so each gets SPICE's gmin
     out += [("g", f"gmin.{node}", (node, None), np.full(np.shape(op["vin"]), GMIN)) for node in NODES]
@@ -383,8 +448,8 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
         out.append(("c", "cc", ("out", "buffer"), op["cc"]))
     else:
         # the buffer's nodes are left without devices, so they are tied down to keep G invertible
-        out += [("g", "unused.buffer", ("buffer", None), np.ones(np.shape(op["vin"]))),
-                ("g", "unused.buffer2", ("buffer2", None), np.ones(np.shape(op["vin"])))]
+        out += [("g", f"unused.{node}", (node, None), np.ones(np.shape(op["vin"])))
+                for node in ("buffer", "buffer2", "buffergate")]
         if compensation == "miller":
             out.append(("c", "cc", ("out", "gate"), op["cc"]))
     return out
@@ -620,7 +685,8 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
 def _expanded(op, expand):
     devices = {name: {key: (expand(value) if isinstance(value, np.ndarray) else value)
                       for key, value in device.items()} for name, device in op["devices"].items()}
-    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cff", "cb")}
+    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cff", "cb",
+                                              "r_replica", "c_replica")}
     return {"devices": devices, "clamp": {key: expand(value) for key, value in op["clamp"].items()}, **plain}
 
 

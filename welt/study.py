@@ -91,7 +91,9 @@ def boost_idle(description, model, corner="tt_nom", load=50e-6, cload=100e-12, r
     step = _index(np.asarray(description.grid.step_cloads, dtype=float), cload)
     result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=ratios), model=model)
     ratios = np.asarray(ratios, dtype=float)
-    return {"ratio": ratios, "idle_a": ratios * result["ib1"][:, c, 0], "pm_deg": result["pm_deg"][:, c, l, k],
+    # the rest current is the copy of the bias unit at its own drain, not the ratio times Ib1
+    idle = np.concatenate([block[c]["boost_idle"][:, l] for block in result["ops"]])
+    return {"ratio": ratios, "idle_a": idle, "pm_deg": result["pm_deg"][:, c, l, k],
             "pm_deg_gate": result["pm_deg_gate"][:, c, l, k], "psrr_100k_db": result["psrr_100k_db"][:, c, l, k],
             "undershoot_mv": result["undershoot_mv"][:, c, step]}
 

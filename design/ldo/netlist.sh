@@ -30,7 +30,9 @@ rm -f "$netlist"
 
 # Netlist
 # top_is_subckt wraps the top level in .subckt without the M-prefixed lvs_format device lines.
+# Symbols of the cells are found next to their schematics, so xschem runs there.
 status=0
+cd "$here"
 xschem -n -s -q -x -r \
     --rcfile "$rcfile" \
     --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -53,6 +55,6 @@ if [ "$status" -ne 0 ]; then
     exit 1
 fi
 
-# Drop the sch_path comment so the netlist holds no path of this machine.
-sed -i '/^\*\* sch_path:/d' "$netlist"
+# Drop the path comments so the netlist holds no path of this machine.
+sed -i '/^\*\* s[cy][hm]_path:/d' "$netlist"
 echo "$netlist"

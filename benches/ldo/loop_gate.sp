@@ -1,0 +1,55 @@
+* loop_gate.sp  Loop gain of the regulator opened at the gates of Mo and MS
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+
+.param vref = 0.98
+
+vin   vin  0 {vdd}
+vref  vref 0 {vref}
+iload vout 0 {iload}
+cload vout 0 {cload}
+
+* Tian's probe: vprobe in series from the amplifier output to the gates of Mo
+* and MS, iprobe into the gates. SENSE is tied to VOUT.
+vprobe pass gate dc 0 ac 1
+iprobe 0 pass dc 0 ac 0
+
+xdut vin vout vout vref 0 gate pass ldo_open
+.nodeset v(vout) = 1.2
+
+* The self-biased reference needs more Newton steps than the default at ff, 1.5 V.
+.options itl1=1000
+
+* ----------------------------------------------------------------------------
+* Measure
+* ----------------------------------------------------------------------------
+
+* The margin is the least over the first and the last downward crossing.
+.control
+set num_threads=1
+op
+ac dec 40 1 1g
+let voltage_gain = -v(gate)/v(pass)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 1 1g
+let current_gain = i(vprobe)/(1 - i(vprobe))
+let loop = (ac1.voltage_gain*current_gain - 1)/(ac1.voltage_gain + current_gain + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_first when loop_db=0 fall=1
+meas ac ugf_last when loop_db=0 fall=last
+meas ac phase_first find loop_deg at=ugf_first
+meas ac phase_last find loop_deg at=ugf_last
+meas ac gain_low find loop_db at=1
+let pm_deg = 180 + min(phase_first, phase_last)
+let ugf_hz = ugf_last
+let gain_db = gain_low
+print pm_deg
+print ugf_hz
+print gain_db
+.endc
+
+.end

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2
+*--------------------------------------------------------------------
+* ldo_clamp.sym
+* Gate clamp of Mo at VIN - 3.3 V
+*--------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+T {@symname} -40 -65 0 0 0.25 0.25 {}
+T {@name} -40 45 0 0 0.2 0.2 {}
+
+L 4 -40 -40 40 -40 {}
+L 4 -40 40 40 40 {}
+L 4 -40 -40 -40 40 {}
+L 4 40 -40 40 40 {}
+
+L 4 -60 -20 -40 -20 {}
+L 4 60 20 40 20 {}
+
+B 5 -62.5 -22.5 -57.5 -17.5 {name=VIN dir=inout}
+B 5 57.5 17.5 62.5 22.5 {name=GATE dir=inout}
+
+T {VIN} -35 -26 0 0 0.2 0.2 {}
+T {GATE} 35 14 0 1 0.2 0.2 {}

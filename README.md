@@ -9,12 +9,16 @@ charge-pump PLL. The block is drawn in xschem, laid out in KLayout Python on
 Welt's own device primitives, and signed off after extraction over the
 specification's corners.
 
-So far the power stage `ldo_pass` (pass device Mo with its sense device MS)
-is built and signed off. Welt builds its device tables (`welt tables`,
-described in doc/welt_tables.rst) and evaluates the regulator's loop over the
-whole load range for a starting design (`welt predict`, described in
-doc/welt_method.rst). Everything else of the regulator is listed in
-`signoff/pending`.
+The power stage `ldo_pass` (pass device Mo with its sense device MS) is laid
+out and signed off. The whole regulator is drawn in xschem with the sizes of
+Welt's starting design (`welt apply` writes them from design/ldo/welt.toml) and
+its schematic is benched by `signoff run` over the specification's corners.
+Welt builds its device tables (`welt tables`, described in
+doc/welt_tables.rst), evaluates the regulator's loop over the whole load range
+(`welt predict`, described in doc/welt_method.rst) and holds that prediction
+to the schematic's loop bench (`welt compare --schematic`, described in
+doc/welt_agreement.rst). The regulator's layout and everything else not met
+yet is listed in `signoff/pending`.
 
 ## 1. Commands
 
@@ -24,10 +28,12 @@ The commands below are used from the repository's root.
 |-------------|--------------|
 | `make`      | Builds every view from source (xschem netlists, KLayout GDS) and runs `signoff run signoff/ldo.toml` |
 | `make tables` | Builds the MOS device tables in build/tables with ngspice, one run per core |
-| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the starting design, rebuilds every view from source, runs the whole sign-off and prints `signoff/pending` |
+| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the starting design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
 | `.venv/bin/welt predict --plot doc/figures` | Figures of the design in design/ldo/welt.toml over the load grid, per corner, with every miss marked, and plots of phase margin and unity-gain frequency against load |
 | `.venv/bin/welt study` | Compensation, feed-forward, one-point and boost studies of doc/welt_method.rst, section 5 |
 | `.venv/bin/welt bench --workers N` | Run time of the loop model on one design and on 1,000 scattered designs |
+| `.venv/bin/welt apply [--check]` | Writes the sizes of design/ldo/welt.toml into the schematics through design/ldo/instances.toml; `--check` fails if a schematic differs |
+| `.venv/bin/welt compare --schematic` | Holds the predicted phase margin and unity-gain frequency to the loop bench of the last `signoff run`, point by point, and writes build/compare/schematic.csv |
 
 Each sets up a virtual environment in `.venv` with the Python packages of
 `pyproject.toml` on first use. CI runs `.ci/run`, which calls `make test`.
