@@ -27,7 +27,9 @@ design/ldo/welt.toml. ``welt predict`` prints the figures of that design per
 corner, marks every point that misses a limit and with ``--plot FOLDER``
 draws phase margin and unity-gain frequency against load.
 ``welt study`` prints the studies of section 5, and ``welt bench`` times the
-model (section 7).
+model (section 7). ``welt compare --schematic`` holds the model to the
+schematic's loop bench (welt_agreement.rst), and ``welt bode`` plots both
+loop gains at chosen grid points.
 
 2. Circuit description
 ======================
@@ -103,7 +105,7 @@ MA3, MA4                       9 pass fingers      9/1400 of 10 mA is 64 uA, aga
                                                    density of Mo.
 MA1, MA2                       200/1 um            Weak inversion at light load, and the VREF
                                                    window of design review finding 5.
-Tail, buffer sinks             10/8 and 4/8 of the Tail of 73 uA and buffer gm of 0.6 mS at
+Tail, buffer sinks             10/8 and 4/8 of the Tail of 68 uA and buffer gm of 0.53 mS at
                                sensed current      10 mA (tt).
 Ib1 reference                  20/1 um against     Ib1 of 1.13 uA (tt), 0.51 uA to 2.60 uA over
                                eight units over    the corners. It runs at 1.5 V and -40 C,

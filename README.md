@@ -33,6 +33,7 @@ The commands below are used from the repository's root.
 | `.venv/bin/welt study` | Compensation, feed-forward, one-point and boost studies of doc/welt_method.rst, section 5 |
 | `.venv/bin/welt bench --workers N` | Run time of the loop model on one design and on 1,000 scattered designs |
 | `.venv/bin/welt apply [--check]` | Writes the sizes of design/ldo/welt.toml into the schematics through design/ldo/instances.toml; `--check` fails if a schematic differs |
+| `.venv/bin/welt bode --out doc/figures` | Loop gain of the schematic (ngspice on build/netlist/ldo.spice) beside Welt's prediction at tt_nom, 50 uA with 100 pF and 10 mA with no load capacitance |
 | `.venv/bin/welt compare --schematic` | Holds the predicted phase margin and unity-gain frequency to the loop bench of the last `signoff run`, point by point, and writes build/compare/schematic.csv |
 
 Each sets up a virtual environment in `.venv` with the Python packages of
