@@ -75,7 +75,7 @@ build/netlist/%.spice: $(SHEETS) design/ldo/netlist.sh
 # amplifier output, for the bench that opens the loop there
 $(OPEN): build/netlist/ldo.spice
 	sed -e 's/^\.subckt ldo VIN VOUT SENSE VREF VSS$$/.subckt ldo_open VIN VOUT SENSE VREF VSS GATE PASS/' \
-	    -e 's/^\.ends ldo$$/.ends ldo_open/' -e 's/^xpass VIN GATE /xpass VIN PASS /' $< > $@
+	    -e 's/^xpass VIN GATE /xpass VIN PASS /' $< > $@
 	grep -q '^xpass VIN PASS ' $@ && grep -q '^\.subckt ldo_open ' $@
 
 build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed

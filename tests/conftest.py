@@ -22,7 +22,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, passives="typ"):
+def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, libraries=()):
     """Run a bench deck on a netlist with the kit's models; figures by name.
 
     The deck's title line is kept and the models, temperature, parameters
@@ -36,8 +36,7 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, passives
     head = [
         f".lib {models}/cornerMOShv.lib mos_{corner}",
         f".lib {models}/cornerMOSlv.lib mos_{corner}",
-        f".lib {models}/cornerRES.lib res_{passives}",
-        f".lib {models}/cornerCAP.lib cap_{passives}",
+        *(f".lib {models}/{library}" for library in libraries),
         f".temp {temp}",
         f".include {netlist}",
     ]

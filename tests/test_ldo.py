@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, run_bench
-from welt import loop
+from welt import loop, passives
 
 BENCHES = ROOT / "benches/ldo"
 SCHEMATICS = ROOT / "design/ldo"
@@ -104,7 +104,7 @@ def corner_of(description, name):
 
 def simulate(deck, netlist, folder, corner, params):
     return run_bench(BENCHES / deck, netlist, folder, corner=corner.process, temp=corner.temp,
-                     params={"vdd": corner.vdd, **params}, passives=corner.res or "typ")
+                     params={"vdd": corner.vdd, **params}, libraries=passives.libraries(corner))
 
 
 @pytest.mark.parametrize("name, vdd", [("tt_nom", 3.6), ("ss_hot_min", 1.5), ("ff_hot_max", 3.6)])

@@ -595,7 +595,7 @@ COPY_TOLERANCE = 1e-3
 
 
 def replica_length(sizes, fixed):
-    return sizes["bias_r_length"] * fixed["buffer_source_v"] / loop.REPLICA_DROP
+    return sizes["bias_r_length"] * fixed["buffer_source_v"] / fixed["replica_drop"]
 
 
 @pytest.fixture(scope="module")

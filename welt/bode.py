@@ -6,10 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, ngspice
+from . import loop, ngspice, passives
 
 DECK = Path("benches/ldo/loop.sp")
-COLUMNS = 3
 
 
 class BodeError(RuntimeError):
@@ -24,11 +23,9 @@ def deck(bench, netlist, corner, load, cload):
     """The loop bench with the kit's models of one corner, writing its curve."""
     lines = Path(bench).read_text().splitlines()
     models = ngspice.models()
-    passives = corner.res or "typ"
     head = [f".lib {models}/cornerMOShv.lib mos_{corner.process}",
             f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-            f".lib {models}/cornerRES.lib res_{passives}",
-            f".lib {models}/cornerCAP.lib cap_{passives}",
+            *(f".lib {models}/{library}" for library in passives.libraries(corner)),
             f".temp {corner.temp:g}",
             f".include {Path(netlist).resolve()}",
             f".param vdd = {corner.vdd:g} iload = {load:.6g} cload = {cload:.6g}"]
@@ -47,10 +44,13 @@ def simulated(netlist, corner, load, cload, folder, bench=DECK):
     path = folder / "bode.txt"
     if not path.is_file():
         raise BodeError(f"ngspice wrote no curve in {folder}")
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] < 2 * COLUMNS - 2 or data.shape[0] < 10:
-        raise BodeError(f"{path} holds no curve of three columns")
-    # wrdata repeats the frequency before every vector
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BodeError(f"{path} is garbled ({error})")
+    # wrdata writes the frequency before each of the two vectors
+    if data.shape[1] != 4 or data.shape[0] < 10 or not np.array_equal(data[:, 0], data[:, 2]):
+        raise BodeError(f"{path} holds no curve of frequency, magnitude and phase")
     frequency, magnitude, phase = data[:, 0], data[:, 1], data[:, 3]
     return frequency, magnitude, phase, figures
 

@@ -67,6 +67,7 @@ FIXED = {
     "pass_finger_w":    ("m",  1e-6,    10e-6),
     "pass_l":           ("m",  0.4e-6,  2e-6),
     "buffer_source_v":  ("V",  0.05,    0.6),
+    "replica_drop":     ("V",  0.01,    0.6),
     "reference_branches": ("", 1,       4),
     "startup_rest":     ("A",  0,       2e-6),
     "saturation_margin": ("V", 0,       0.3),

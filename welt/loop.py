@@ -21,8 +21,6 @@ BIAS_ROUNDS = 40
 BUFFER_ROUNDS = 6
 COPY_ROUNDS = 3
 MIRROR_VSG = 0.8
-# Ib1 times the reference resistor at tt_nom, from which the schematic sizes RX
-REPLICA_DROP = 0.066
 
 # Small-signal nodes; bias gates and ground are AC ground (None).
 NODES = ("vin", "out", "probe", "fb", "tail", "diode", "gate", "buffer", "buffer2",
@@ -279,7 +277,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     ratio_buffer = s["buffer_bias_ratio"]
     w_replica = np.where(used & (ratio_buffer > 0),
                          s["buffer_w"] / np.where(ratio_buffer > 0, ratio_buffer, 1.0), 0.0)
-    x_length = s["bias_r_length"] * fixed["buffer_source_v"] / REPLICA_DROP
+    x_length = s["bias_r_length"] * fixed["buffer_source_v"] / fixed["replica_drop"]
     r_replica = _resistor(values, x_length)
     drop = ib1 * r_replica
     mcb = _diode(nmos, w_replica, s["buffer_l"], ib1, vsb=drop)
