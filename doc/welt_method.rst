@@ -207,6 +207,11 @@ constant of its mirror node, and the clamp conducts through its diode curve.
 The estimate also reports the largest gate drive of Mo (VIN less the gate
 voltage).
 
+The estimate sits above the small-signal model in the package.
+``transient.evaluate`` adds its figures to those of ``loop.evaluate``, whose
+module does not import the ramp, and leaves them undecided (NaN) when the
+ramp is not asked for (``welt predict --no-step``).
+
 3.6 Quiescent current
 ---------------------
 

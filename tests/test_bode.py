@@ -72,7 +72,7 @@ def test_model_curve_gives_the_margins_of_the_grid(description, model, name, loa
     """The plotted prediction is the loop of welt.loop.evaluate at that point."""
     corner = corner_of(description, name)
     _, _, figures = bode.predicted(description, model, corner, load, cload, loop.FREQUENCIES)
-    result = loop.evaluate(description, model=model, step=False)
+    result = loop.evaluate(description, model=model)
     c = [item.name for item in description.grid.corners].index(name)
     l = list(description.grid.loads).index(load)
     k = list(description.grid.cloads).index(cload)

@@ -687,7 +687,7 @@ def test_replica_without_width_is_marked(description, model, corner, compensatio
     state = loop.operating_point(sizes, fixed, corner, model[corner.name], description.grid.loads)
     assert bool(state["valid"][0].all()) is valid
     assert not state["bad"]["replica"][1].any()
-    result = loop.evaluate(description, sizes=sizes, model=model, compensation=compensation, step=False)
+    result = loop.evaluate(description, sizes=sizes, model=model, compensation=compensation)
     assert np.isfinite(result["pm_deg"][1]).any()
     assert bool(np.isnan(result["pm_deg"][0]).all()) is not valid
 
@@ -762,7 +762,7 @@ def batches(description, model):
     designs = [description.batch(mo_fingers=FEW_FINGERS),
                description.batch(),
                description.batch(pair_w=100e-6, cff_side=20e-6, tail_units=14)]
-    run = lambda sizes: loop.evaluate(description, sizes, model, step=False)
+    run = lambda sizes: loop.evaluate(description, sizes, model)
     forward = run(joined(*designs))
     rotated = run(joined(designs[2], designs[0], designs[1]))
     alone = [run(sizes) for sizes in designs]

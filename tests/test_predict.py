@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import BUILT, DESCRIPTION, LIMITS
-from welt import cli, design, loop, passives, predict, tables
+from welt import cli, design, loop, passives, predict, tables, transient
 
 
 # Offset of a point just past or just inside a limit, in the figure's unit
@@ -332,8 +332,8 @@ def starved(description, model):
     """A batch of the few-finger pass device and the starting design, and the latter alone."""
     assert description.sizes["mo_fingers"] != FEW_FINGERS
     sizes = description.batch(mo_fingers=[FEW_FINGERS, description.sizes["mo_fingers"]])
-    both = loop.evaluate(description, sizes, model, step=False)
-    alone = loop.evaluate(description, description.batch(), model, step=False)
+    both = transient.evaluate(description, sizes, model, step=False)
+    alone = transient.evaluate(description, description.batch(), model, step=False)
     return both, alone
 
 
@@ -401,7 +401,7 @@ def bias_starved(description, model):
     valid = np.stack([loop.operating_point(sizes, dict(description.fixed), corner, model[corner.name],
                                            np.zeros(supplies.size), vin=supplies[None, :])["valid"][0]
                       for corner in description.grid.corners])
-    return loop.evaluate(description, sizes, model, step=False), valid
+    return loop.evaluate(description, sizes, model), valid
 
 
 def test_starved_bias_leaves_the_table(bias_starved):

@@ -207,8 +207,8 @@ def test_scattered_designs_keep_ranges_and_lengths(description):
 
 def test_forked_workers_give_the_same_figures(description, model):
     sizes = study.scattered(description, 30, seed=5)
-    alone = loop.evaluate(description, sizes=sizes, model=model, step=False)
-    shared = loop.evaluate(description, sizes=sizes, model=model, step=False, workers=2)
+    alone = loop.evaluate(description, sizes=sizes, model=model)
+    shared = loop.evaluate(description, sizes=sizes, model=model, workers=2)
     assert shared["ops"] is None
     for key in ("pm_deg", "ugf_hz", "psrr_100k_db", "iq_ua", "valid"):
         assert np.array_equal(alone[key], shared[key], equal_nan=True), key
@@ -217,7 +217,7 @@ def test_forked_workers_give_the_same_figures(description, model):
 def test_design_without_bias_is_marked_not_raised(description, model):
     """A reference length off the tables zeroes every bias branch; the matrices stay solvable."""
     sizes = description.batch(bias_l=[description.sizes["bias_l"], 0.85e-6], boost_idle_ratio=0)
-    result = loop.evaluate(description, sizes=sizes, model=model, step=False)
+    result = loop.evaluate(description, sizes=sizes, model=model)
     assert np.isfinite(result["pm_deg"][0]).any()
     assert not result["valid"][1].any()
     assert np.isnan(result["pm_deg"][1]).all()

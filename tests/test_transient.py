@@ -2,11 +2,13 @@
 # test_transient.py  Undershoot estimate against ngspice and hand figures
 # ============================================================================
 
+import ast
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from conftest import printed_figures as figures
 from welt import design, loop, ngspice, tables, transient
 
@@ -309,3 +311,36 @@ def test_cff_loads_the_output(description, model, fixed):
     result = transient.undershoot(single, single.batch(cff_side=[0.0, 40e-6]), model, fixed)
     fall = result["undershoot_mv"][:, 0, 0]
     assert abs(fall[1] - fall[0]) > 0.1
+
+
+# ----------------------------------------------------------------------------
+# Above the loop model
+# ----------------------------------------------------------------------------
+
+def test_evaluate_adds_the_ramp_to_the_loop_figures(description, model, fixed):
+    """The ramp figures of evaluate are those of undershoot, and the rest those of the loop model."""
+    single = at_corner(description)
+    sizes = single.batch()
+    both = transient.evaluate(single, sizes, model)
+    np.testing.assert_array_equal(both["undershoot_mv"], transient.undershoot(single, sizes, model, fixed)["undershoot_mv"])
+    alone = loop.evaluate(single, sizes, model)
+    for key in ("pm_deg", "pm_deg_gate", "psrr_100k_db", "iq_ua", "load_reg_mv"):
+        np.testing.assert_array_equal(both[key], alone[key], err_msg=key)
+
+
+def test_evaluate_without_the_ramp_leaves_it_undecided(description, model):
+    single = at_corner(description)
+    result = transient.evaluate(single, single.batch(), model, step=False)
+    for key in ("undershoot_mv", "gate_drive_v", "boost_peak_ua"):
+        assert result[key].shape == (1, 1, len(single.grid.step_cloads))
+        assert np.isnan(result[key]).all(), key
+
+
+def test_loop_model_does_not_import_the_ramp():
+    """The small-signal model stays below the ramp estimate, which imports it."""
+    tree = ast.parse((ROOT / "welt/loop.py").read_text())
+    names = set()
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Import, ast.ImportFrom)):
+            names |= {alias.name for alias in node.names} | {getattr(node, "module", None) or ""}
+    assert not [name for name in names if "transient" in name.split(".")]

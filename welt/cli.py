@@ -12,7 +12,7 @@ from pathlib import Path
 from . import apply as schematic_sizes
 from . import bode as bode_plot
 from . import compare as agreement
-from . import design, loop, ngspice, passives, spec, study, tablecheck
+from . import design, loop, ngspice, passives, spec, study, tablecheck, transient
 from . import predict as forecast
 from . import tables as table_module
 from .layout import primitives
@@ -110,7 +110,7 @@ def predict(args):
     try:
         description = design.read(args.design, args.limits)
         rows = spec.rows(args.limits)
-        result = loop.evaluate(description, folder=args.tables, step=not args.no_step)
+        result = transient.evaluate(description, folder=args.tables, step=not args.no_step)
         outcomes = forecast.judge(result, description, rows)
     except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")

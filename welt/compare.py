@@ -376,7 +376,7 @@ def command(args, prediction=None):
         bench, points = row_grid(args.limits)
         measured = read_signoff(args.report, args.netlist, bench, points)
         if prediction is None:
-            prediction = loop.evaluate(description, folder=args.tables, step=False)
+            prediction = loop.evaluate(description, folder=args.tables)
         welt_pm, welt_ugf = predicted(description, points, prediction)
         open_keys = pending_keys(args.pending)
     except (CompareError, design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:

@@ -577,7 +577,7 @@ def damping(conductance, capacitance, highest=1e9):
 # ----------------------------------------------------------------------------
 
 def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, frequencies=FREQUENCIES,
-             compensation=None, step=True, workers=1):
+             compensation=None, workers=1):
     """Figures of a batch of designs over the grid; arrays lead with (designs, corners).
 
     With more than one worker the blocks of designs go to forked processes,
@@ -607,12 +607,6 @@ def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, frequenc
         ops = [part["ops"] for part in parts]
     result = {key: np.concatenate([part[key] for part in parts]) for key in parts[0] if key != "ops"}
     result["ops"] = ops
-    if step:
-        from . import transient
-        result.update(transient.undershoot(description, sizes, model, fixed))
-    else:
-        blank = np.full((designs, len(grid.corners), len(grid.step_cloads)), np.nan)
-        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), boost_peak_ua=blank.copy())
     return result
 
 

@@ -40,7 +40,7 @@ def miller_versus_buffer(description, model, corner="tt_nom", load=50e-6, cload=
     rows = []
     for compensation in ("buffer", "miller"):
         result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model,
-                               compensation=compensation, step=False)
+                               compensation=compensation)
         for j, side in enumerate(sides):
             rows.append({"compensation": compensation, "cc_side": side,
                          "pm_deg": result["pm_deg"][j, c, l, k],
@@ -56,7 +56,7 @@ def feedforward(description, model, load=10e-3):
     """Phase margin at one load without and with the feed-forward capacitor."""
     l = _index(description.grid.loads, load)
     sides = np.array([0.0, description.sizes["cff_side"]])
-    result = loop.evaluate(description, sizes=description.batch(cff_side=sides), model=model, step=False)
+    result = loop.evaluate(description, sizes=description.batch(cff_side=sides), model=model)
     return {"cff_side": sides, "pm_deg": result["pm_deg"][:, :, l, :],
             "fb_pole_hz": result["fb_pole_hz"][:, :, l], "ff_zero_hz": result["ff_zero_hz"][:, :, l]}
 
@@ -66,7 +66,7 @@ def one_point(description, model, corner="tt_nom", load=10e-3, cload=100e-12, si
     c = _corner(description, corner)
     l = _index(description.grid.loads, load)
     k = _index(description.grid.cloads, cload)
-    result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model, step=False)
+    result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model)
     at_point = result["pm_deg"][:, c, l, k]
     meeting = np.flatnonzero(at_point >= MARGIN)
     if meeting.size == 0:
@@ -89,7 +89,7 @@ def boost_idle(description, model, corner="tt_nom", load=50e-6, cload=100e-12, r
     l = _index(description.grid.loads, load)
     k = _index(description.grid.cloads, cload)
     step = _index(np.asarray(description.grid.step_cloads, dtype=float), cload)
-    result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=ratios), model=model)
+    result = transient.evaluate(description, sizes=description.batch(boost_idle_ratio=ratios), model=model)
     ratios = np.asarray(ratios, dtype=float)
     # the rest current is the copy of the bias unit at its own drain, not the ratio times Ib1
     idle = np.concatenate([block[c]["boost_idle"][:, l] for block in result["ops"]])
@@ -127,7 +127,7 @@ def benchmark(description, model, count=1000, seed=1, workers=1, clock=time.perf
     timed = {}
     for label, sizes, processes in (("one", single, 1), ("batch", batch, workers)):
         started = clock()
-        result = loop.evaluate(description, sizes=sizes, model=model, step=False, workers=processes)
+        result = loop.evaluate(description, sizes=sizes, model=model, workers=processes)
         middle = clock()
         ramp = transient.undershoot(description, sizes, model, dict(description.fixed,
                                                                     compensation=description.compensation))

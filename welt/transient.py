@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from . import loop
+from . import loop, tables
 
 STEP = 0.1e-9
 STOP = 1.0e-6
@@ -52,6 +52,21 @@ def _diode_curve(table, width, length, count=1):
     found = table.lookup_many(lengths.ravel(), p * share.ravel(), 0.0, vgs=p * share.ravel())
     current = np.nan_to_num(p * found["id_w"].reshape(share.shape), nan=0.0)
     return np.maximum(current, 0.0) * width[:, None]
+
+
+def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, step=True, **options):
+    """Figures of loop.evaluate and of the load ramp; the ramp's are NaN without step."""
+    sizes = description.batch() if sizes is None else sizes
+    model = model or loop.models(description.grid.corners, folder)
+    result = loop.evaluate(description, sizes, model, **options)
+    if step:
+        fixed = dict(description.fixed, compensation=options.get("compensation") or description.compensation)
+        result.update(undershoot(description, sizes, model, fixed))
+    else:
+        designs = next(iter(sizes.values())).size
+        blank = np.full((designs, len(description.grid.corners), len(description.grid.step_cloads)), np.nan)
+        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), boost_peak_ua=blank.copy())
+    return result
 
 
 def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
