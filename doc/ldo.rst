@@ -217,32 +217,87 @@ as well.
 ---------------
 
 The testbenches of the small-signal and DC rows are listed in the table
-below. Each instantiates the cell by name and drives VIN from ``{vdd}``,
-VREF from an ideal 0.98 V source and the load from an ideal current source,
-with SENSE tied to VOUT except where the loop is opened there. Each deck
-sets ``.nodeset v(vout) = 1.2`` and ``itl1=1000``, because the operating
-point of the self-biased reference needs more Newton steps than the default
-at ff and 1.5 V. The CPU time is that of one ngspice run, measured with
-``/usr/bin/time`` on the run folders of the sign-off run of section 5.2 at
-tt_nom, three runs each.
+below. Each instantiates the cell by name and drives VIN to ``{vdd}``, VREF
+from an ideal 0.98 V source and the load from an ideal current source, with
+SENSE tied to VOUT except where the loop is opened there. How each finds its
+operating point is described after the table. The CPU time is that of one
+ngspice run, measured with ``/usr/bin/time`` on the run folders of the
+``signoff sim`` runs of 24 December 2026 listed below, at tt_nom, three runs
+each.
 
 =========  ===========================================  =================================  ===========
 Bench      Analysis                                     Figures                            CPU per run
 =========  ===========================================  =================================  ===========
-loop       operating point, two AC sweeps of 1 Hz to    pm_deg, ugf_hz, gain_db            0.2 s
+loop       operating point, two AC sweeps of 1 Hz to    pm_deg, ugf_hz, gain_db            1.2 s
            1 GHz at 40 points a decade, Tian's probe
            between VOUT and SENSE
-loop_gate  as loop, probe between GATE and PASS of      pm_deg, ugf_hz, gain_db            0.2 s
+loop_gate  as loop, probe between GATE and PASS of      pm_deg, ugf_hz, gain_db            1.3 s to 1.8 s
            ``ldo_open``
-psrr       AC of 1 kHz to 100 MHz at 20 points a        psrr_100k_db, psrr_10m_db          0.2 s
+psrr       AC of 1 kHz to 100 MHz at 20 points a        psrr_100k_db, psrr_10m_db          0.9 s to 1.8 s
            decade from VIN
-iq         operating point at no load                   iq_ua, vout_v                      0.2 s
-dcload     DC sweep of the load, 0 to 10 mA in 50 uA    load_reg_mv                        0.2 s to 0.3 s
-dcline     DC sweep of VIN, 1.5 V to 3.6 V in 10 mV,    line_reg_mv_per_v                  0.2 s
+iq         DC path of VIN from 3.6 V to the supply in   iq_ua, vout_v                      0.3 s (1.5 V) to
+           40 steps at no load                                                             1.2 s (3.6 V)
+dcload     DC path of VIN from 3.6 V to the supply at   load_reg_mv                        1.0 s to 1.3 s
+           10 mA, then the load from 10 mA to 0 in
+           50 uA
+dcline     DC sweep of VIN, 3.6 V to 1.5 V in 10 mV,    line_reg_mv_per_v                  0.9 s to 1.2 s
            at 10 mA
-accuracy   operating point at 1.5 V and 10 mA, one      in_window, vout_v                  0.4 s to 0.5 s
-           mismatch sample a run
+accuracy   DC path of VIN from 3.6 V to 1.5 V in 40     in_window, vout_v                  0.5 s to 0.6 s
+           steps at 10 mA, one mismatch sample a run
 =========  ===========================================  =================================  ===========
+
+No testbench of the regulator sets a node set, and each prints its figures
+only when its operating point regulates, with VOUT within 0.1 V of 1.2 V, so
+that a run on any other solution fails. At -40 C and 1.5 V the boost input
+and the clamp stack run at nanoamperes and below, and from a cold start
+Newton, gmin stepping and source stepping can all fail. ngspice then runs a
+transient of 10 us and reports its end as the operating point, although that
+end need not be a DC solution. At ss_cold_min with no load it gave 21.5 uA
+of quiescent current, and a transient started from it returned to the
+converged 4.68 uA within 10 us. The node set of VOUT at 1.2 V that the decks
+carried before made every stage fail on the accuracy sample of seed 151 at
+ss_cold_min, and 7 of the 80 accuracy samples at the two cold corners (40 at
+each) reached their point only through that fallback.
+
+The iq, accuracy, dcload and dcline testbenches therefore reach their point
+along a DC path that starts at 3.6 V, where Newton converges at every corner,
+and walk VIN down to the supply, each point starting from the one before. At
+3.6 V the models also solve with VOUT above VIN, a state that no power-up
+reaches, and a path that starts there carries it down (ss_hot_min, seed 191,
+10 mA: VOUT 1.97 V at VIN 1.5 V, after VIN sank 105 mA at 3.6 V). The iq and
+accuracy testbenches then drop the path and solve their point afresh at the
+supply, where a direct solution converged in every sample at tt_nom and at
+the hot corners. The AC testbenches solve their operating point directly.
+Every testbench of the regulator allows 1000 Newton steps for the operating
+point and 200 for each gmin step (``itl1``, ``itl2``), more than the defaults,
+which fail at ff and 1.5 V and at -40 C.
+
+The method was run in a copy of the working tree with ``signoff sim`` on
+24 December 2026. All 1,500 accuracy samples (300 at each corner) gave a value
+without the transient fallback, and all lay in the window, two of them (seed
+191 at ss_hot_min and seed 240 at ff_hot_max) after the afresh solution. The
+iq, dcload and dcline testbenches at the five corners and at 300 mismatch
+samples at tt_nom, and the AC testbenches over the whole grid, ran without
+the fallback too. Against the former node set at the five corners, the iq
+figures are equal to the printed digits, the load regulation moved by at most
+19 uV, the line regulation by at most 0.003 mV/V, the phase margins by at
+most 0.09 degrees and the PSRR by at most 0.03 dB, all within the solver's
+tolerance. Of the 40 accuracy samples of each corner, VOUT moved by at most
+0.15 mV, except at the 7 cold samples that the former decks reached through
+the fallback, where it moved by up to 1.2 mV (ff_cold_max, seed 4). There the new values agree with a power-up transient
+within 15 uV. tests/test_ldo.py runs the samples of tests/cases/accuracy
+(seeds 151, 191 and 240) through the project's own bench harness with the
+kit's mismatch libraries, and holds each to the window and to the end of a
+power-up transient (tests/cases/accuracy/settle.sp) within 0.2 mV.
+
+The operating points cost CPU time. Without the node set most AC runs reach
+their point through dynamic gmin stepping, and a run takes 1 s to 2 s where
+it took 0.2 s to 0.4 s.
+
+The power stage's pass_ratio testbench keeps its node set, because its gate
+servo leaves one solution and, without the node set, ngspice reached it only
+through the transient fallback at ss_cold_min and ss_hot_min and in 26 of
+300 mismatch samples at tt_nom.
 
 The phase margin is the smaller of those at the first and the last downward
 crossing of 0 dB, and the unity-gain frequency is the last crossing. A run

@@ -22,21 +22,24 @@ class BenchError(RuntimeError):
     pass
 
 
-def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, libraries=()):
+def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, libraries=(), seed=None):
     """Run a bench deck on a netlist with the kit's models; figures by name.
 
     The deck's title line is kept and the models, temperature, parameters
-    and netlist are put right after it, as signoff does for its runs.
+    and netlist are put right after it, as signoff does for its runs. A seed
+    takes the mismatch sections of every library and draws one sample.
     """
     try:
         models = ngspice.models()
     except ngspice.NgspiceError as error:
         raise BenchError(str(error))
+    section = "" if seed is None else "_mismatch"
     lines = Path(deck).read_text().splitlines()
     head = [
-        f".lib {models}/cornerMOShv.lib mos_{corner}",
-        f".lib {models}/cornerMOSlv.lib mos_{corner}",
-        *(f".lib {models}/{library}" for library in libraries),
+        f".lib {models}/cornerMOShv.lib mos_{corner}{section}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner}{section}",
+        *(f".lib {models}/{library}{section}" for library in libraries),
+        *([] if seed is None else [f".option seed={int(seed)}"]),
         f".temp {temp}",
         f".include {netlist}",
     ]
@@ -79,6 +82,17 @@ def schematic_netlist(tmp_path_factory):
 @pytest.fixture(scope="session")
 def regulator_netlist(tmp_path_factory):
     return netlist_of("ldo", tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def open_netlist(tmp_path_factory):
+    """The regulator with the gates of Mo and MS on a port of their own, as the Makefile makes it."""
+    target = tmp_path_factory.mktemp("ldo_open") / "ldo_open.spice"
+    environment = dict(os.environ, HOME=str(tmp_path_factory.mktemp("home")))
+    result = subprocess.run(["make", "--no-print-directory", f"OPEN={target}", str(target)], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    return target
 
 
 # ----------------------------------------------------------------------------

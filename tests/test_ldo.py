@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -131,3 +132,95 @@ def test_load_regulation_is_the_predicted_offset(description, model, netlist, tm
     figures = simulate("dcload.sp", netlist, tmp_path, corner, {})
     assert predicted > 10
     assert figures["load_reg_mv"] == pytest.approx(predicted, rel=0.25)
+
+
+# ----------------------------------------------------------------------------
+# Operating point under mismatch
+# ----------------------------------------------------------------------------
+
+CASES  = sorted((ROOT / "tests/cases/accuracy").glob("*.toml"))
+WINDOW = (1.176, 1.224)
+SETTLE = ROOT / "tests/cases/accuracy/settle.sp"
+
+# The bench's operating point against the state that a power-up reaches, V
+SETTLED = 0.2e-3
+
+
+def mismatch_case(path):
+    case = tomllib.loads(path.read_text())
+    return case, {"vdd": case["vdd"], "iload": case["iload"]}
+
+
+@pytest.mark.parametrize("path", CASES, ids=[path.stem for path in CASES])
+def test_mismatch_case_converges_in_the_window(description, netlist, tmp_path, path):
+    """The bench's own operating point of the sample lies in the window and equals the settled power-up."""
+    case, params = mismatch_case(path)
+    corner = corner_of(description, case["corner"])
+    options = dict(corner=corner.process, temp=corner.temp, params=params,
+                   libraries=passives.libraries(corner), seed=case["seed"])
+    bench = run_bench(BENCHES / case["bench"], netlist, tmp_path / "bench", **options)
+    assert WINDOW[0] <= bench["vout_v"] <= WINDOW[1]
+    assert bench["in_window"] == 1
+
+    settled = run_bench(SETTLE, netlist, tmp_path / "settle", **options)
+    assert settled["vout_200u"] == pytest.approx(settled["vout_100u"], abs=SETTLED / 10)
+    assert bench["vout_v"] == pytest.approx(settled["vout_200u"], abs=SETTLED)
+
+
+def test_mismatch_cases_are_listed():
+    assert [path.stem for path in CASES] == ["ff_hot_max_seed_240", "ss_cold_min_seed_151", "ss_hot_min_seed_191"]
+
+
+# ----------------------------------------------------------------------------
+# Guards of the benches
+# ----------------------------------------------------------------------------
+
+# VOUT per volt of VREF, set by the divider
+DIVIDER_GAIN = 1.2 / 0.98
+
+# Figure, parameters and netlist of each bench that prints only a regulating point
+GUARDED = {
+    "iq.sp":        ("iq_ua", {"vdd": 3.6}, "netlist"),
+    "accuracy.sp":  ("vout_v", {"vdd": 1.5, "iload": "10m"}, "netlist"),
+    "dcload.sp":    ("load_reg_mv", {}, "netlist"),
+    "dcline.sp":    ("line_reg_mv_per_v", {}, "netlist"),
+    "loop.sp":      ("pm_deg", {"iload": "1m", "cload": "10p"}, "netlist"),
+    "loop_gate.sp": ("pm_deg", {"iload": "1m", "cload": "10p"}, "open_netlist"),
+    "psrr.sp":      ("psrr_100k_db", {"iload": "1m", "cload": "10p"}, "netlist"),
+}
+
+
+def at_target(description, request, deck, folder, vout, params, netlist="netlist"):
+    """Figures of a bench at tt_nom with VREF set for the given VOUT."""
+    corner = corner_of(description, "tt_nom")
+    return simulate(deck, request.getfixturevalue(netlist), folder, corner,
+                    {**params, "vref": round(vout / DIVIDER_GAIN, 6)})
+
+
+@pytest.mark.parametrize("deck", GUARDED)
+@pytest.mark.parametrize("vout, printed", [(1.29, True), (1.31, False), (1.11, True), (1.09, False)])
+def test_bench_prints_only_a_regulating_point(description, request, tmp_path, deck, vout, printed):
+    """VOUT 10 mV inside and outside the 0.1 V guard around 1.2 V, on both sides."""
+    figure, params, netlist = GUARDED[deck]
+    found = at_target(description, request, deck, tmp_path, vout, params, netlist)
+    assert (figure in found) == printed
+
+
+@pytest.mark.parametrize("vout, inside", [(1.18, True), (1.17, False), (1.22, True), (1.23, False)])
+def test_accuracy_window_edges(description, request, tmp_path, vout, inside):
+    found = at_target(description, request, "accuracy.sp", tmp_path, vout, {"vdd": 1.5, "iload": "10m"})
+    assert found["in_window"] == (1 if inside else 0)
+    assert found["vout_v"] == pytest.approx(vout, abs=2e-3)
+
+
+@pytest.mark.parametrize("deck, figure", [("iq.sp", "iq_ua"), ("accuracy.sp", "vout_v")])
+def test_path_that_stops_short_prints_nothing(description, netlist, tmp_path, deck, figure):
+    """A copy of the deck whose DC path ends before the supply is reached gives no figure."""
+    text = (BENCHES / deck).read_text()
+    assert text.count("dc vpath 0 1 25m") == 1
+    short = tmp_path / deck
+    short.write_text(text.replace("dc vpath 0 1 25m", "dc vpath 0 0.95 25m"))
+    corner = corner_of(description, "tt_nom")
+    params = {"vdd": 1.5, "iload": "10m"}
+    assert figure in simulate(BENCHES / deck, netlist, tmp_path / "whole", corner, params)
+    assert figure not in simulate(short, netlist, tmp_path / "short", corner, params)

@@ -6,32 +6,60 @@
 
 .param vref = 0.98
 
-vin   vin  0 {vdd}
 vref  vref 0 {vref}
 iload vout 0 {iload}
 
-xdut vin vout vout vref 0 ldo
-.nodeset v(vout) = 1.2
+* VIN walks down from 3.6 V to the supply along a DC path.
+vpath path 0 0
+bvin  vin  0 v = {vdd} + (3.6 - {vdd}) * (1 - v(path))
 
-* The self-biased reference needs more Newton steps than the default at ff, 1.5 V.
-.options itl1=1000
+xdut vin vout vout vref 0 ldo
+
+* Each point of the path starts from the one before. The path starts at 3.6 V,
+* where Newton converges at every corner, and so reaches the points at -40 C
+* and 1.5 V that a direct operating point finds only through ngspice's
+* transient fallback. There is no node set.
+
+* At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
+* the gmin steps.
+.options itl1=1000 itl2=200
 
 * ----------------------------------------------------------------------------
 * Measure
 * ----------------------------------------------------------------------------
 
+* A path that ends away from regulation is dropped and the point is solved
+* afresh at the supply. At 3.6 V the models also solve with VOUT above VIN, a
+* state no power-up reaches, and a path that starts there carries it down to
+* the supply (ss_hot_min, mismatch seed 191, 10 mA: VOUT 1.97 V at VIN 1.5 V).
+* The figures are printed only when the path reached the supply and the result
+* regulates, with VOUT within 0.1 V of 1.2 V, so that a run on any other
+* solution fails.
 .control
 set num_threads=1
-op
-let vout_v = v(vout)
+dc vpath 0 1 25m
+let last = length(v(vout)) - 1
+let reached = v(path)[last]
+let vout_v = v(vout)[last]
+if abs(vout_v - 1.2) ge 0.1
+  reset
+  alter vpath dc = 1
+  op
+  let reached = v(path)
+  let vout_v = v(vout)
+end
 let in_window = 0
 if vout_v ge 1.176
   if vout_v le 1.224
     let in_window = 1
   end
 end
-print vout_v
-print in_window
+if reached > 0.999999
+  if abs(vout_v - 1.2) < 0.1
+    print vout_v
+    print in_window
+  end
+end
 .endc
 
 .end

@@ -17,16 +17,18 @@ vprobe pass gate dc 0 ac 1
 iprobe 0 pass dc 0 ac 0
 
 xdut vin vout vout vref 0 gate pass ldo_open
-.nodeset v(vout) = 1.2
-
-* The self-biased reference needs more Newton steps than the default at ff, 1.5 V.
-.options itl1=1000
+* There is no node set.
+* At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
+* the gmin steps.
+.options itl1=1000 itl2=200
 
 * ----------------------------------------------------------------------------
 * Measure
 * ----------------------------------------------------------------------------
 
 * The margin is the least over the first and the last downward crossing.
+* The figures are printed only when the operating point regulates, with VOUT
+* within 0.1 V of 1.2 V, so that a run on any other solution fails.
 .control
 set num_threads=1
 op
@@ -47,9 +49,11 @@ meas ac gain_low find loop_db at=1
 let pm_deg = 180 + min(phase_first, phase_last)
 let ugf_hz = ugf_last
 let gain_db = gain_low
-print pm_deg
-print ugf_hz
-print gain_db
+if abs(op1.vout - 1.2) < 0.1
+  print pm_deg
+  print ugf_hz
+  print gain_db
+end
 .endc
 
 .end

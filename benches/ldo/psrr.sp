@@ -12,15 +12,17 @@ iload vout 0 {iload}
 cload vout 0 {cload}
 
 xdut vin vout vout vref 0 ldo
-.nodeset v(vout) = 1.2
-
-* The self-biased reference needs more Newton steps than the default at ff, 1.5 V.
-.options itl1=1000
+* There is no node set.
+* At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
+* the gmin steps.
+.options itl1=1000 itl2=200
 
 * ----------------------------------------------------------------------------
 * Measure
 * ----------------------------------------------------------------------------
 
+* The figures are printed only when the operating point regulates, with VOUT
+* within 0.1 V of 1.2 V, so that a run on any other solution fails.
 .control
 set num_threads=1
 op
@@ -30,8 +32,10 @@ meas ac rejection_100k find rejection_db at=100k
 meas ac rejection_10m find rejection_db at=10meg
 let psrr_100k_db = rejection_100k
 let psrr_10m_db = rejection_10m
-print psrr_100k_db
-print psrr_10m_db
+if abs(op1.vout - 1.2) < 0.1
+  print psrr_100k_db
+  print psrr_10m_db
+end
 .endc
 
 .end
