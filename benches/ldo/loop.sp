@@ -16,6 +16,7 @@ vprobe sense vout dc 0 ac 1
 iprobe 0 sense dc 0 ac 0
 
 xdut vin vout sense vref 0 ldo
+
 * There is no node set.
 * At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
 * the gmin steps.

@@ -17,6 +17,7 @@ vprobe pass gate dc 0 ac 1
 iprobe 0 pass dc 0 ac 0
 
 xdut vin vout vout vref 0 gate pass ldo_open
+
 * There is no node set.
 * At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
 * the gmin steps.

@@ -12,6 +12,7 @@ iload vout 0 {iload}
 cload vout 0 {cload}
 
 xdut vin vout vout vref 0 ldo
+
 * There is no node set.
 * At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
 * the gmin steps.
