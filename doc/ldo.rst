@@ -353,8 +353,14 @@ The run took 1 min 47 s of wall time and 3 min 8 s of CPU time, of which the
 spec check took 106 s of wall time for about 460 ngspice runs. DRC, LVS and
 extraction of ``ldo_pass`` took 15 s, 2 s and 9 s. The whole of .ci/run on
 a clean clone of commit 3b7a6ba, which builds the device tables, runs the
-tests and this sign-off, took 7 min 56 s on two cores. The CI budget is
-60 minutes, so the transient and extracted runs to come have room.
+tests and this sign-off, took 7 min 56 s on two cores. With the operating
+points of section 5.1, .ci/run on a clean clone of commit 81595c2 took
+12 min 46 s on two cores (``taskset -c 0,1``, empty HOME), and its spec check
+took 258 s. Every figure of the table above was the same to the digits shown
+except the load regulation, 40.349 mV against 40.356 mV, which now rounds to
+40.3 mV.
+The CI budget is 60 minutes, so the transient and extracted runs to come have
+room.
 
 5.3 Loop gain
 -------------
