@@ -161,6 +161,8 @@ def test_mismatch_case_converges_in_the_window(description, netlist, tmp_path, p
     bench = run_bench(BENCHES / case["bench"], netlist, tmp_path / "bench", **options)
     assert WINDOW[0] <= bench["vout_v"] <= WINDOW[1]
     assert bench["in_window"] == 1
+    analyses = (tmp_path / "bench/run.out").read_text().count("Doing analysis")
+    assert analyses == (2 if case["afresh"] else 1)
 
     settled = run_bench(SETTLE, netlist, tmp_path / "settle", **options)
     assert settled["vout_200u"] == pytest.approx(settled["vout_100u"], abs=SETTLED / 10)
