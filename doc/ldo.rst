@@ -295,9 +295,9 @@ their point through dynamic gmin stepping, and a run takes 1 s to 2 s where
 it took 0.2 s to 0.4 s.
 
 The power stage's pass_ratio testbench keeps its node set, because its gate
-servo leaves one solution and, without the node set, ngspice reached it only
-through the transient fallback at ss_cold_min and ss_hot_min and in 26 of
-300 mismatch samples at tt_nom.
+servo leaves one solution and, without the node set, ngspice found no
+operating point at all, its transient fallback included, at ss_cold_min and
+ss_hot_min and in 26 of 300 mismatch samples at tt_nom.
 
 The phase margin is the smaller of those at the first and the last downward
 crossing of 0 dB, and the unity-gain frequency is the last crossing. A run

@@ -61,8 +61,7 @@ def simulated(netlist, corner, load, cload, folder, bench=DECK):
 
 def predicted(description, model, corner, load, cload, frequencies):
     """Welt's loop gain at SENSE for the described design at one point."""
-    op = loop.operating_point(description.batch(), dict(description.fixed, compensation=description.compensation),
-                              corner, model[corner.name], [load])
+    op = loop.operating_point(description.batch(), loop.fixed_inputs(description), corner, model[corner.name], [load])
     if not op["valid"].all():
         raise BodeError(f"the described design leaves the tables at {corner.name}, {load:g} A")
     items = loop.elements(op, np.asarray(cload), description.compensation, "sense")

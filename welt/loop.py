@@ -68,6 +68,11 @@ class LoopError(RuntimeError):
 # Tables and passives of the grid's corners
 # ----------------------------------------------------------------------------
 
+def fixed_inputs(description, compensation=None):
+    """The description's fixed values with the compensation in use."""
+    return dict(description.fixed, compensation=compensation or description.compensation)
+
+
 def models(corners, folder=tables.FOLDER):
     """Device tables and passive values per corner; raises TableError when missing."""
     found = {}
@@ -585,8 +590,8 @@ def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, frequenc
     """
     grid = description.grid
     sizes = description.batch() if sizes is None else sizes
-    compensation = compensation or description.compensation
-    fixed = dict(description.fixed, compensation=compensation)
+    fixed = fixed_inputs(description, compensation)
+    compensation = fixed["compensation"]
     model = model or models(grid.corners, folder)
     designs = next(iter(sizes.values())).size
     block = max(1, CHUNK // (grid.loads.size * grid.cloads.size * len(frequencies)))

@@ -129,8 +129,7 @@ def benchmark(description, model, count=1000, seed=1, workers=1, clock=time.perf
         started = clock()
         result = loop.evaluate(description, sizes=sizes, model=model, workers=processes)
         middle = clock()
-        ramp = transient.undershoot(description, sizes, model, dict(description.fixed,
-                                                                    compensation=description.compensation))
+        ramp = transient.undershoot(description, sizes, model, loop.fixed_inputs(description))
         timed[label] = {"designs": next(iter(sizes.values())).size, "ac_s": middle - started,
                         "ramp_s": clock() - middle,
                         "valid": int(np.all(result["valid"], axis=(1, 2)).sum()),

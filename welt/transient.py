@@ -60,8 +60,7 @@ def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, step=Tru
     model = model or loop.models(description.grid.corners, folder)
     result = loop.evaluate(description, sizes, model, **options)
     if step:
-        fixed = dict(description.fixed, compensation=options.get("compensation") or description.compensation)
-        result.update(undershoot(description, sizes, model, fixed))
+        result.update(undershoot(description, sizes, model, loop.fixed_inputs(description, options.get("compensation"))))
     else:
         designs = next(iter(sizes.values())).size
         blank = np.full((designs, len(description.grid.corners), len(description.grid.step_cloads)), np.nan)

@@ -13,8 +13,8 @@ iload vout 0 10m
 xdut vin vout vout vref 0 ldo
 * Each point of the sweep starts from the one before. The sweep starts at 3.6 V,
 * where Newton converges at every corner, and so reaches the points at -40 C
-* and 1.5 V that a direct operating point finds only through ngspice's
-* transient fallback. There is no node set.
+* and 1.5 V, where a direct operating point can need ngspice's transient
+* fallback. There is no node set.
 
 * At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
 * the gmin steps.

@@ -24,7 +24,7 @@ xdut vin vg vout vsns vss ldo_pass
 
 * The servo leaves one solution, with Mo carrying the load, and the node set
 * starts Newton near it. Without it a signoff sim of this bench on 24 December
-* 2026 reached the operating point only through ngspice's transient fallback at
+* 2026 found no operating point, ngspice's transient fallback included, at
 * ss_cold_min and ss_hot_min at 3.3 V and in 26 of 300 tt_nom mismatch samples.
 .nodeset v(vout) = {vtarget} v(vg) = {vdd - 1.1}
 .csparam iload = {iload}
