@@ -69,6 +69,8 @@ def reduced(description, model, fixed):
     _, matrix = loop.matrices(kept, shape)
     pick = [loop.INDEX[name] for name in ("out", "gate", "boostin")]
     capacitance = 0.5 * (matrix[0, 0][pick][:, pick] + matrix[0, 1][pick][:, pick])
+    diagonal = lambda node: 0.5 * float(matrix[0, 0][loop.INDEX[node], loop.INDEX[node]]
+                                        + matrix[0, 1][loop.INDEX[node], loop.INDEX[node]])
 
     # Pass device as parallel copies of the table device
     width = size["mo_fingers"] * fixed["pass_finger_w"]
@@ -92,6 +94,10 @@ def reduced(description, model, fixed):
         "pair_gain":    0.5 * float(op["devices"]["ma1"]["gm"][0, 0]) / at_start("left") * at_start("beta"),
         "cc":           at_start("cc"),
         "capacitance":  capacitance,
+        "sense_cap":    diagonal("sensegate"),
+        "mid_cap":      diagonal("boostmid"),
+        "gain_p":       size["boost_gain_p"],
+        "gain_n":       size["boost_gain_n"],
         "boost_copies": round(boost_copies),
         "boost_l":      size["boost_in_l"],
         "boost_idle":   at_start("boost_idle"),
@@ -106,7 +112,8 @@ def deck(point, cload, grid):
     models = ngspice.models()
     number = lambda value: f"{value:.9g}"
     unit = lambda value: f"{value * 1e6:.6g}u"
-    amplifier = (f"({number(point['tail_fixed'])} + {number(point['tail_share'])}*i(vpass))"
+    sensed = f"{{isense}}*exp(v(sg)/{transient.THERMAL_SLOPE:g})"
+    amplifier = (f"({number(point['tail_fixed'])} + {number(point['tail_share'] / point['sense_share'])}*{sensed})"
                  f"*tanh({number(point['pair_gain'])}*(v(out) - {number(point['vout'])}))")
     return "\n".join([
         f"* welt undershoot cross-check at {corner.name}, cload {cload * 1e12:g} pF",
@@ -125,6 +132,12 @@ def deck(point, cload, grid):
         f"iload out 0 pwl(0 {grid.step_from:g} {grid.step_ramp:g} {grid.step_to:g})",
         f"cout out 0 {number(ground[0] + cload)}",
         "",
+        "* Sense mirror diode in weak inversion",
+        f".param isense = {number(point['sense_share'] * grid.step_from)}",
+        "fmirror 0 sg vpass " + number(point["sense_share"]),
+        f"bmirror sg 0 i={sensed}",
+        f"csg sg 0 {number(point['sense_cap'])}",
+        "",
         "* Error amplifier with adaptive tail",
         f"bamp 0 gate i={amplifier}",
         f"cgate gate 0 {number(ground[1])}",
@@ -135,13 +148,18 @@ def deck(point, cload, grid):
         "vbuffer buffer 0 0",
         "fbuffer 0 gate vbuffer 1",
         "",
-        # The boost output and the gate clamp are left out. At this point the
-        # boost peaks below 1 uA (asserted below) and the clamp stack carries
-        # 0.2 nA at the deepest gate drive, against a tail of tens of uA.
-        "* Boost input",
-        f"xmp1 boostin boostin vin vin sg13_hv_pmos w={unit(tables.WIDTH)} l={unit(point['boost_l'])} ng=1 "
+        # The gate clamp is left out. Its four diodes share at most 0.92 V of
+        # gate drive at this point and carry far less than the tail.
+        "* Boost, its mirror node in weak inversion",
+        f"xmp1 boostdrain boostin vin vin sg13_hv_pmos w={unit(tables.WIDTH)} l={unit(point['boost_l'])} ng=1 "
         f"m={point['boost_copies']}",
+        "vboostin boostdrain boostin 0",
         f"iidle boostin 0 {number(point['boost_idle'])}",
+        f".param imid = {number(point['gain_p'] * point['boost_idle'])}",
+        f"fmid 0 mid vboostin {number(point['gain_p'])}",
+        f"bmid mid 0 i={{imid}}*exp(v(mid)/{transient.THERMAL_SLOPE:g})",
+        f"cmid mid 0 {number(point['mid_cap'])}",
+        f"bboost gate 0 i={number(point['gain_n'])}*{{imid}}*(exp(v(mid)/{transient.THERMAL_SLOPE:g}) - 1)",
         f"cboost out boostin {number(-capacitance[0, 2])}",
         f"cboostin boostin 0 {number(ground[2])}",
         "",
@@ -180,8 +198,8 @@ def crosscheck(description, model, fixed, tmp_path_factory):
 # Second simulation
 # ----------------------------------------------------------------------------
 
-# Seen in this test's run at tt_nom: Welt 197.2 mV against ngspice 192.2 mV
-# at 0 pF, and Welt 229.7 mV against ngspice 226.0 mV at 100 pF. Both take
+# Seen in this test's run at tt_nom: Welt 259.1 mV against ngspice 257.6 mV
+# at 0 pF, and Welt 288.7 mV against ngspice 289.1 mV at 100 pF. Both take
 # the feedback divider as instant, so the pole of the feedback node is
 # outside this comparison.
 @pytest.mark.parametrize("index", [0, 1], ids=["0pF", "100pF"])
@@ -197,11 +215,6 @@ def test_ngspice_starts_at_welt_operating_point(crosscheck):
     for found in spice:
         assert found["gate_start_v"] == pytest.approx(point["gate"], abs=START_GATE)
         assert found["out_start_v"] == pytest.approx(point["vout"], abs=1e-4)
-
-
-def test_boost_left_out_of_the_deck_is_small(crosscheck):
-    welt, _, _ = crosscheck
-    assert np.all(welt["boost_peak_ua"] < 1.0)
 
 
 def test_load_capacitance_sense_agrees_with_ngspice(crosscheck):

@@ -92,7 +92,7 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
                         "rdiv": (op["r_top"] + op["r_bottom"])[:, 0], "beta": op["beta"][:, 0],
                         "ib1": op["ib1"][:, 0]})
         end.append({"valid": op["valid"][:, 1]})
-        pick = [loop.INDEX[name] for name in ("out", "gate", "boostin", "boostmid")]
+        pick = [loop.INDEX[name] for name in ("out", "gate", "boostin", "boostmid", "sensegate")]
         capacitance.append(0.5 * (matrix[:, 0][:, pick][:, :, pick] + matrix[:, 1][:, pick][:, :, pick]))
         if fixed.get("compensation", "buffer") == "buffer":
             capacitance[-1][:, 1, 0] -= op["cc"][:, 0]
@@ -130,10 +130,11 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
     idle = widen(collect("boost_idle"))
     gain = widen(np.broadcast_to(s["boost_gain_p"] * s["boost_gain_n"], (len(corners), designs)))
     gain_out = widen(np.broadcast_to(s["boost_gain_n"], (len(corners), designs)))
-    matrix = np.broadcast_to(np.stack(capacitance)[:, :, None], shape + (4, 4)).reshape(-1, 4, 4).copy()
+    matrix = np.broadcast_to(np.stack(capacitance)[:, :, None], shape + (5, 5)).reshape(-1, 5, 5).copy()
     matrix[:, 0, 0] += np.broadcast_to(cloads, shape).ravel()
     states = matrix[:, :3, :3]
     mid_capacitance = matrix[:, 3, 3]
+    sense_capacitance = matrix[:, 4, 4]
     valid = widen(np.stack([item["valid"] for item in start]) & np.stack([item["valid"] for item in end]))
     load_from, load_to, ramp = grid.step_from, grid.step_to, grid.step_ramp
 
@@ -165,6 +166,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
     lowest = vo.copy()
     drive = vin - vg
     boost_peak = boost.copy()
+    sensed, _, _ = pass_current(vg, vo)
+    sensed = sensed * sense_share
 
     for n in range(int(round(stop / step))):
         t = (n + 1) * step
@@ -172,7 +175,7 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
         current, gm, gds = pass_current(vg, vo)
         argument = 0.5 * slope_pair * beta * (vo - vout0)
         swing = np.tanh(argument)
-        tail = tail_fixed + tail_share * current
+        tail = tail_fixed + tail_share / sense_share * sensed
         clamp, clamp_slope = clamp_curve(curve_row, vin - vg)
         boost_in, boost_slope = boost_curve(curve_row, vin - vy)
 
@@ -182,8 +185,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
         jacobian = np.zeros((vo.size, 3, 3))
         jacobian[:, 0, 0] = -gds * (1 - sense_share) - 1 / rdiv
         jacobian[:, 0, 1] = -gm * (1 - sense_share)
-        jacobian[:, 1, 0] = tail * (1 - swing ** 2) * 0.5 * slope_pair * beta - swing * tail_share * gds
-        jacobian[:, 1, 1] = -swing * tail_share * gm - clamp_slope
+        jacobian[:, 1, 0] = tail * (1 - swing ** 2) * 0.5 * slope_pair * beta
+        jacobian[:, 1, 1] = -clamp_slope
         jacobian[:, 2, 2] = -boost_slope
         change = np.linalg.solve(states - step * jacobian, step * np.stack([f_out, f_gate, f_in], axis=-1)[..., None])[..., 0]
         vo = vo + change[:, 0]
@@ -194,6 +197,11 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
         target = gain * boost_in
         time_constant = mid_capacitance * THERMAL_SLOPE / np.maximum(boost / gain_out, 1e-12)
         boost = target + (boost - target) * np.exp(-step / np.maximum(time_constant, 1e-15))
+
+        # The tail follows the sensed current through the diode of the sense mirror
+        sense_target = current * sense_share
+        sense_time = sense_capacitance * THERMAL_SLOPE / np.maximum(sensed, 1e-12)
+        sensed = sense_target + (sensed - sense_target) * np.exp(-step / np.maximum(sense_time, 1e-15))
 
         lowest = np.minimum(lowest, vo)
         drive = np.maximum(drive, vin - vg)
