@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, run_bench
-from welt import loop, passives
+from welt import loop, passives, transient, waveform
 
 BENCHES = ROOT / "benches/ldo"
 SCHEMATICS = ROOT / "design/ldo"
@@ -79,8 +79,8 @@ def test_clamp_stack_follows_the_description(description):
 
 def test_bench_reference_follows_the_description(description):
     """Every regulator bench drives VREF with the one value of the description."""
-    decks = [deck for deck in sorted(BENCHES.glob("*.sp")) if re.search(r"^vref\s", deck.read_text(), re.M)]
-    assert len(decks) >= 7
+    decks = [deck for deck in sorted(BENCHES.glob("*.sp")) if re.search(r"^b?vref\s", deck.read_text(), re.M)]
+    assert len(decks) >= 11
     for deck in decks:
         match = re.search(r"^\.param vref = (\S+)$", deck.read_text(), re.M)
         assert match, f"{deck.name} sets no vref"
@@ -116,6 +116,25 @@ def test_quiescent_current_is_the_sum_of_the_branches(description, model, netlis
     predicted = op["iq"][0, 0] * 1e6
     figures = simulate("iq.sp", netlist, tmp_path, corner, {"vdd": vdd})
     assert figures["iq_ua"] == pytest.approx(predicted, rel=0.15)
+
+
+# Seen in this test's run: Welt 288.7 mV against the step bench's 375.0 mV
+# at tt_nom with 100 pF (23 % low; 259.1 mV against 302.1 mV at 0 pF).
+UNDERSHOOT_RTOL = 0.30
+
+
+def test_undershoot_estimate_follows_the_step_bench(description, model, netlist, tmp_path):
+    """Welt's ramp against the step bench at tt_nom with 100 pF, within 30 %, which a factor of 2 fails."""
+    corner = corner_of(description, "tt_nom")
+    simulate("step.sp", netlist, tmp_path, corner, {"cload": "100p"})
+    columns = waveform.read(tmp_path / "step.txt")
+    bench = waveform.step_figures(columns["time"], columns["v(vout)"])["undershoot_mv"]
+
+    result = transient.undershoot(description, description.batch(), model, loop.fixed_inputs(description))
+    position = [c.name for c in description.grid.corners].index("tt_nom")
+    assert description.grid.step_cloads[1] == 100e-12
+    predicted = result["undershoot_mv"][0, position, 1]
+    assert predicted == pytest.approx(bench, rel=UNDERSHOOT_RTOL)
 
 
 def test_load_regulation_is_the_predicted_offset(description, model, netlist, tmp_path):

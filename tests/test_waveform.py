@@ -1,0 +1,291 @@
+# ============================================================================
+# test_waveform.py  Figures of the transient benches on drawn waveforms
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from welt import waveform
+from welt.waveform import WaveformError
+
+PITCH = 1e-9
+
+
+def flat(stop, level=1.2):
+    time = np.arange(0.0, stop + PITCH / 2, PITCH)
+    return time, np.full(time.size, level)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def dip(time, values, start, depth, width=20e-9):
+    """A triangular excursion of depth (negative for a rise) from start."""
+    shape = np.clip(1 - np.abs(time - start - width) / width, 0, None)
+    return values - depth * shape
+
+
+def decay(time, values, start, size, tau):
+    after = time >= start
+    values = values.copy()
+    values[after] -= size * np.exp(-(time[after] - start) / tau)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def test_read_gives_columns_by_name(tmp_path):
+    time, vout = flat(10e-9)
+    found = waveform.read(write(tmp_path / "a.txt", {"time": time, "v(vout)": vout}))
+    assert list(found) == ["time", "v(vout)"]
+    assert found["v(vout)"] == pytest.approx(vout)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no waveform"):
+        waveform.read(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "fewer than two"),
+    ("time v(vout)\n0 1.2\n", "fewer than two"),
+    ("v(vout) time\n0 1.2\n1e-9 1.2\n", "does not name"),
+    ("time v(vout)\n0 1.2\n1e-9 1.2x\n", "not a number"),
+    ("time v(vout)\n0 1.2\n1e-9\n", "expected 2"),
+    ("time v(vout)\n0 1.2\n1e-9 nan\n", "expected 2"),
+    ("time v(vout)\n0 1.2\n2e-9 1.2\n1e-9 1.2\n", "backwards"),
+])
+def test_garbled_file_fails(tmp_path, text, match):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match=match):
+        waveform.read(path)
+
+
+def test_short_waveform_fails():
+    time, vout = flat(5e-6)
+    with pytest.raises(WaveformError, match="covers"):
+        waveform.step_figures(time, vout)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential_is_tau_times_the_log():
+    """Hand figure: A exp(-t/tau) enters a band b at tau ln(A/b)."""
+    time, values = flat(10e-6)
+    values = decay(time, values, 2e-6, 0.1, 300e-9)
+    found = waveform.settle_time(time, values, 2e-6, 10e-6, 1.2, 0.012)
+    assert found == pytest.approx(300e-9 * math.log(0.1 / 0.012), rel=1e-3)
+
+
+def test_waveform_inside_the_band_settles_at_once():
+    time, values = flat(10e-6)
+    assert waveform.settle_time(time, values, 2e-6, 10e-6, 1.2, 0.012) == 0.0
+
+
+def test_waveform_outside_the_band_at_the_end_is_undecided():
+    time, values = flat(10e-6)
+    values[-1] += 0.02
+    with pytest.raises(WaveformError, match="still"):
+        waveform.settle_time(time, values, 2e-6, 10e-6, 1.2, 0.012)
+
+
+# ----------------------------------------------------------------------------
+# Step bench
+# ----------------------------------------------------------------------------
+
+def step_waveform(first=0.05, second=0.03, leave=500e-9):
+    """Two dips in the held load, a rise after the fall, and a last exit from the band."""
+    time, vout = flat(waveform.STEP_STOP)
+    vout = dip(time, vout, 2.0e-6, first)
+    vout = dip(time, vout, 3.0e-6, second)
+    vout = dip(time, vout, 6.0e-6, -0.07)
+    ramp_end = waveform.STEP_RISE + waveform.STEP_RAMP
+    band = waveform.STEP_BAND * 1.2
+    vout[np.abs(time - (ramp_end + leave)) < PITCH / 2] -= 2 * band
+    return time, vout
+
+
+@pytest.mark.parametrize("first, second", [(0.081, 0.03), (0.03, 0.081)])
+def test_undershoot_is_the_deepest_dip_either_way(first, second):
+    figures = waveform.step_figures(*step_waveform(first, second))
+    assert figures["undershoot_mv"] == pytest.approx(81.0, abs=1e-6)
+
+
+def test_overshoot_and_undershoot_keep_their_sense():
+    figures = waveform.step_figures(*step_waveform(0.04, 0.01))
+    assert figures["undershoot_mv"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["overshoot_mv"] == pytest.approx(70.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("leave, expected", [(1001e-9, 1001.5), (999e-9, 999.5)])
+def test_settling_just_past_and_inside_the_limit(leave, expected):
+    """The last point outside the band is at ramp end plus leave; the crossing follows within a point."""
+    figures = waveform.step_figures(*step_waveform(leave=leave))
+    assert figures["settle_ns"] == pytest.approx(expected, abs=0.6)
+
+
+@pytest.mark.parametrize("level", [1.31, 1.09])
+def test_step_from_a_point_that_does_not_regulate_fails(level):
+    time, vout = flat(waveform.STEP_STOP, level)
+    with pytest.raises(WaveformError, match="not within"):
+        waveform.step_figures(time, vout)
+
+
+def test_step_that_rings_to_the_fall_settles_at_the_fall():
+    """The final value is taken at the fall, so ringing up to it counts to its last exit from the band."""
+    time, vout = step_waveform()
+    held = (time > 2.5e-6) & (time <= waveform.STEP_FALL)
+    vout[held] += 0.02 * np.sin(2 * np.pi * 20e6 * time[held])
+    figures = waveform.step_figures(time, vout)
+    assert figures["settle_ns"] > 3850
+
+
+# ----------------------------------------------------------------------------
+# Ring bench
+# ----------------------------------------------------------------------------
+
+def ring_waveform(first_tau, second_tau):
+    """Load steps 10 ns after each edge, as the bench ramps, each followed by an exponential."""
+    time, vout = flat(waveform.RING_STOP)
+    up, down = waveform.RING_EDGES
+    vout = decay(time, vout, up + 10e-9, 0.01, first_tau)
+    vout = decay(time, vout, down + 10e-9, -0.01, second_tau)
+    return time, vout
+
+
+def test_decay_of_an_exponential_is_tau_times_the_log():
+    """Hand figure: A exp(-t/tau) stays within 2 % of A from tau ln 50."""
+    figures = waveform.ring_figures(*ring_waveform(200e-9, 100e-9))
+    assert figures["decay_us"] == pytest.approx(0.01 + 0.2 * math.log(50), abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(2.0 / math.log(50), 0.1), (0.1, 2.0 / math.log(50))])
+def test_slower_edge_counts_either_way(first, second):
+    """A decay just past the 2 us limit on either edge is reported just past it.
+
+    The value at the end of each window is the reference, so the figure can
+    read a few nanoseconds early when the window ends before the tail has gone.
+    """
+    figures = waveform.ring_figures(*ring_waveform(first * 1e-6, second * 1e-6))
+    assert 2.0 < figures["decay_us"] < 2.02
+
+
+def test_ringing_that_does_not_decay_lasts_the_window():
+    time, vout = flat(waveform.RING_STOP)
+    up = waveform.RING_EDGES[0]
+    after = time >= up
+    vout[after] += 0.005 * np.sin(2 * np.pi * 20e6 * (time[after] - up))
+    figures = waveform.ring_figures(time, vout)
+    assert figures["decay_us"] > 4.9
+
+
+def test_step_that_moves_nothing_fails():
+    time, vout = flat(waveform.RING_STOP)
+    with pytest.raises(WaveformError, match="only"):
+        waveform.ring_figures(time, vout)
+
+
+def test_ring_from_a_point_that_does_not_regulate_fails():
+    time, vout = ring_waveform(100e-9, 100e-9)
+    with pytest.raises(WaveformError, match="not within"):
+        waveform.ring_figures(time, vout + 0.11)
+
+
+def test_ring_that_leaves_regulation_after_a_step_fails():
+    time, vout = ring_waveform(100e-9, 100e-9)
+    vout[time > 8e-6] -= 0.12
+    with pytest.raises(WaveformError, match="not within"):
+        waveform.ring_figures(time, vout)
+
+
+# ----------------------------------------------------------------------------
+# Startup bench
+# ----------------------------------------------------------------------------
+
+def start(peak, reach=5e-6, late_start=waveform.STARTUP_LATE):
+    """VOUT rising to a peak, then settling at 1.2 V."""
+    time, _ = flat(waveform.STARTUP_STOP)
+    vout = np.where(time < late_start + reach, 1.2 * (time - late_start) / reach, 1.2)
+    vout = np.clip(vout, 0.0, None)
+    return time, dip(time, vout, late_start + reach, 1.2 - peak, width=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(1.3201, 1.25), (1.25, 1.3201)])
+def test_peak_is_the_higher_start_either_way(early, late):
+    time, vout = start(early, late_start=0.0)
+    _, delayed = start(late)
+    figures = waveform.startup_figures(time, vout, delayed)
+    assert figures["peak_v"] == pytest.approx(1.3201, abs=1e-9)
+    assert figures["early_peak_v"] == pytest.approx(early, abs=1e-9)
+    assert figures["late_peak_v"] == pytest.approx(late, abs=1e-9)
+
+
+def test_start_settles_from_zero_and_late_start_from_the_reference():
+    time, vout = start(1.25, late_start=0.0)
+    _, delayed = start(1.25)
+    figures = waveform.startup_figures(time, vout, delayed)
+
+    # Linear rise to 1.2 V in 5 us, then a peak of 50 mV at 6 us, 1 us wide at
+    # its base, which falls back into the 24 mV band at 6 + (1 - 24/50) us
+    assert figures["settle_us"] == pytest.approx(6.52, abs=2e-3)
+    assert figures["late_settle_us"] == pytest.approx(figures["settle_us"], abs=2e-3)
+
+
+def test_late_start_that_never_reaches_the_target_is_undecided():
+    time, vout = start(1.25, late_start=0.0)
+    figures = waveform.startup_figures(time, vout, np.zeros_like(vout))
+    assert figures["late_settle_us"] is None
+    assert figures["peak_v"] == pytest.approx(1.25)
+
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+
+def test_post_prints_every_figure(tmp_path, capsys):
+    time, vout = step_waveform()
+    write(tmp_path / "step.txt", {"time": time, "v(vout)": vout})
+    assert waveform.main(["step"], tmp_path) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert [line.split(" = ")[0] for line in printed if line] == ["undershoot_mv", "settle_ns", "overshoot_mv"]
+
+
+def test_post_leaves_out_an_undecided_figure(tmp_path, capsys):
+    time, vout = start(1.25, late_start=0.0)
+    write(tmp_path / "startup.txt", {"time": time, "v(vout)": vout, "v(late)": np.zeros_like(vout)})
+    assert waveform.main(["startup"], tmp_path) == 0
+    captured = capsys.readouterr()
+    assert "late_settle_us =" not in captured.out
+    assert "peak_v = 1.25" in captured.out
+    assert "late_settle_us undecided" in captured.err
+
+
+@pytest.mark.parametrize("bench, columns", [("step", None), ("startup", ["time", "v(vout)"])])
+def test_post_fails_on_a_missing_file_or_column(tmp_path, capsys, bench, columns):
+    if columns:
+        time, vout = start(1.25, late_start=0.0)
+        write(tmp_path / f"{bench}.txt", {"time": time, "v(vout)": vout})
+    assert waveform.main([bench], tmp_path) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_post_fails_on_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "ring.txt").write_text("time v(vout)\n0 1.2\n1e-9 garbled\n")
+    assert waveform.main(["ring"], tmp_path) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_post_refuses_an_unknown_bench(tmp_path):
+    assert waveform.main(["nokit"], tmp_path) == 2
