@@ -75,11 +75,14 @@ The findings are listed in the table below.
        undershoot at 0 pF and 100 pF.
      - Step testbench at 0 pF and 100 pF. Welt's estimate compared with the
        step testbench at one point.
-     - open: transient testbenches. Welt's estimate exists and agrees with
-       an ngspice transient of a reduced regulator within 3 %
-       (tests/test_transient.py). The starting design misses 80 mV at every
-       corner (160 mV to 328 mV), and the boost of the base circuit costs
-       PSRR at rest before it helps (welt_method.rst, section 5.4).
+     - open: undershoot. The step testbench on the schematic misses 80 mV
+       at every corner and load capacitance, with 260 mV to 467 mV
+       (ldo.rst, section 5.5). Welt's estimate, which now delays the tail
+       by the sense mirror, reads 6 % to 31 % low against it, and
+       tests/test_ldo.py holds it to the testbench at tt_nom with 100 pF
+       within 30 % (welt_method.rst, section 3.5). The boost rests near
+       1 nA and costs PSRR at rest before it helps (welt_method.rst,
+       section 5.4).
    * - 4
      - For the HV PMOS at L 0.5 um, gm/ID stays near 25.5 /V from 1e-4 to
        1e-2 uA/um, where Mo sits from zero to about 20 uA of load. Inverting
@@ -137,9 +140,13 @@ The findings are listed in the table below.
        is clamped at VIN - 3.3 V. The datasheet gives the reason the model
        cards are not used.
      - The soa testbench at 3.6 V, in DC and over the step and start-up
-       transients, under row ``welt:soa`` and run by ``make test``
-       (section 2, case 3).
-     - open: transient testbenches
+       transients, held by the project rows ``soa_gate`` and ``soa_drain``
+       of ``signoff run``, which ``make test`` calls (section 2, case 3).
+     - open: soa_gate and soa_drain. The soa testbench runs at both 3.6 V
+       corners with 0 pF and 100 pF and misses both limits, with 3.62 V
+       across the gate of MP2 and 3.95 V across MY0 of the boost when the
+       load falls at ff_hot_max with 0 pF, and 3.55 V from gate to drain of
+       MA2 while VREF is still low (ldo.rst, section 5.7).
    * - 8
      - A signoff run of the locked specification takes 380 to 420 testbench
        runs, where about 300 were assumed. Its 30 transients cost 20 to 300
@@ -153,8 +160,8 @@ The findings are listed in the table below.
        run time is recorded.
      - Timing of the first whole ``signoff run``, followed by the testbench
        and optimiser times each later issue records.
-     - open: transient testbenches. The whole ``signoff run`` with the
-       small-signal testbenches of the schematic takes 1 min 47 s on two
+     - open: optimiser. The whole ``signoff run`` of the schematic with
+       every testbench, the transient ones included, takes 8 min 59 s on two
        cores, and each testbench's CPU time per run is recorded (ldo.rst,
        section 5). The first whole ``signoff run`` is timed in ldo_pass.rst,
        section 5. The loop model is vectorised and
@@ -168,7 +175,10 @@ The findings are listed in the table below.
      - minor
      - The startup testbench loads VOUT with a resistor of 1.2 V/iload.
      - Startup testbench at 0 pF and 100 pF.
-     - open: transient testbenches
+     - covered. The startup testbench loads VOUT with a current in
+       proportion to VOUT, a resistor of 1.2 V/iload that vanishes at zero
+       load, and VOUT stays between 0 V and 2.04 V in every start at 0 pF
+       and 100 pF (ldo.rst, section 5.6).
    * - 10
      - The plan ran ``welt compare`` ahead of ``signoff run``. At that point
        report.json is absent or left from an earlier run, because signoff
@@ -199,9 +209,9 @@ The findings are listed in the table below.
 
 A second review read the plan and the locked specification only, and nothing
 was simulated. Each case is answered by a rule in the regulator's datasheet
-(ldo.rst, section 4). Of the runs those rules ask for, only the gate probe of
-case 1 is built so far. The pending list takes no new rows, so each case is
-carried there by the entry of the row it extends.
+(ldo.rst, section 4), and every run those rules ask for is built. The pending
+list takes no new rows, so each case is carried there by the entry of the row
+it extends.
 
 The cases and their answers are listed in the table below.
 
@@ -225,11 +235,12 @@ The cases and their answers are listed in the table below.
        over the locked grid, and small load steps at every point of the loop
        grid fail on ringing that does not decay. Carried by
        ``ldo:spec:phase_margin*``.
-     - open: phase_margin_gate and the ring testbench. The gate probe is
-       built: on the schematic the loop opened at the gates of Mo and MS
-       misses 45 degrees at 31 of 100 points (34.2 degrees worst, ss_cold_min,
-       1 mA, 100 pF), and Welt's model misses at 98 of 180 (welt_method.rst,
-       section 5.5). The small load steps are not built.
+     - open: phase_margin_gate. On the schematic the loop opened at the
+       gates of Mo and MS misses 45 degrees at 31 of 100 points (34.2
+       degrees worst, ss_cold_min, 1 mA, 100 pF), and Welt's model misses at
+       98 of 180 (welt_method.rst, section 5.5). The small load steps of the
+       ring testbench decay within 1.17 us at every point of the grid,
+       under the 2 us of ``settling_ring``, so no point rings on.
    * - 2
      - At ff_cold_max with no load and 100 pF, VIN rises at 0.36 V/us while
        the gate of Mo is held low. Only Ib1 (about 3 uA) can lift about 4 pF
@@ -240,7 +251,9 @@ The cases and their answers are listed in the table below.
      - The startup testbench prints the peak of VOUT, and a project row
        holds it to at most 1.32 V. A fast turn-off of Mo at start-up is the
        circuit fix, still to be designed. Carried by ``ldo:spec:startup*``.
-     - open: transient testbenches
+     - open: startup_peak. The peak is 2.04 V at ff_cold_max with 0 pF and
+       1.96 V with 100 pF, and 7 of the 20 starts pass 1.32 V, all at no
+       load (ldo.rst, section 5.6).
    * - 3
      - At 3.6 V and a step from 0.1 mA to 10 mA, the boost pulls about
        0.5 mA from the gate of Mo and a slow clamp lets the gate reach 0.1 V,
@@ -249,8 +262,10 @@ The cases and their answers are listed in the table below.
        ``make test`` never runs the soa testbench.
      - ``make test`` runs the soa testbench at ff_hot_max and ff_cold_max
        with 0 pF and 100 pF and fails on any device past \|VGS\| 3.3 V,
-       \|VGD\| 3.3 V or \|VDS\| 3.6 V. Carried by ``welt:soa``.
-     - open: transient testbenches
+       \|VGD\| 3.3 V or \|VDS\| 3.6 V. Carried by ``ldo:spec:soa*``.
+     - open: soa_gate and soa_drain, missed (section 1, finding 7). The
+       worst gate voltage comes from the boost at the load release, not
+       from the clamp.
    * - 4
      - VREF comes from the PLL's bias block, and the plan does not say what
        supplies that block. If it runs from VOUT, VREF and with it the target
@@ -260,4 +275,7 @@ The cases and their answers are listed in the table below.
      - The VREF port is specified as coming from a block supplied from VIN
        and valid while VOUT is 0 V. The startup testbench adds a case in
        which VREF rises after VIN. Carried by ``ldo:spec:startup*``.
-     - open: transient testbenches
+     - open: startup_vref_late. The late start reaches 1.2 V within 28.1 us
+       of VREF at every corner except ff_hot_max with no load, where VOUT
+       rests at 1.241 V, outside the 2 % band, for the no-load offset of the
+       load regulation row (ldo.rst, section 5.6).

@@ -19,8 +19,9 @@ the loop bandwidth and the output pole all move with the load.
 
 The regulator is drawn in xschem with the sizes of Welt's hand-calculated
 starting design, and its schematic is benched over the corners of the locked
-specification in signoff/ldo.limits.toml (section 5). Only its power stage,
-the cell ``ldo_pass``, is laid out so far.
+specification in signoff/ldo.limits.toml, in the small-signal, DC and
+transient testbenches of section 5. Only its power stage, the cell
+``ldo_pass``, is laid out so far.
 
 2. Ports
 ========
@@ -159,9 +160,9 @@ top of the input range.
 4. Rules of the second review
 =============================
 
-The rules below answer the second review (design_review.rst, section 2). Of
-them only the gate probe of section 4.1 is built and run so far (section 5).
-The others are added with the transient testbenches.
+The rules below answer the second review (design_review.rst, section 2).
+Each is a project row of signoff/ldo.toml, judged by ``signoff run`` beside
+the rows of the specification (section 5).
 
 4.1 Stability of the inner loops
 --------------------------------
@@ -181,24 +182,57 @@ of that grid, and a run fails when the ringing of VOUT does not decay. The
 steps also reach local loops that do not pass through the gate, such as the
 one inside the voltage mirror.
 
+The ring testbench steps the load up by 10 % at 1 us and back at 6 us, each
+edge in 10 ns, and stops at 11 us. Its figure ``decay_us`` is the longer of
+the two times from an edge until VOUT stays within 2 % of its largest
+deviation after that edge, taken from the value of VOUT at the end of the
+window, 5 us after the edge. A ring that does not decay fills the window and
+reads about 5 us, and a step that moves VOUT by less than 20 uV gives no
+figure. The project row ``settling_ring`` holds the figure to at most 2 us at
+every point of the grid. This is twice the time the settling row allows after
+the large step and under half the window, so ringing that lasts through half
+of the window fails, while the slowest decay of a stable loop on the grid,
+that of the main loop at 50 uA with 100 pF, is 1.17 us (section 5.2). The
+figure is a decay time, not a damping ratio. A loop with little margin that
+still decays within 2 us passes it, and the margin rows judge that loop.
+
 4.2 Start-up peak
 -----------------
 
-The startup testbench prints the peak of VOUT, and a project row holds it to
-at most 1.32 V in every start-up run. This is 10 % above 1.2 V and stays under
+The startup testbench prints the peak of VOUT, ``peak_v``, the higher of its
+two starts (section 4.4), and the project row ``startup_peak`` holds it to at
+most 1.32 V in every start-up run. This is 10 % above 1.2 V and stays under
 the 1.65 V gate rating at 125 C of the LV devices of the PLL (SG13G2 Process
-Specification, sections 2.1 and 2.2). The planned structure can overshoot,
-because the gate of Mo is held low while VOUT is below target, and at light
-load only Ib1 lifts it again. A fast turn-off of Mo at start-up is to be
-designed to meet the limit.
+Specification, sections 2.1 and 2.2). The structure can overshoot, because
+the gate of Mo is held low while VOUT is below target, and at light load only
+the tail lifts it again. The schematic misses the limit at no load
+(section 5.6).
 
 4.3 Voltage limits under test
 -----------------------------
 
-``make test`` runs the soa testbench at ff_hot_max and ff_cold_max with 0 pF
-and 100 pF of load capacitance, in DC over the load sweep and in the step and
-start-up transients. It fails when any device exceeds a limit of section 3.7.
-Row ``welt:soa`` holds the result.
+The soa testbench runs at ff_hot_max and ff_cold_max, the corners at 3.6 V,
+with 0 pF and 100 pF of load capacitance. One regulator passes in turn
+through the DC load sweep from 0 to 10 mA, the load step of the step
+testbench, and three start-ups as in the startup testbench (no load, no load
+with VREF late, and 120 ohm), with the sources switched by ``alter``
+between the analyses. After each analysis it writes the voltage of every
+terminal node of the regulator. The post script ``python -m welt.soa``
+computes \|VGS\|, \|VGD\| and \|VDS\| of every MOS device at every point and
+prints the largest gate voltage, ``vg_max_v``, and the largest drain voltage,
+``vds_max_v``, each with the device, the terminal pair, the analysis and the
+moment where it was reached. The voltage across a resistor or a MIM capacitor
+is counted as its VDS, and bulk terminals are not judged. The project rows
+``soa_gate`` and ``soa_drain`` hold the figures to the limits of section 3.7,
+and ``signoff run``, which ``make test`` calls, judges them.
+
+The nodes come from benches/ldo/soa_terminals.txt, which the script
+benches/ldo/soa_terminals.py writes from the schematic netlist, one line per
+device with the node of each terminal. tests/test_soa.py fails when the
+committed list differs from what the script writes, and so when a device of
+the netlist is missing from it, and when the deck does not write a listed
+node. The list follows the schematic, so the extracted netlist, whose devices
+are renamed, will need its own list.
 
 4.4 Reference at start-up
 -------------------------
@@ -206,9 +240,13 @@ Row ``welt:soa`` holds the result.
 VREF must come from a block supplied from VIN and be valid while VOUT is
 still 0 V. A PLL bias block supplied from VOUT would hold VREF, and with it
 the target, at 0 V, and the regulator would not start. The startup testbench
-adds a case in which VREF rises after VIN. It fails when VOUT does not settle
-at 1.2 V once VREF has risen, and the peak limit of section 4.2 applies to it
-as well.
+therefore runs a second regulator beside the first, on the same VIN ramp,
+whose VREF stays at 0 V until 20 us, ten microseconds after VIN has settled,
+and then rises in 1 us. Its figure ``late_settle_us`` is the time from 20 us
+until VOUT stays within 2 % of 1.2 V, and the project row
+``startup_vref_late`` holds it to the 50 us of the start-up row. A start that
+never reaches the band by the stop time at 80 us gives no figure, so the row
+fails. The peak limit of section 4.2 applies to this start as well.
 
 5. Schematic results
 ====================
@@ -244,7 +282,27 @@ dcline     DC sweep of VIN, 3.6 V to 1.5 V in 10 mV,    line_reg_mv_per_v       
            at 10 mA
 accuracy   DC path of VIN from 3.6 V to 1.5 V in 40     in_window, vout_v                  0.5 s to 0.6 s
            steps at 10 mA, one mismatch sample a run
+step       transient to 10 us, largest step 1 ns: 0.1   undershoot_mv, settle_ns,          4.3 s to 7.5 s
+           mA to 2 us, ramp to 10 mA in 100 ns, hold    overshoot_mv
+           to 6 us, ramp back in 100 ns
+ring       transient to 11 us, largest step 2 ns: the   decay_us                           2.4 s to 3.6 s
+           load of the grid point up by 10 % at 1 us
+           and back at 6 us, each in 10 ns
+startup    transient to 80 us, largest step 10 ns:      settle_us, late_settle_us,         6.0 s to 11.7 s
+           VIN ramped from 0 in 10 us, two regulators   peak_v
+           (VREF present, VREF from 20 us), load
+           1.2 V/iload
+soa        at 3.6 V, DC sweep of the load from 0 to     vg_max_v, vds_max_v                14.4 s to
+           10 mA, the step of step, and three                                              15.7 s
+           start-ups of startup (no load, VREF late,
+           120 ohm), one regulator
 =========  ===========================================  =================================  ===========
+
+The step, ring and startup testbenches were timed in the same way on run
+folders of the whole ``signoff run`` of section 5.2, at two or three corners
+each, while other runs shared the machine, so their times scatter by up to
+1.7 times. The soa testbench was timed on an idle machine at both of its
+corners, and its post script adds 1.4 s.
 
 No testbench of the regulator sets a node set, and each prints its figures
 only when its operating point regulates, with VOUT within 0.1 V of 1.2 V, so
@@ -290,6 +348,17 @@ within 15 uV. tests/test_ldo.py runs the samples of tests/cases/accuracy
 kit's mismatch libraries, and holds each to the window and to the end of a
 power-up transient (tests/cases/accuracy/settle.sp) within 0.2 mV.
 
+The transient testbenches solve their operating point directly at the start
+load, as the AC testbenches do, and write VOUT at every time point the solver
+takes with ``wrdata``. The figures are computed from that file by the post
+script of each testbench, ``python -m welt.waveform`` (welt/waveform.py). The
+step and ring figures are printed only when VOUT regulates, within 0.1 V of
+1.2 V, before the first edge and at the end of each window. A figure that the
+waveform leaves undecided, such as a start that is still outside its band at
+the stop time, is left out with its reason, so that its row fails as not
+measured, while the other figures of the run are still printed. A missing or
+garbled waveform file gives no figure at all.
+
 The operating points cost CPU time. Without the node set most AC runs reach
 their point through dynamic gmin stepping, and a run takes 1 s to 2 s where
 it took 0.2 s to 0.4 s.
@@ -309,8 +378,8 @@ is the whole spread of VOUT over the sweep divided by 2.1 V.
 
 The whole ``signoff run signoff/ldo.toml`` of 24 December 2026, on two cores
 (``taskset -c 6,7``) with the working tree that became the commit of the
-schematic, judged the schematic of ``ldo`` and ``ldo_open`` together with
-the layout of ``ldo_pass``. The worst figure of every row it measured is
+transient testbenches, judged the schematic of ``ldo`` and ``ldo_open``
+together with the layout of ``ldo_pass``. The worst figure of every row it measured is
 given in the table below. Each row was judged at every corner of the
 specification, and the ``where`` column names the corner and grid point of
 the worst figure.
@@ -322,11 +391,28 @@ phase_margin       >= 45 deg   48.4 deg       ff_hot_max, 50 uA, 100 pF         
 phase_margin_gate  >= 45 deg   34.2 deg       ss_cold_min, 1 mA, 100 pF           missed,
                                                                                   31 of 100
 quiescent_current  <= 30 uA    23.4 uA        ff_hot_max, 3.6 V                   met
-load_regulation    <= 5 mV     40.4 mV        ff_hot_max                          missed,
+load_regulation    <= 5 mV     40.3 mV        ff_hot_max                          missed,
                                                                                   3 of 5
 psrr_100k          >= 30 dB    25.9 dB        ff_hot_max, 50 uA, 100 pF           missed,
                                                                                   6 of 30
 accuracy_yield     >= 0.95     1.0            every corner, 40 samples            met
+undershoot         <= 80 mV    466.6 mV       ss_hot_min, 100 pF                  missed,
+                                                                                  10 of 10
+settling           <= 1000 ns  229 ns         ss_cold_min, 0 pF                   met
+startup            <= 50 us    56.9 us        tt_nom, no load, 100 pF             missed,
+                                                                                  2 of 20,
+                                                                                  2 unsettled
+settling_ring      <= 2 us     1.17 us        ff_hot_max, 50 uA, 100 pF           met
+startup_peak       <= 1.32 V   2.04 V         ff_cold_max, no load, 0 pF          missed,
+                                                                                  7 of 20
+startup_vref_late  <= 50 us    28.1 us        ff_cold_max, no load, 100 pF        missed,
+                                                                                  2 unsettled
+soa_gate           <= 3.3 V    3.62 V         ff_hot_max, 0 pF                    missed,
+                                                                                  3 of 4
+soa_drain          <= 3.6 V    3.94 V         ff_hot_max, 0 pF                    missed,
+                                                                                  2 of 4
+overshoot          <= 80 mV    595.6 mV       ff_hot_max, 0 pF                    stretch,
+                                                                                  missed
 psrr_10m           >= 30 dB    3.0 dB         ss_cold_min, 50 uA, 0 pF            stretch,
                                                                                   missed
 line_regulation    <= 1 mV/V   0.33 mV/V      ss_hot_min                          stretch,
@@ -346,21 +432,28 @@ current, the same bench gives 35.4 dB at tt_nom and 38.6 dB at ff_hot_max
 (tt_nom, 10 mA, 44.9 degrees). Welt's model misses there too
 (welt_method.rst, section 5.5). Over 40 mismatch samples VOUT stays within
 1.192 V to 1.213 V at every corner, against the window of 1.176 V to
-1.224 V. The transient rows (undershoot, settling, start-up, overshoot) and
-the voltage rows are not built yet.
+1.224 V. The transient and voltage rows are described in sections 5.5 to
+5.7. The two unsettled starts are those at ff_hot_max with no load, where
+VOUT rests at 1.241 V, outside the 2 % band.
 
-The run took 1 min 47 s of wall time and 3 min 8 s of CPU time, of which the
-spec check took 106 s of wall time for about 460 ngspice runs. DRC, LVS and
-extraction of ``ldo_pass`` took 15 s, 2 s and 9 s. The whole of .ci/run on
-a clean clone of commit 3b7a6ba, which builds the device tables, runs the
-tests and this sign-off, took 7 min 56 s on two cores. With the operating
-points of section 5.1, .ci/run on a clean clone of commit 81595c2 took
-12 min 46 s on two cores (``taskset -c 0,1``, empty HOME), and its spec check
-took 258 s. Every figure of the table above was the same to the digits shown
-except the load regulation, 40.349 mV against 40.356 mV, which now rounds to
-40.3 mV.
-The CI budget is 60 minutes, so the transient and extracted runs to come have
-room.
+The run took 8 min 59 s of wall time, nearly all of it in the spec check,
+which made about 590 ngspice runs. The run of the commit of the schematic,
+with the small-signal testbenches alone, took 1 min 47 s, of which 106 s went
+to the spec check for about 460 runs, so the 134 runs of the step, ring,
+startup and soa testbenches cost about 430 s on two cores. DRC, LVS and
+extraction of ``ldo_pass`` took 22 s, 3 s and 15 s, in parallel with the spec
+check.
+
+.ci/run on a clean clone builds the device tables, runs the tests and this
+sign-off. On two cores (``taskset -c 0,1``, empty HOME) it took 7 min 56 s at
+commit 3b7a6ba, 12 min 46 s at commit 81595c2, with the operating points of
+section 5.1 (spec check 258 s, every figure of the table above the same to
+the digits shown except the load regulation, 40.349 mV against 40.356 mV),
+and @CI@ with the transient testbenches. The CI budget is 60 minutes. The
+runs on the extracted netlist of the whole regulator are still to come. They
+repeat every testbench on a larger netlist, so if each run took twice as long
+there, the spec check would add about 18 minutes, and the budget would still
+hold.
 
 5.3 Loop gain
 -------------
@@ -378,10 +471,129 @@ against 64.2 degrees at 0.74 MHz and 112.5 degrees at 16.9 MHz in Welt.
 5.4 Figures held to Welt
 ------------------------
 
-Two figures of the schematic are compared with Welt's own calculation by
-tests/test_ldo.py, running the iq and dcload benches on the schematic. The
-quiescent current is held to the sum of the branch currents of Welt's
+Three figures of the schematic are compared with Welt's own calculation by
+tests/test_ldo.py, running the iq, dcload and step benches on the schematic.
+The quiescent current is held to the sum of the branch currents of Welt's
 operating point within 15 % at tt_nom and ff_hot_max at 3.6 V and at
-ss_hot_min at 1.5 V, and the load regulation at ff_hot_max to the spread of
-Welt's VOUT over the load within 25 %. The loop figures are held point by
-point by ``welt compare --schematic`` (welt_agreement.rst).
+ss_hot_min at 1.5 V, the load regulation at ff_hot_max to the spread of
+Welt's VOUT over the load within 25 %, and the undershoot at tt_nom with
+100 pF to Welt's ramp estimate within 30 %. The loop figures are held point
+by point by ``welt compare --schematic`` (welt_agreement.rst).
+
+5.5 Load step
+-------------
+
+The step testbench gives the figures in the table below, from the run of
+section 5.2, beside Welt's undershoot estimate printed by ``welt predict`` on
+the same working tree. The undershoot and overshoot are taken from VOUT just
+before each ramp, and the settling time from the end of the rising ramp to
+the last exit from 1 % of VOUT at the end of the hold.
+
+===========  ===============  ===============  ===========  ===============
+Corner       Undershoot,      Welt,            Settling,    Overshoot,
+             0 / 100 pF       0 / 100 pF       0 / 100 pF   0 / 100 pF
+===========  ===============  ===============  ===========  ===============
+tt_nom       302.1 / 375.0    259.1 / 288.7    152 / 154    537.0 / 245.4
+ss_cold_min  275.5 / 340.4    213.1 / 235.2    229 / 229    288.6 / 239.3
+ss_hot_min   382.4 / 466.6    306.1 / 341.5    197 / 197    289.6 / 275.5
+ff_hot_max   363.7 / 452.9    342.6 / 387.0    98 / 100     595.6 / 271.6
+ff_cold_max  260.2 / 327.0    234.4 / 261.9    113 / 114    448.3 / 203.5
+===========  ===============  ===============  ===========  ===============
+
+Undershoot and overshoot are in millivolts, settling in nanoseconds. The
+undershoot misses 80 mV at every point. At 0.1 mA Mo has about 2.5 mS, so to
+follow a load that rises by 0.1 mA per nanosecond its gate must fall at about
+40 mV/ns, which takes some 200 uA into its gate. The boost rests near 1 nA
+and an 80 mV dip raises it only about tenfold, the sense mirror needs tens of
+nanoseconds to raise the adaptive tail, and Cc passes a few microamperes. In
+a scratch run at tt_nom with 100 pF, VOUT reached its lowest point, 0.83 V,
+40 ns into the ramp, while the gate of the sense mirror had barely moved.
+Once the tail has caught up, VOUT returns within 100 ns to 230 ns, so the
+settling row is met. At the fall of the load only the tail turns Mo off,
+because the boost can only pull the gate down, and with no load capacitance
+VOUT overshoots by up to 596 mV, which misses the stretch row. Welt's
+estimate reads 6 % to 31 % low (welt_method.rst, section 3.5).
+
+5.6 Start-up
+------------
+
+The startup testbench gives the figures in the table below. The settling
+times of the start with VREF present count from the start of the VIN ramp,
+those of the late start from the rise of VREF at 20 us. The row
+``startup_peak`` takes the higher peak of the two starts of each run.
+
+===========  ========  ============  ============  ============  ============
+Corner       Load      Settling,     Late,         Peak,         Late peak,
+                       0 / 100 pF    0 / 100 pF    0 / 100 pF    0 / 100 pF
+===========  ========  ============  ============  ============  ============
+tt_nom       none      21.2 / 56.9   1.6 / 24.4    1.81 / 1.88   1.65 / 1.67
+tt_nom       120 ohm   3.9 / 3.9     1.1 / 1.1     1.21 / 1.21   1.23 / 1.24
+ss_cold_min  none      16.9 / 16.9   5.5 / 6.5     1.20 / 1.22   1.20 / 1.22
+ss_cold_min  120 ohm   8.7 / 8.7     1.1 / 1.1     1.20 / 1.20   1.28 / 1.28
+ss_hot_min   none      10.9 / 22.5   2.8 / 6.4     1.22 / 1.39   1.22 / 1.25
+ss_hot_min   120 ohm   8.9 / 8.9     1.1 / 1.1     1.21 / 1.21   1.23 / 1.23
+ff_hot_max   none      none          none          1.86 / 1.68   1.55 / 1.31
+ff_hot_max   120 ohm   3.6 / 3.6     1.0 / 1.0     1.21 / 1.21   1.22 / 1.22
+ff_cold_max  none      23.7 / 54.8   1.2 / 28.1    2.04 / 1.96   1.81 / 1.82
+ff_cold_max  120 ohm   3.5 / 3.5     1.0 / 1.0     1.21 / 1.21   1.23 / 1.23
+===========  ========  ============  ============  ============  ============
+
+Settling is in microseconds and peaks are in volts. "none" marks a start
+that is still outside its band at 80 us, which gives no figure and fails its
+row. With 120 ohm every start settles within 9 us and peaks at 1.28 V at
+most. Every miss lies at no load. There only the tail lifts the gate of Mo,
+and only the divider discharges the output once Mo is off. At ff_hot_max
+with no load VOUT rests at 1.241 V, the offset of the load regulation row,
+so neither start settles in its band. With 120 ohm the late start peaks
+higher than the first, at up to 1.28 V (ss_cold_min). VOUT never went below
+0 V in any start, so the resistive load keeps the start physical (design
+review, finding 9).
+
+A scratch run at ff_cold_max with no load and 100 pF, with the currents into
+the gate of Mo written, shows two mechanisms. VOUT crosses 1.2 V at 4.44 us,
+with VIN at 1.60 V and 0.56 V of VSG on Mo, and reaches a first peak of
+1.38 V at 4.93 us, when the tail has lifted the gate. The boost then turns
+on. Its input diode is referenced to VIN and coupled to VOUT through Cb, so
+the rising VIN makes it conduct, and it pulls 1.7 uA to 2.6 uA from the gate
+against the 3.3 uA to 3.9 uA that MA4 delivers less the 1.7 uA of the buffer.
+The gate then lags VIN by about 0.5 V, Mo conducts again, and VOUT follows
+VIN up to 1.96 V at 10.3 us. Afterwards only the divider discharges it.
+
+The first peak is compared with a hand estimate of the gate slew. Mo stops
+charging the output once its VSG falls to 0.44 V, where Welt's operating
+point at ff_cold_max carries the divider current at no load. The gate must
+therefore gain 0.12 V on VIN, which takes 0.33 pC on the 2.75 pF between
+the gate and VIN, while the other 0.72 pF of the gate must follow VIN at
+0.36 V/us, which takes 0.26 uA. The no-load tail of 0.86 uA at 1.6 V
+(Welt) leaves 0.60 uA for the charge, so Mo turns off after 0.55 us. VOUT
+rises at 0.53 V/us at the crossing, so the estimate is 1.2 V + 0.29 V =
+1.49 V, against the first peak of 1.38 V reached after 0.50 us. The
+estimate holds the slope of VOUT while Mo closes, so it bounds the peak from
+above, and its turn-off time is within 10 % of the testbench's.
+
+5.7 Device voltages
+-------------------
+
+The soa testbench gives the figures in the table below, each with the device
+and the moment that reached it.
+
+===========  ======  ========================================  ========================================
+Corner       Cload   Gate (soa_gate, 3.3 V)                    Drain (soa_drain, 3.6 V)
+===========  ======  ========================================  ========================================
+ff_hot_max   0 pF    3.62 V, VGD of MP2 (boost), load falls    3.94 V, VDS of MY0 (boost), load falls
+ff_hot_max   100 pF  3.54 V, VGD of MA2, VREF late at 20 us    3.67 V, VDS of MY0 (boost), load falls
+ff_cold_max  0 pF    3.18 V, VGD of MA2, VREF late at 20 us    3.58 V, VDS of MSU1, load falls
+ff_cold_max  100 pF  3.55 V, VGD of MA2, VREF late at 20 us    3.58 V, VDS of MSU1, VIN settled
+===========  ======  ========================================  ========================================
+
+When the load falls with no load capacitance, VOUT overshoots by about
+0.6 V and Cb lifts the boost input about 0.34 V above VIN, which puts
+3.62 V from gate to drain on MP2 and 3.94 V across MY0. While VREF is still
+at 0 V in the late start, the gate of MA2 sits at 0 V and its drain at the
+gate of Mo, near VIN, so MA2 carries 3.54 V to 3.55 V from gate to drain.
+Without the late start the gate figures are 3.62 V, 3.37 V, 3.05 V and
+3.03 V in the order of the table. MSU1 of the start-up branch holds 3.58 V
+with its drain 20 mV above ground in every steady state, which leaves 20 mV
+of the drain limit. Mo itself stays within the gate limit in every run, with
+at most 2.80 V from its gate to its source or drain (ff_hot_max, 0 pF).
+

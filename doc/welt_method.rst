@@ -201,11 +201,25 @@ The undershoot of the 100 ns ramp is estimated by integrating three nodes
 (VOUT, the gate of Mo and the boost input) with a linearly implicit Euler
 step of 0.1 ns over 1 us. Mo is taken from the table over VSG and VSD. The
 amplifier is a hyperbolic tangent of the feedback error that delivers at
-most the tail current, and the tail follows the current of Mo without delay,
-which is optimistic. The boost output follows its input through the time
-constant of its mirror node, and the clamp conducts through its diode curve.
-The estimate also reports the largest gate drive of Mo (VIN less the gate
-voltage).
+most the tail current. The tail follows the sensed current through the diode
+of the sense mirror, whose current rises towards the sensed share of Mo with
+the time constant of its gate node in weak inversion, C(SG)·nUT/I. The boost
+output follows its input through the time constant of its mirror node in the
+same way, and the clamp conducts through its diode curve. The estimate also
+reports the largest gate drive of Mo (VIN less the gate voltage).
+
+Until the step testbench existed, the tail followed the current of Mo
+without delay. Against that testbench the estimate then read 23 % to 46 %
+low (200.2 mV against 302.1 mV at tt_nom with 0 pF, 184.4 mV against
+340.4 mV at ss_cold_min with 100 pF), because at 0.1 mA the sense mirror
+carries about 0.6 uA into some 2 pF and needs tens of nanoseconds to follow
+the ramp, while the gate of Mo must already move. With the lag of the sense
+mirror the estimate reads 6 % to 31 % low at the ten points of the step
+testbench (section 4), and tests/test_ldo.py holds it to the testbench at
+tt_nom with 100 pF within 30 % (288.7 mV against 375.0 mV). The remaining
+gap is largest at 100 pF and at the cold corner, where the mirror leaves weak
+inversion less than the model assumes and the voltage mirror adds its own
+delay.
 
 The estimate sits above the small-signal model in the package.
 ``transient.evaluate`` adds its figures to those of ``loop.evaluate``, whose
@@ -238,7 +252,7 @@ phase_margin_gate      >= 45 deg    29.9 deg    tt_nom, 10 mA, 33 pF       98 of
 psrr_100k              >= 30 dB     27.3 dB     ff_cold_max, 50 uA, 100 pF 12 of 180
 psrr_10m (stretch)     >= 30 dB     1.0 dB      ss_cold_min, 100 uA, 10 pF 179 of 180
 quiescent_current      <= 30 uA     22.90 uA    ff_hot_max, 3.6 V          0 of 10
-undershoot             <= 80 mV     327.6 mV    ff_hot_max, 100 pF         10 of 10
+undershoot             <= 80 mV     387.0 mV    ff_hot_max, 100 pF         10 of 10
 load_regulation        <= 5 mV      41.3 mV     ff_hot_max                 4 of 5
 headroom               >= 0 V       -0.10 V     ss_cold_min, 10 mA         7 of 50
 gate_voltage           <= 3.3 V     1.03 V      ss_cold_min, 100 pF        0 of 10
@@ -254,14 +268,17 @@ come from the boost, whose mirrors carry VIN ripple onto the gate of Mo at
 their rest current (section 5.4). The headroom misses are the buffer sinks
 at ss_cold_min from 1 mA up. There Ib1 is 0.51 uA, so RX sets the buffer
 sources low, and at 10 mA the buffers' own VGS leaves 75 mV for the sinks.
-The undershoot is 160 mV to 328 mV against 80 mV, because neither the tail
-nor the boost can move the 5.7 pF gate of Mo in time (section 5.4). At no
+The undershoot is 213 mV to 387 mV against 80 mV, because neither the tail
+nor the boost can move the 5.7 pF gate of Mo in time (section 5.4). The
+step testbench gives 260 mV to 467 mV (ldo.rst, section 5.5). At no
 load, which the phase margin row does not cover, the margin with 100 pF is
 16.3 degrees to 33.0 degrees at four corners, and the least closed-loop
 damping ratio of the grid is 0.13 (ff_cold_max, no load, 100 pF).
 
 These figures were printed by ``welt predict`` on 24 December 2026, after
-the mends of the schematic comparison (welt_agreement.rst, section 3).
+the mends of the schematic comparison (welt_agreement.rst, section 3), and
+the undershoot again after the lag of the sense mirror was added
+(section 3.5).
 
 The phase margin at SENSE and the unity-gain frequency of the starting
 design are plotted against load in the figures below, one per corner, as
@@ -355,10 +372,10 @@ the undershoot at 100 pF.
 ==========  ==========  =================  =================  ==============  ============
 Idle ratio  Idle (nA)   Margin at SENSE    Margin at gate     PSRR 100 kHz    Undershoot
 ==========  ==========  =================  =================  ==============  ============
-0.0003      0.50        64.2 deg           51.9 deg           31.0 dB         232.9 mV
-0.001       1.64        65.8 deg           50.7 deg           20.5 dB         231.7 mV
-0.003       4.89        78.9 deg           45.3 deg           13.7 dB         224.8 mV
-0.01        16.19       116.7 deg          36.8 deg           10.2 dB         210.7 mV
+0.0003      0.50        64.2 deg           51.9 deg           31.0 dB         288.7 mV
+0.001       1.64        65.8 deg           50.7 deg           20.5 dB         277.8 mV
+0.003       4.89        78.9 deg           45.3 deg           13.7 dB         260.9 mV
+0.01        16.19       116.7 deg          36.8 deg           10.2 dB         239.0 mV
 ==========  ==========  =================  =================  ==============  ============
 
 The idle current is that of MY0, a copy of the bias unit at the drain
@@ -401,10 +418,13 @@ test_loop_spice.py         Loop gain at 100 kHz, 3 MHz and 30 MHz against an ngs
                            capacitance or gm of MA1, halving Cc or moving Cc onto the gate
                            each fail the comparison.
 test_transient.py          Undershoot against an ngspice transient of the same reduced
-                           regulator with the kit's PMOS as Mo, within 10 % (197.2 mV
-                           against 192.2 mV at 0 pF, 229.7 mV against 226.0 mV at
+                           regulator with the kit's PMOS as Mo and the sense mirror and
+                           the boost mirror as exponential diodes, within 10 % (259.1 mV
+                           against 257.6 mV at 0 pF, 288.7 mV against 289.1 mV at
                            100 pF), and the fall with a frozen gate against the charge
                            deficit of the ramp, within 2 %
+test_ldo.py                Undershoot against the step testbench on the schematic at
+                           tt_nom with 100 pF, within 30 % (288.7 mV against 375.0 mV)
 test_operating_point.py    Gate of Mo, offset, VOUT and the split of the pair against an
                            ngspice operating point of Mo, MS, the pair, its mirror load and
                            the divider drawn from the kit's devices, with the tail and the
@@ -451,7 +471,8 @@ Command                                    Cores   One design   AC, 1,000    Ram
 These runs were made at commit df5115e, before the beta multiplier, the
 buffer replica and the copies at their own drain voltages were added to the
 model. With them the model has two more nodes, and ``loop.evaluate`` of 200
-designs with one worker went from 89 s to 119 s. The benchmark has not been
+designs with one worker went from 89 s to 119 s. The ramp has since gained
+the state of the sense mirror (section 3.5). The benchmark has not been
 repeated since.
 
 One design takes 0.8 s to 1.2 s for its AC figures and 1.7 s to 2.1 s for
@@ -482,8 +503,9 @@ model, and none is waived.
   holds.
 - The starting design also misses the 10 MHz PSRR stretch row (1.0 dB
   against 30 dB). Stretch rows have no entry in signoff/pending.
-- The tail follows Mo without delay in the ramp estimate, and the feedback
-  node is taken as instant there.
+- The ramp estimate takes the sense mirror in weak inversion and the voltage
+  mirror and the feedback node as instant, and reads 6 % to 31 % low against
+  the step testbench.
 - The start-up branch is not modelled, and Ib1 has no supply dependence.
 - The tables hold a single 2 um finger, so for the 20 um fingers of the pair,
   the mirrors and the buffers they give gm/ID 4 % to 10 % high and Cgb and
