@@ -231,8 +231,10 @@ benches/ldo/soa_terminals.py writes from the schematic netlist, one line per
 device with the node of each terminal. tests/test_soa.py fails when the
 committed list differs from what the script writes, and so when a device of
 the netlist is missing from it, and when the deck does not write a listed
-node. The list follows the schematic, so the extracted netlist, whose devices
-are renamed, will need its own list.
+node. The post script also holds the list to the netlist that signoff writes
+into each run folder (cells.spice), and a run whose netlist has a device or a
+node that the list lacks gives no figure. The list follows the schematic, so
+the extracted netlist, whose devices are renamed, will need its own list.
 
 4.4 Reference at start-up
 -------------------------

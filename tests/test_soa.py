@@ -44,6 +44,25 @@ xc.XR   resistor   p=SENSE    n=xdut.r   b=VSS
 xc.XC   capacitor  p=VOUT     n=xdut.c
 """
 
+# The netlist of those four devices, as signoff writes it into a run folder
+SMALL_NETLIST = """\
+.subckt ldo VIN VOUT SENSE VREF VSS
+xa DA GA VSS cell_a
+xb DB GB VIN cell_b
+xc SENSE R VSS VOUT C cell_c
+.ends
+.subckt cell_a D G S
+XMA D G S S sg13_hv_nmos w=1u l=1u ng=1 m=1
+.ends
+.subckt cell_b D G S
+XMB D G S S sg13_hv_pmos w=1u l=0.5u ng=1 m=1
+.ends
+.subckt cell_c P N B TOP BOTTOM
+XR P N B rhigh w=0.5u l=10u m=1 b=0
+XC TOP BOTTOM cap_cmim w=5u l=5u m=1
+.ends
+"""
+
 # Every pair stays under 1 V unless a test raises it
 QUIET  = {"v(vin)": 1.0, "v(vout)": 1.2, "v(vref)": 0.5, "v(xdut.da)": 0.5, "v(xdut.ga)": 0.5,
           "v(xdut.db)": 0.5, "v(xdut.gb)": 0.5, "v(xdut.r)": 0.5, "v(xdut.c)": 0.5}
@@ -55,6 +74,7 @@ def write_run(folder, levels=()):
     folder.mkdir(exist_ok=True)
     terminals = folder / "terminals.txt"
     terminals.write_text(SMALL_LIST)
+    (folder / soa.NETLIST).write_text(SMALL_NETLIST)
     for analysis in soa.ANALYSES:
         scale = np.linspace(analysis.start, analysis.stop, POINTS)
         columns = {name: np.full(POINTS, value) for name, value in QUIET.items()}
@@ -265,6 +285,33 @@ def test_broken_terminal_list_gives_no_figure(tmp_path, capsys, case):
     assert figures == {} and named == []
 
 
+def test_small_list_is_that_of_its_netlist(tmp_path):
+    terminals = write_run(tmp_path)
+    assert soa.differences(soa.read_terminals(terminals), soa.devices(SMALL_NETLIST)) == []
+
+
+@pytest.mark.parametrize("change", ["device added", "device removed", "node moved", "no netlist"])
+def test_run_whose_netlist_differs_from_the_list_gives_no_figure(tmp_path, capsys, change):
+    """The list must match the netlist that signoff wrote into the run folder."""
+    terminals = write_run(tmp_path)
+    netlist = tmp_path / soa.NETLIST
+    text = netlist.read_text()
+    if change == "device added":
+        netlist.write_text(text.replace("XMB D G S S", "XMB D G S S sg13_hv_pmos w=1u l=0.5u ng=1 m=1\nXMB2 D G S S"))
+    elif change == "device removed":
+        netlist.write_text(text.replace("XC TOP BOTTOM cap_cmim w=5u l=5u m=1\n", ""))
+    elif change == "node moved":
+        netlist.write_text(text.replace("xa DA GA VSS cell_a", "xa DA GA VIN cell_a"))
+    else:
+        netlist.unlink()
+    assert netlist.exists() == (change != "no netlist")
+    if netlist.exists():
+        assert netlist.read_text() != text
+    status, figures, named = post(tmp_path, terminals, capsys)
+    assert status != 0
+    assert figures == {} and named == []
+
+
 @pytest.mark.parametrize("remove, status", [(None, 0), ("soa_dc.txt", 1)])
 def test_post_runs_as_a_module(tmp_path, remove, status):
     """The bench's post command, run from the project's root on a run folder."""
@@ -289,6 +336,7 @@ def real_run(regulator_netlist, description, tmp_path_factory):
     folder = tmp_path_factory.mktemp("soa")
     run_bench(DECK, regulator_netlist, folder, corner=corner.process, temp=corner.temp,
               params={"vdd": corner.vdd, "cload": 0}, libraries=passives.libraries(corner))
+    (folder / soa.NETLIST).write_text(regulator_netlist.read_text())
     return folder
 
 

@@ -14,6 +14,7 @@ from . import waveform
 CELL      = "ldo"
 INSTANCE  = "xdut"
 TERMINALS = Path("benches/ldo/soa_terminals.txt")
+NETLIST   = "cells.spice"
 SCRIPT    = "benches/ldo/soa_terminals.py"
 
 # Kit devices by subcircuit name, and the pins of each kind in netlist order
@@ -289,7 +290,14 @@ def worst(found, runs):
 
 
 def measure(folder, terminals=TERMINALS):
+    """Worst figures of a run folder, whose netlist (cells.spice, as signoff writes it) must match the list."""
     found = read_terminals(terminals)
+    netlist = Path(folder) / NETLIST
+    if not netlist.is_file():
+        raise SoaError(f"{netlist}: no netlist of the run to hold the terminal list to")
+    stale = differences(found, devices(netlist.read_text()))
+    if stale:
+        raise SoaError(f"{terminals} does not match the run's netlist: " + "; ".join(stale))
     runs = [(analysis, read(Path(folder) / analysis.file, analysis)) for analysis in ANALYSES]
     return worst(found, runs)
 
