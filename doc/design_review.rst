@@ -253,7 +253,9 @@ The cases and their answers are listed in the table below.
        circuit fix, still to be designed. Carried by ``ldo:spec:startup*``.
      - open: startup_peak. The peak is 2.04 V at ff_cold_max with 0 pF and
        1.96 V with 100 pF, and 7 of the 20 starts pass 1.32 V, all at no
-       load (ldo.rst, section 5.6).
+       load. The rising VIN turns the boost on through Cb, and with the
+       boost's output cut the same starts peak at 1.22 V to 1.27 V in
+       scratch runs (ldo.rst, section 5.6).
    * - 3
      - At 3.6 V and a step from 0.1 mA to 10 mA, the boost pulls about
        0.5 mA from the gate of Mo and a slow clamp lets the gate reach 0.1 V,

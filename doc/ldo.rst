@@ -195,6 +195,11 @@ of the window fails, while the slowest decay of a stable loop on the grid,
 that of the main loop at 50 uA with 100 pF, is 1.17 us (section 5.2). The
 figure is a decay time, not a damping ratio. A loop with little margin that
 still decays within 2 us passes it, and the margin rows judge that loop.
+tests/test_ldo.py cuts Cc from 45 um to 6 um a side in a copy of the netlist.
+At tt_nom, 50 uA and 100 pF the loop testbench then gives 4.8 degrees and the
+ring figure 4.98 us, which fails the row, against 67.0 degrees and 0.89 us as
+drawn. At 1 mA and 33 pF the same cut leaves 29.5 degrees and a figure of
+0.23 us, which passes (scratch run with the same decks).
 
 4.2 Start-up peak
 -----------------
@@ -451,11 +456,12 @@ sign-off. On two cores (``taskset -c 0,1``, empty HOME) it took 7 min 56 s at
 commit 3b7a6ba, 12 min 46 s at commit 81595c2, with the operating points of
 section 5.1 (spec check 258 s, every figure of the table above the same to
 the digits shown except the load regulation, 40.349 mV against 40.356 mV),
-and @CI@ with the transient testbenches. The CI budget is 60 minutes. The
-runs on the extracted netlist of the whole regulator are still to come. They
-repeat every testbench on a larger netlist, so if each run took twice as long
-there, the spec check would add about 18 minutes, and the budget would still
-hold.
+and 17 min 56 s at commit a13cad3 with the transient testbenches (spec check
+540 s, 670 tests passed). The CI budget is 60 minutes. The runs on the
+extracted netlist of the whole regulator are still to come. If every run took
+twice as long there and the schematic runs stayed as well, the spec check
+would grow by about 18 minutes and .ci/run would take about 36 minutes,
+inside the budget.
 
 5.3 Loop gain
 -------------
@@ -560,6 +566,15 @@ the rising VIN makes it conduct, and it pulls 1.7 uA to 2.6 uA from the gate
 against the 3.3 uA to 3.9 uA that MA4 delivers less the 1.7 uA of the buffer.
 The gate then lags VIN by about 0.5 V, Mo conducts again, and VOUT follows
 VIN up to 1.96 V at 10.3 us. Afterwards only the divider discharges it.
+
+The boost is the cause of the misses of the peak. In scratch runs of the
+same start at no load with the drain of MW2 moved from the gate of Mo to
+ground, so that the boost pulls nothing from the gate, the peak was 1.22 V
+and 1.24 V at ff_cold_max (0 pF and 100 pF), 1.22 V and 1.25 V at tt_nom,
+1.26 V and 1.27 V at ff_hot_max, and 1.22 V and 1.25 V at ss_hot_min,
+against 2.04 V, 1.96 V, 1.81 V, 1.88 V, 1.86 V, 1.68 V, 1.22 V and 1.39 V
+with the boost. The load-step path that replaces the boost must therefore
+not conduct on a rising VIN.
 
 The first peak is compared with a hand estimate of the gate slew. Mo stops
 charging the output once its VSG falls to 0.44 V, where Welt's operating

@@ -137,6 +137,30 @@ def test_undershoot_estimate_follows_the_step_bench(description, model, netlist,
     assert predicted == pytest.approx(bench, rel=UNDERSHOOT_RTOL)
 
 
+def spec_limit(row):
+    rows = tomllib.loads((ROOT / "signoff/ldo.toml").read_text())["spec"]
+    return next(entry["max"] for entry in rows if entry["name"] == row)
+
+
+@pytest.mark.parametrize("side, fails", [("45u", False), ("6u", True)])
+def test_ring_fails_a_loop_that_rings_on(description, netlist, tmp_path, side, fails):
+    """Cc cut from 45 um to 6 um a side leaves about 5 degrees at 50 uA with 100 pF, and VOUT rings on."""
+    drawn = "XCC VOUT BUF cap_cmim w=45u l=45u m=1"
+    text = netlist.read_text()
+    assert text.count(drawn) == 1
+    copy = tmp_path / "ldo.spice"
+    copy.write_text(text.replace(drawn, f"XCC VOUT BUF cap_cmim w={side} l={side} m=1"))
+
+    corner = corner_of(description, "tt_nom")
+    params = {"iload": "50u", "cload": "100p"}
+    margin = simulate("loop.sp", copy, tmp_path / "loop", corner, params)["pm_deg"]
+    simulate("ring.sp", copy, tmp_path / "ring", corner, params)
+    columns = waveform.read(tmp_path / "ring/ring.txt")
+    decay = waveform.ring_figures(columns["time"], columns["v(vout)"])["decay_us"]
+    assert (decay > spec_limit("settling_ring")) == fails
+    assert (margin < 10) == fails
+
+
 def test_load_regulation_is_the_predicted_offset(description, model, netlist, tmp_path):
     """The dcload bench against Welt's spread of VOUT over load at ff_hot_max, within 25 %.
 
