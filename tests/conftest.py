@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -52,6 +53,12 @@ def run_bench(deck, netlist, folder, corner="tt", temp=27, params=None, librarie
     except ngspice.NgspiceError as error:
         raise BenchError(str(error))
     return printed_figures(output)
+
+
+def spec_limit(row, config=ROOT / "signoff/ldo.toml"):
+    """Upper limit of a row of the sign-off configuration."""
+    rows = tomllib.loads(Path(config).read_text())["spec"]
+    return next(entry["max"] for entry in rows if entry["name"] == row)
 
 
 def printed_figures(output):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_bench
+from conftest import ROOT, run_bench, spec_limit
 from welt import loop, passives, transient, waveform
 
 BENCHES = ROOT / "benches/ldo"
@@ -135,11 +135,6 @@ def test_undershoot_estimate_follows_the_step_bench(description, model, netlist,
     assert description.grid.step_cloads[1] == 100e-12
     predicted = result["undershoot_mv"][0, position, 1]
     assert predicted == pytest.approx(bench, rel=UNDERSHOOT_RTOL)
-
-
-def spec_limit(row):
-    rows = tomllib.loads((ROOT / "signoff/ldo.toml").read_text())["spec"]
-    return next(entry["max"] for entry in rows if entry["name"] == row)
 
 
 @pytest.mark.parametrize("side, fails", [("45u", False), ("6u", True)])

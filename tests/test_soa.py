@@ -6,19 +6,17 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_bench
+from conftest import ROOT, run_bench, spec_limit
 from welt import passives, soa
 from welt.soa import SoaError
 
 DECK      = ROOT / "benches/ldo/soa.sp"
 SCRIPT    = ROOT / "benches/ldo/soa_terminals.py"
 TERMINALS = ROOT / soa.TERMINALS
-CONFIG    = ROOT / "signoff/ldo.toml"
 FIGURE    = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 # Pass device Mo and the clamp stack from VIN down to the gate of Mo
@@ -95,11 +93,6 @@ def post(folder, terminals, capsys):
     figures = {name: float(value) for name, value in FIGURE.findall(output)}
     named = [line for line in output.splitlines() if line.startswith("soa: ")]
     return status, figures, named
-
-
-def limit(row):
-    rows = tomllib.loads(CONFIG.read_text())["spec"]
-    return next(entry["max"] for entry in rows if entry["name"] == row)
 
 
 # ----------------------------------------------------------------------------
@@ -216,15 +209,15 @@ def test_worst_names_its_analysis_and_moment(tmp_path, capsys, analysis, point, 
 
 @pytest.mark.parametrize("past", [0.001, -0.001])
 def test_voltage_at_each_limit_is_reported_as_it_is(tmp_path, capsys, past):
-    gate = limit("soa_gate") + past
-    drain = limit("soa_drain") + past
+    gate = spec_limit("soa_gate") + past
+    drain = spec_limit("soa_drain") + past
     terminals = write_run(tmp_path, [("startup_late", 5, "v(xdut.ga)", gate),
                                      ("step", 7, "v(xdut.db)", 1.0 - drain)])
     status, figures, named = post(tmp_path, terminals, capsys)
     assert figures["vg_max_v"] == pytest.approx(gate, abs=1e-6)
     assert figures["vds_max_v"] == pytest.approx(drain, abs=1e-6)
-    assert (figures["vg_max_v"] > limit("soa_gate")) == (past > 0)
-    assert (figures["vds_max_v"] > limit("soa_drain")) == (past > 0)
+    assert (figures["vg_max_v"] > spec_limit("soa_gate")) == (past > 0)
+    assert (figures["vds_max_v"] > spec_limit("soa_drain")) == (past > 0)
 
 
 # ----------------------------------------------------------------------------

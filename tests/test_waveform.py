@@ -3,10 +3,12 @@
 # ============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
 
+from conftest import ROOT
 from welt import waveform
 from welt.waveform import WaveformError
 
@@ -37,6 +39,45 @@ def decay(time, values, start, size, tau):
     values = values.copy()
     values[after] -= size * np.exp(-(time[after] - start) / tau)
     return values
+
+
+# ----------------------------------------------------------------------------
+# Decks against the times the figures assume
+# ----------------------------------------------------------------------------
+
+SCALE = {"n": 1e-9, "u": 1e-6}
+
+
+def seconds(token):
+    return float(token[:-1]) * SCALE[token[-1]] if token[-1] in SCALE else float(token)
+
+
+def stimulus(deck, source):
+    """Times of the pwl of one source and the stop time of the deck's transient."""
+    text = (ROOT / "benches/ldo" / deck).read_text()
+    points = re.search(rf"^{source}\s.*pwl\(([^)]*)\)", text, re.M).group(1).split()
+    stop = re.search(r"^tran \S+ (\S+)", text, re.M).group(1)
+    return [seconds(token) for token in points[::2]], seconds(stop)
+
+
+def test_step_deck_follows_the_figures():
+    times, stop = stimulus("step.sp", "iload")
+    rise, fall = waveform.STEP_RISE, waveform.STEP_FALL
+    assert times == pytest.approx([0, rise, rise + waveform.STEP_RAMP, fall, fall + waveform.STEP_RAMP])
+    assert stop == pytest.approx(waveform.STEP_STOP)
+
+
+def test_ring_deck_follows_the_figures():
+    times, stop = stimulus("ring.sp", "iload")
+    up, down = waveform.RING_EDGES
+    assert times == pytest.approx([0, up, up + 10e-9, down, down + 10e-9])
+    assert stop == pytest.approx(waveform.RING_STOP)
+
+
+def test_startup_deck_follows_the_figures():
+    times, stop = stimulus("startup.sp", "vlate")
+    assert times[1] == pytest.approx(waveform.STARTUP_LATE)
+    assert stop == pytest.approx(waveform.STARTUP_STOP)
 
 
 # ----------------------------------------------------------------------------

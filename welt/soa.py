@@ -78,11 +78,11 @@ class Analysis:
 
 
 ANALYSES = (
-    Analysis("dc",             "soa_dc.txt",      "i-sweep", 0.0, 10e-3, "mA", 1e3, "load"),
-    Analysis("step",           "soa_step.txt",    "time",    0.0, 10e-6, "us", 1e6, "time"),
-    Analysis("startup",        "soa_startup.txt", "time",    0.0, 80e-6, "us", 1e6, "time"),
-    Analysis("startup_late",   "soa_late.txt",    "time",    0.0, 80e-6, "us", 1e6, "time"),
-    Analysis("startup_loaded", "soa_loaded.txt",  "time",    0.0, 80e-6, "us", 1e6, "time"),
+    Analysis("dc",             "soa_dc.txt",      "i-sweep", 0.0, 10e-3,                  "mA", 1e3, "load"),
+    Analysis("step",           "soa_step.txt",    "time",    0.0, waveform.STEP_STOP,    "us", 1e6, "time"),
+    Analysis("startup",        "soa_startup.txt", "time",    0.0, waveform.STARTUP_STOP, "us", 1e6, "time"),
+    Analysis("startup_late",   "soa_late.txt",    "time",    0.0, waveform.STARTUP_STOP, "us", 1e6, "time"),
+    Analysis("startup_loaded", "soa_loaded.txt",  "time",    0.0, waveform.STARTUP_STOP, "us", 1e6, "time"),
 )
 
 
