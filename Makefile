@@ -24,7 +24,7 @@ KIT_RC   := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib \
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi)
 
-.PHONY: all test install tables views signoff pending clean
+.PHONY: all test install tables views signoff pending yardstick clean
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -80,6 +80,48 @@ $(OPEN): build/netlist/ldo.spice
 
 build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
 	$(BIN)/welt layout $* --out build/gds
+
+# ----------------------------------------------------------------------------
+# Yardstick
+# ----------------------------------------------------------------------------
+
+# Ideal pull-down laws on the gate of Mo against the load step, at tt_nom only
+# and apart from the sign-off. Each entry of LAWS holds the case name, the fixed
+# current, the rest current of the exponential and the gain ahead of it.
+YARDSTICK := build/yardstick
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+LAWS      := none:0:0:1 fixed_35u:35u:0:1 fixed_100u:100u:0:1 \
+             exp_2u:0:2u:1 exp_6u6:0:6.6u:1 gain3_2u:0:2u:3
+CLOADS    := 0p 100p
+
+# ngspice exits with 0 after an error in its control section, so its log is
+# searched as well.
+yardstick: build/netlist/ldo.spice $(VENV)/installed
+	rm -rf $(YARDSTICK)
+	mkdir -p $(YARDSTICK)
+	printf '%-12s %-6s %14s %10s %13s\n' case cload undershoot_mv settle_ns overshoot_mv \
+	    > $(YARDSTICK)/table.txt
+	set -e; export PDK=ihp-sg13g2; \
+	for law in $(LAWS); do \
+	    set -- $$(echo $$law | tr : ' '); \
+	    for cload in $(CLOADS); do \
+	        run=$(YARDSTICK)/$${1}_$$cload; \
+	        mkdir $$run; \
+	        cp $(SPICEINIT) build/netlist/ldo.spice $$run; \
+	        echo "ngspice $$run"; \
+	        (cd $$run && ngspice -b -D cload=$$cload -D ifixed=$$2 -D irest=$$3 -D gain=$$4 \
+	            ../../../benches/ldo/yardstick.sp > run.log 2>&1); \
+	        if grep -q '^Error' $$run/run.log; then \
+	            grep '^Error' $$run/run.log >&2; exit 1; \
+	        fi; \
+	        SIGNOFF_DIR=$$run $(BIN)/python -m welt.waveform step > $$run/post.log; \
+	        awk -v law=$$1 -v cload=$$cload '{ figure[$$1] = $$3 } \
+	            END { printf "%-12s %-6s %14s %10s %13s\n", law, cload, \
+	                  figure["undershoot_mv"], figure["settle_ns"], figure["overshoot_mv"] }' \
+	            $$run/post.log >> $(YARDSTICK)/table.txt; \
+	    done; \
+	done
+	cat $(YARDSTICK)/table.txt
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -60,8 +60,9 @@ def stimulus(deck, source):
     return [seconds(token) for token in points[::2]], seconds(stop)
 
 
-def test_step_deck_follows_the_figures():
-    times, stop = stimulus("step.sp", "iload")
+@pytest.mark.parametrize("deck", ["step.sp", "yardstick.sp"])
+def test_step_deck_follows_the_figures(deck):
+    times, stop = stimulus(deck, "iload")
     rise, fall = waveform.STEP_RISE, waveform.STEP_FALL
     assert times == pytest.approx([0, rise, rise + waveform.STEP_RAMP, fall, fall + waveform.STEP_RAMP])
     assert stop == pytest.approx(waveform.STEP_STOP)
