@@ -281,3 +281,196 @@ The cases and their answers are listed in the table below.
        of VREF at every corner except ff_hot_max with no load, where VOUT
        rests at 1.241 V, outside the 2 % band, for the no-load offset of the
        load regulation row (ldo.rst, section 5.6).
+
+3. Third review
+===============
+
+The schematic of the starting design missed four binding rows for reasons of
+structure, so the plan gained a revision (Welt and the DCF regulator: design
+plan, section 12). Its review (Design review of the plan, third review) gave
+findings 16 to 20, which are carried below. The first revision replaces the
+boost with a load-step path. Its proposal, section 3.1, was reviewed before it
+was drawn by a review that had no part in it and was given only the locked
+specification, the plan, the proposal and the proposed netlist. That review
+ran the cases of its findings 21 to 26 on scratch decks of the plan's
+testbenches, with the same netlist less the path as reference.
+
+3.1 Load-step path
+------------------
+
+The boost is replaced by a dip detector, cell ``ldo_dip``, that adds current
+to the tail of the error amplifier. The pair steers the added current onto
+the gate of Mo only while FB is below VREF, so the path needs no turn-off of
+its own at the gate. A fall of VOUT is coupled through CD onto DIPS, the
+source of the common-gate MDC, whose current rises by e for every n kT/q of
+the fall. MDL supplies 0.9 of the rest current I0 of MDC (0.3 Ib1), so the
+excess flows in the diode MDD, and the twelve copies of MDD in MDO pass it to
+DIPM. Once the copy exceeds the bleeder MDB (0.6 Ib1), DIPM rises and MDT
+adds ten times the excess to the tail. MDM caps the copy at 16 Ib1. The
+devices are listed in ldo.rst, section 3.4.
+
+The proposal gave the following figures, with the corrections of finding 25.
+
+============================  ==================================================
+Property                      Figure of the proposal, from scratch runs
+============================  ==================================================
+Rest current                  1.31 uA at ff_hot_max and 3.6 V, within the 2 uA
+                              share; MDD carries about 0.05 I0
+Peak added tail current       52 uA to 56 uA at ss_cold_min, 102 uA to 115 uA at
+                              tt_nom, ss_hot_min and ff_cold_max, 164 uA to
+                              181 uA at ff_hot_max
+Time to the first 1 uA        5.1 ns to 7.8 ns at 0 pF, 15.5 ns to 21.5 ns at
+                              100 pF
+Ripple path                   DIPD is a diode node referred to VIN, and the
+                              bleeder holds DIPM near 0 V, so MDT carries no
+                              VIN ripple into the tail
+Extra loop                    VOUT, DIPS, DIPD, DIPM, the tail, the pair and the
+                              gate of Mo; open at rest, since MDT is off
+Device voltages at 3.6 V      the cascode MDK keeps DIPP one PMOS threshold
+                              above ground, so MDO sees at most VIN less that
+                              threshold from gate to drain
+============================  ==================================================
+
+Three changes were made after the review, each for a finding below. The
+keeper MDP feeds the cascode 0.03 Ib1 so that DIPP never floats at rest. CIB
+(1 pF) holds the buffer gate IB, into which CD and the gate of MDC coupled
+VOUT. MDM is drawn 160/4 at the length of MB3, as Welt models it. The loop,
+loop_gate, psrr, step and ring testbenches add a shunt of 10 Tohm from every
+node to ground (finding 23).
+
+3.2 Findings
+------------
+
+The findings are listed in the table below. The runs named in the status
+column are the whole sign-off run of the revised schematic on 25 December
+2026 (ldo.rst, section 5.2) and the runs of welt_method.rst, sections 5.6
+and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 21 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+     - Status
+   * - 16
+     - A path resting near a microampere with current gain after it cannot
+       meet 80 mV: ideal pull-down laws on the gate of Mo need about 100 uA
+       on a dip of a few millivolts, and the bare schematic was above Welt's
+       worst estimate.
+     - major
+     - A load-step path with voltage gain or a threshold ahead of its output
+       device, resting within 2 uA; an ideal-law yardstick deck; Welt's
+       undershoot held to the step testbench within 25 %.
+     - ``make yardstick``; the step testbench at every corner beside Welt's
+       estimate (ldo.rst, section 5.5); tests/test_ldo.py at ff_cold_max
+       with 100 pF.
+     - open: undershoot, 134 mV to 233 mV (232.8 mV at ss_hot_min, 0 pF),
+       against 260 mV to 467 mV before. Welt lies 6 % to 26 % below the
+       testbench, and 7 % above it at ff_cold_max with 100 pF.
+   * - 17
+     - Start-up at no load peaks at 1.85 V to 2.02 V, and at ff_hot_max VOUT
+       rests outside its window.
+     - major
+     - The second revision owns the fast turn-off of Mo and the no-load
+       offset.
+     - startup testbench with ``startup_peak`` at every corner.
+     - open: the no-load peaks are now 1.21 V to 1.64 V, but the 10 mA
+       starts rise to 1.28 V to 1.99 V (1.99 V at ff_cold_max, 100 pF;
+       1.23 V before). Carried by ``ldo:spec:startup*``.
+   * - 18
+     - The ramp estimate is too slow for a 50-by-100 search on two cores.
+     - major
+     - The optimiser issue searches with the full network at the binding
+       points and a charge-balance undershoot.
+     - ``welt size`` timed in CI.
+     - open: optimiser
+   * - 19
+     - The loop at 0 A has 18 to 33 degrees at 100 pF, and a decay test
+       alone passes it.
+     - major
+     - A project row at 0 A and a ring step of 0 A to 5 uA, in the second
+       revision.
+     - loop and loop_gate at 0 A; ring at 0 A.
+     - open: second revision
+   * - 20
+     - A net pull of 20 nA on the gate of Mo at no load moves VOUT by
+       2.6 mV at ss_cold_min, where load regulation is 4.95 mV.
+     - minor
+     - Welt prints the path's net current into the gate at no load, held
+       to 1 nA by its ``gate_current`` check.
+     - ``welt predict``; tests/test_paths.py; dcload at every corner.
+     - covered for the path: 0.012 nA worst (ff_hot_max), against 25.9 nA
+       for the starting boost. dcload gives 4.904 mV at ss_cold_min (4.945
+       mV before) and 5.004 mV at ff_cold_max (4.990 mV before). The rise at
+       ff_cold_max comes with the boost removed, whose net pull had lowered
+       it; the path changes it by less than 1 uV in a scratch run without
+       it.
+   * - 21
+     - The undershoot row fails at every corner, 181.5 mV to 273.5 mV. The
+       path adds its first 1 uA of tail current only once the dip is 183 mV
+       to 262 mV deep at 0 pF, because DIPD and DIPM must each move about a
+       threshold from a sub-microampere rest.
+     - major
+     - The output device should rest just below its turn-on with voltage
+       gain ahead of it. No such path was found within the 2 uA share; the
+       scratch attempts are in welt_method.rst, section 5.6.
+     - step testbench at every corner.
+     - open: carried by ``ldo:spec:undershoot*``.
+   * - 22
+     - With the path held on by a 1 uA sink at DIPS (26 uA to 56 uA added
+       to the tail) the gate-loop margin falls to 12.4 degrees at
+       ff_hot_max (1 mA, 33 pF) and 16.4 degrees at ss_cold_min (1 mA,
+       100 pF). The 0 pF ramp rings for 5 to 9 swings above 10 mV.
+     - major
+     - The margin must hold with the path conducting. Copies of the added
+       tail into both buffer sinks cut the swings to 4 to 6 in a scratch
+       run but added 10 mV to 40 mV of undershoot, and were not taken. The
+       inner loop is the second revision's.
+     - loop_gate with the path held on, and a ring step that fires it.
+     - open: no testbench holds the path on yet. Carried by
+       ``welt:path_margin``.
+   * - 23
+     - ngspice reports converged operating points that are not solutions:
+       2.8 dB of PSRR at ss_hot_min (50 uA, 100 pF), loop_gate at VOUT
+       0.44 V and 4.14 V, and 21 of 40 mismatch samples false at
+       ss_cold_min with no load.
+     - major
+     - The false points are numerical. The loop, loop_gate, psrr, step and
+       ring testbenches add a shunt of 10 Tohm on every node, which draws
+       at most 0.4 pA a node. The keeper MDP gives DIPP a DC path. The
+       testbenches that walk VIN from 3.6 V need neither.
+     - the whole sign-off run; the loop testbench prints nothing away from
+       regulation.
+     - covered: every operating point of the sign-off run regulates. In a
+       scratch run of the 350 operating points of the loop, loop_gate,
+       psrr, step, ring and iq testbenches, each solves without a fallback
+       with the shunt, and 40 land away from regulation without it.
+   * - 24
+     - The path fires while the overshoot of the load release decays, and
+       VOUT dips 44.2 mV below its final value at ff_hot_max, 100 pF.
+     - minor
+     - No binding row fails. The path reacts to the falling slope of VOUT
+       while it is still above target.
+     - step testbench, settling after the release.
+     - open: no row reads it.
+   * - 25
+     - Figures of the proposal did not hold: the time to act, the charge of
+       the output node and the bare undershoot it was set against.
+     - minor
+     - Corrected in section 3.1, and the step figures are now set against
+       the schematic of the starting design from the same kind of run.
+     - step testbench.
+     - covered
+   * - 26
+     - Start-up at 10 mA exceeds 1.32 V at tt_nom and ff_cold_max, with or
+       without the path; the path conducts briefly while the bias starts.
+     - minor
+     - The start-up turn-off of the second revision, which must also keep
+       the path from pulling while the bias starts.
+     - startup testbench at every corner.
+     - open: worse with CIB, 1.99 V at ff_cold_max, 100 pF. Carried by
+       ``ldo:spec:startup*``.

@@ -55,13 +55,14 @@ by hand. Every device is an HV device of the kit, an ``rhigh`` resistor or a
 Cell           Contents
 =============  ================================================================
 ldo            ``ldo_core`` and ``ldo_pass``
-ldo_core       the cells below, joined at GATE, DIODE, SG, NB, IB and FB
+ldo_core       the cells below, joined at GATE, DIODE, SG, NB, IB, PB, TAIL and FB
 ldo_pass       Mo (M1) and MS (M2)
 ldo_amp        pair MA1/MA2, mirror load MA3/MA4, tail MT and MT0, sense
                mirror MN1/MN2, voltage mirror MV1/MV2
 ldo_buffer     Cc (CC), buffers MC and MC2, their sinks MQ, MQ2, MQ0 and MQ02,
                gate bias MCB on RX
-ldo_boost      Cb (CB), MP1, MP2, MW1, MW2, rest-current devices MY0 and MWD
+ldo_dip        dip detector adding to the tail: CD, MDS, MDC, MDL, MDD, MDO,
+               MDM, MDK, MDP, MDB, MDR, MDW, MDT, and CIB on the buffer gate
 ldo_clamp      four PMOS diodes MK1 to MK4 from VIN to GATE
 ldo_bias       Ib1 reference MB1 to MB5 with RB, start-up MSU1 to MSU3
 ldo_divider    RT and RBOT with CFF across RT
@@ -105,15 +106,50 @@ which carries Ib1. RX is sized for 0.24 V at the buffer sources at tt_nom.
 A feed-forward MIM capacitor across the upper divider resistor cancels the
 pole of the feedback node.
 
-3.4 Boost
----------
+3.4 Dip detector
+----------------
 
-A boost coupled from VOUT adds pull-down current on the gate of Mo while VOUT
-falls, and idles near zero otherwise. It only pulls the gate down, so it cannot
-turn Mo off when VOUT rises. The boost is a second feedback path and is part
-of the loop model. Its rest current of about 1 nA is set by MY0, a
-0.3 um wide and 50 um long device on the bias gate, and MWD draws the matching
-current from the diode side of the mirror load.
+The dip detector adds current to the tail of the error amplifier while VOUT
+falls, and the pair steers it onto the gate of Mo only while FB is below
+VREF. It replaces the boost of the starting design, whose rest current of
+about 1 nA could not be raised without costing the PSRR row and the balance
+of the amplifier (welt_method.rst, section 5.6). Its devices are listed in the
+table below, with Ib1 the minimum bias current.
+
+======  ==============================  ================================================
+Device  Size                            Function
+======  ==============================  ================================================
+CD      MIM 30 um x 30 um               couples VOUT onto DIPS
+MDS     NMOS 6/1, gate NB               sinks I0 of 0.3 Ib1 from DIPS
+MDC     NMOS 2/1, gate IB               common-gate detector from DIPD to DIPS
+MDL     PMOS 2.7/4, gate PB             load of DIPD, 0.27 Ib1
+MDD     PMOS 0.5/0.5, diode             carries I0 less the load
+MDO     PMOS 0.5/0.5, 12 in parallel    copies MDD into DIPP
+MDM     PMOS 160/4, gate PB             limits MDO to 16 Ib1
+MDK     PMOS 6/0.5, gate VSS            cascode from DIPP to DIPM
+MDP     PMOS 0.3/4, gate PB             keeper of DIPP, 0.03 Ib1
+MDB     NMOS 12/1, gate NB              bleeds 0.6 Ib1 from DIPM
+MDR     NMOS 2/1, gate DIPS             resets DIPM when DIPS rises
+MDW     NMOS 1/1, diode                 input of the tail mirror
+MDT     NMOS 1/1, 10 in parallel        adds ten times MDW to the tail
+CIB     MIM 25 um x 25 um               holds the buffer gate IB
+======  ==============================  ================================================
+
+At rest the copy in MDO stays under the bleeder, so DIPM sits near 0 V and
+MDT carries leakage only. The path draws 1.5 uA from VIN at ff_hot_max and
+3.6 V in Welt's model, within the 2 uA that the plan gives it, and the
+added tail is common to both sides of the pair, so it puts 0.012 nA at most
+into the gate of Mo at no load. DIPD is a diode node referred to VIN, so no
+VIN ripple reaches the tail. A fall of VOUT lowers DIPS, the current of MDC
+rises by e for every n kT/q of the fall, and its excess over the load flows
+through MDD and its copy past the bleeder into MDW. CIB keeps the coupling of
+DIPS through the gate of MDC out of the buffer gate, which would otherwise
+lower the unity-gain frequency at light load by a fifth. The cascode MDK
+keeps the gate-to-drain voltage of MDO below the gate limit when DIPD rises
+to VIN at the load release. The path pulls the gate of Mo only through the pair,
+within the tail it adds, so the four-diode clamp is unchanged. In the scratch
+runs of the review at 3.6 V the gate stayed at or above 2.71 V through the
+step (design_review.rst, section 3).
 
 3.5 Minimum bias and start-up
 -----------------------------
@@ -151,7 +187,7 @@ at most 3.6 V at all times and at every temperature. The gate limit is the
 rating of the HV devices in the SG13G2 Process Specification (sections 2.4 and
 2.5), which is stated at 27 C for L of at least 0.6 um (NMOS) and 0.5 um
 (PMOS). At the top of the input range the gate drive of Mo is clamped at
-VIN - 3.3 V, including while the boost pulls. The safe-operating-area cards of
+VIN - 3.3 V, including while the load-step path pulls. The safe-operating-area cards of
 the device models are not used. They lie below the ratings of the process
 specification, and no design can meet them, because the drain of Mo sits
 VIN - VOUT from its well, more than the 1.6 V the cards allow to bulk at the
@@ -167,11 +203,12 @@ the rows of the specification (section 5).
 4.1 Stability of the inner loops
 --------------------------------
 
-Breaking the loop at SENSE leaves the compensation path and the boost closed
-through the gate of Mo, and an unstable inner loop does not show in that
+Breaking the loop at SENSE leaves the compensation path and the load-step
+path closed through the gate of Mo, and an unstable inner loop does not show in that
 margin. The loop testbench therefore gets a second probe, which ties SENSE to
 VOUT and breaks the loop at the joined gates of Mo and MS, where the main
-loop, the current feedback, the compensation path and the boost all meet. It
+loop, the current feedback, the compensation path and the load-step path
+all meet. It
 runs over the locked grid of the phase margin row and is held to the same
 minimum by the project row ``phase_margin_gate``. Its testbench loop_gate
 instantiates ``ldo_open``, a netlist that the Makefile makes from that of
@@ -313,8 +350,8 @@ corners, and its post script adds 1.4 s.
 
 No testbench of the regulator sets a node set, and each prints its figures
 only when its operating point regulates, with VOUT within 0.1 V of 1.2 V, so
-that a run on any other solution fails. At -40 C and 1.5 V the boost input
-and the clamp stack run at nanoamperes and below, and from a cold start
+that a run on any other solution fails. At -40 C and 1.5 V the load-step
+path and the clamp stack run at nanoamperes and below, and from a cold start
 Newton, gmin stepping and source stepping can all fail. ngspice then runs a
 transient of 10 us and reports its end as the operating point, although that
 end need not be a DC solution. At ss_cold_min with no load it gave 21.5 uA
@@ -366,6 +403,18 @@ the stop time, is left out with its reason, so that its row fails as not
 measured, while the other figures of the run are still printed. A missing or
 garbled waveform file gives no figure at all.
 
+With the dip detector in place of the boost, the operating points of the
+AC and transient testbenches at ss_cold_min and ss_hot_min were no longer
+found reliably. In a scratch run of the 350 operating points of the loop,
+loop_gate, psrr, step, ring and iq testbenches, 40 ended away from
+regulation, at VOUT of -2.4 V to 2.0 V, after gmin and source stepping had
+failed (design review finding 23). The loop, loop_gate, psrr, step and ring
+testbenches therefore set ngspice's ``rshunt`` to 10 Tohm, a shunt from every
+node to ground that draws at most 0.4 pA a node, and with it all 350 solve
+without a fallback. The testbenches that walk VIN down from 3.6 V need no
+shunt and carry none, so the clamp stack of the soa testbench keeps its
+leakage-set voltages.
+
 The operating points cost CPU time. Without the node set most AC runs reach
 their point through dynamic gmin stepping, and a run takes 1 s to 2 s where
 it took 0.2 s to 0.4 s.
@@ -383,85 +432,81 @@ is the whole spread of VOUT over the sweep divided by 2.1 V.
 5.2 Results
 -----------
 
-The whole ``signoff run signoff/ldo.toml`` of 24 December 2026, on two cores
-(``taskset -c 6,7``) with the working tree that became the commit of the
-transient testbenches, judged the schematic of ``ldo`` and ``ldo_open``
-together with the layout of ``ldo_pass``. The worst figure of every row it measured is
-given in the table below. Each row was judged at every corner of the
+The whole ``signoff run signoff/ldo.toml`` of 25 December 2026, on six cores
+(``taskset -c 2-7``) with the working tree that became the commit of the dip
+detector, judged the schematic of ``ldo`` and ``ldo_open`` together with the
+layout of ``ldo_pass``. The worst figure of every row it measured is given in
+the table below, beside that of the starting design with the boost (the run
+of .ci/run at commit 5e61af5). Each row was judged at every corner of the
 specification, and the ``where`` column names the corner and grid point of
 the worst figure.
 
-=================  ==========  =============  ==================================  ==========
-Row                Limit       Worst          Where                               Status
-=================  ==========  =============  ==================================  ==========
-phase_margin       >= 45 deg   48.4 deg       ff_hot_max, 50 uA, 100 pF           met
-phase_margin_gate  >= 45 deg   34.2 deg       ss_cold_min, 1 mA, 100 pF           missed,
-                                                                                  31 of 100
-quiescent_current  <= 30 uA    23.4 uA        ff_hot_max, 3.6 V                   met
-load_regulation    <= 5 mV     40.3 mV        ff_hot_max                          missed,
-                                                                                  3 of 5
-psrr_100k          >= 30 dB    25.9 dB        ff_hot_max, 50 uA, 100 pF           missed,
-                                                                                  6 of 30
-accuracy_yield     >= 0.95     1.0            every corner, 40 samples            met
-undershoot         <= 80 mV    466.6 mV       ss_hot_min, 100 pF                  missed,
-                                                                                  10 of 10
-settling           <= 1000 ns  229 ns         ss_cold_min, 0 pF                   met
-startup            <= 50 us    56.9 us        tt_nom, no load, 100 pF             missed,
-                                                                                  2 of 20,
-                                                                                  2 unsettled
-settling_ring      <= 2 us     1.17 us        ff_hot_max, 50 uA, 100 pF           met
-startup_peak       <= 1.32 V   2.04 V         ff_cold_max, no load, 0 pF          missed,
-                                                                                  7 of 20
-startup_vref_late  <= 50 us    28.1 us        ff_cold_max, no load, 100 pF        missed,
-                                                                                  2 unsettled
-soa_gate           <= 3.3 V    3.62 V         ff_hot_max, 0 pF                    missed,
-                                                                                  3 of 4
-soa_drain          <= 3.6 V    3.94 V         ff_hot_max, 0 pF                    missed,
-                                                                                  2 of 4
-overshoot          <= 80 mV    595.6 mV       ff_hot_max, 0 pF                    stretch,
-                                                                                  missed
-psrr_10m           >= 30 dB    3.0 dB         ss_cold_min, 50 uA, 0 pF            stretch,
-                                                                                  missed
-line_regulation    <= 1 mV/V   0.33 mV/V      ss_hot_min                          stretch,
-                                                                                  met
-=================  ==========  =============  ==================================  ==========
+=================  ==========  ==========  =============  ==================================  ==========
+Row                Limit       Before      Worst          Where                               Status
+=================  ==========  ==========  =============  ==================================  ==========
+phase_margin       >= 45 deg   48.4 deg    51.9 deg       ff_hot_max, 50 uA, 100 pF           met
+phase_margin_gate  >= 45 deg   34.2 deg    35.3 deg       ss_cold_min, 1 mA, 100 pF           missed,
+                                                                                              25 of 100
+quiescent_current  <= 30 uA    23.4 uA     25.1 uA        ff_hot_max, 3.6 V                   met
+load_regulation    <= 5 mV     40.3 mV     38.6 mV        ff_hot_max                          missed,
+                                                                                              4 of 5
+psrr_100k          >= 30 dB    25.9 dB     31.8 dB        ss_cold_min, 50 uA, 100 pF          met
+accuracy_yield     >= 0.95     1.0         1.0            every corner, 40 samples            met
+undershoot         <= 80 mV    466.6 mV    232.8 mV       ss_hot_min, 0 pF                    missed,
+                                                                                              10 of 10
+settling           <= 1000 ns  229 ns      194 ns         ss_cold_min, 0 pF                   met
+startup            <= 50 us    56.9 us     38.7 us        ss_cold_min, no load, 100 pF        missed,
+                                                                                              2 unsettled
+settling_ring      <= 2 us     1.17 us     0.94 us        ss_cold_min, 50 uA, 33 pF           met
+startup_peak       <= 1.32 V   2.04 V      1.99 V         ff_cold_max, 10 mA, 100 pF          missed,
+                                                                                              11 of 20
+startup_vref_late  <= 50 us    28.1 us     18.8 us        ss_cold_min, no load, 0 pF          missed,
+                                                                                              2 unsettled
+soa_gate           <= 3.3 V    3.62 V      3.57 V         ff_hot_max, 0 pF                    missed,
+                                                                                              2 of 4
+soa_drain          <= 3.6 V    3.94 V      3.59 V         ff_hot_max, 0 pF                    met
+overshoot          <= 80 mV    595.6 mV    587.7 mV       ff_hot_max, 0 pF                    stretch,
+                                                                                              missed
+psrr_10m           >= 30 dB    3.0 dB      3.3 dB         ss_cold_min, 50 uA, 0 pF            stretch,
+                                                                                              missed
+line_regulation    <= 1 mV/V   0.33 mV/V   0.32 mV/V      ss_hot_min                          stretch,
+                                                                                              met
+=================  ==========  ==========  =============  ==================================  ==========
 
-The load regulation misses at no load. At ff_hot_max Mo carries only the
-divider current with 0.12 V of VSG, so MA4, whose drain is the gate of Mo,
-leaves saturation and the current feedback no longer balances the pair. The
-figure is 4.95 mV at ss_cold_min, 4.99 mV at ff_cold_max, 7.6 mV at tt_nom
-and 16.1 mV at ss_hot_min. The PSRR misses all lie at 50 uA. The boost
-rests at 0.6 nA to 1.7 nA, and its mirrors carry VIN ripple onto the gate of
-Mo. With MY0 made a hundred times longer, so that the boost has no rest
-current, the same bench gives 35.4 dB at tt_nom and 38.6 dB at ff_hot_max
-(scratch runs of the same netlist, not kept). The gate margin misses at
-33 pF and 100 pF at every corner, mostly from 1 mA up, and once at 10 pF
-(tt_nom, 10 mA, 44.9 degrees). Welt's model misses there too
-(welt_method.rst, section 5.5). Over 40 mismatch samples VOUT stays within
-1.192 V to 1.213 V at every corner, against the window of 1.176 V to
-1.224 V. The transient and voltage rows are described in sections 5.5 to
-5.7. The two unsettled starts are those at ff_hot_max with no load, where
-VOUT rests at 1.241 V, outside the 2 % band.
+The dip detector removes the PSRR misses, which came from the boost's
+mirrors, and halves the undershoot, which still misses 80 mV at every point
+(section 5.5). The load regulation misses at no load as before. At ff_hot_max
+Mo carries only the divider current with 0.12 V of VSG, so MA4, whose drain
+is the gate of Mo, leaves saturation and the current feedback no longer
+balances the pair. The figure is 4.904 mV at ss_cold_min (4.945 mV before),
+5.004 mV at ff_cold_max (4.990 mV before), 7.1 mV at tt_nom and 15.0 mV at
+ss_hot_min. The boost had drawn a net current from the gate at no load, and
+removing it moved ff_cold_max over the limit by 4 uV. The dip detector itself
+moves that figure by less than 1 uV (a scratch run of the same testbench with
+and without it). Against the run before, the margin at the gates of Mo and MS
+fell at 10 of the 100 points, by 2.5 degrees at most (ff_cold_max, 50 uA,
+100 pF, 52.5 to 50.0 degrees), and rose at the other 90. No point fell under
+45 degrees, and six rose over it. The quiescent current rose by 1.6 uA at
+ff_hot_max and 3.6 V, the rest current of the path. The transient and
+voltage rows are described in sections 5.5 to 5.7. The two unsettled starts
+are those at ff_hot_max with no load, where VOUT rests outside the 2 % band.
 
-The run took 8 min 59 s of wall time, nearly all of it in the spec check,
-which made about 590 ngspice runs. The run of the commit of the schematic,
-with the small-signal testbenches alone, took 1 min 47 s, of which 106 s went
-to the spec check for about 460 runs, so the 134 runs of the step, ring,
-startup and soa testbenches cost about 430 s on two cores. DRC, LVS and
-extraction of ``ldo_pass`` took 22 s, 3 s and 15 s, in parallel with the spec
-check.
+The spec check of this run took 243 s on six cores for about 600 ngspice
+runs. The runs of .ci/run on a clean clone (``taskset -c 0,1``, empty HOME)
+are listed in the table below.
 
-.ci/run on a clean clone builds the device tables, runs the tests and this
-sign-off. On two cores (``taskset -c 0,1``, empty HOME) it took 7 min 56 s at
-commit 3b7a6ba, 12 min 46 s at commit 81595c2, with the operating points of
-section 5.1 (spec check 258 s, every figure of the table above the same to
-the digits shown except the load regulation, 40.349 mV against 40.356 mV),
-and 17 min 56 s at commit a13cad3 with the transient testbenches (spec check
-540 s, 670 tests passed). The CI budget is 60 minutes. The runs on the
-extracted netlist of the whole regulator are still to come. If every run took
-twice as long there and the schematic runs stayed as well, the spec check
-would grow by about 18 minutes and .ci/run would take about 36 minutes,
-inside the budget.
+==========  ===========  ===========  ======================================
+Commit      .ci/run      Spec check   Change
+==========  ===========  ===========  ======================================
+3b7a6ba     7 min 56 s               small-signal testbenches
+81595c2     12 min 46 s  258 s        operating points of section 5.1
+a13cad3     17 min 56 s  540 s        transient testbenches
+5e61af5     19 min 4 s   615 s        second read of the transient work
+==========  ===========  ===========  ======================================
+
+The CI budget is 60 minutes. The runs on the extracted netlist of the whole
+regulator are still to come. If every run took twice as long there and the
+schematic runs stayed as well, .ci/run would take about 40 minutes.
 
 5.3 Loop gain
 -------------
@@ -484,8 +529,8 @@ tests/test_ldo.py, running the iq, dcload and step benches on the schematic.
 The quiescent current is held to the sum of the branch currents of Welt's
 operating point within 15 % at tt_nom and ff_hot_max at 3.6 V and at
 ss_hot_min at 1.5 V, the load regulation at ff_hot_max to the spread of
-Welt's VOUT over the load within 25 %, and the undershoot at tt_nom with
-100 pF to Welt's ramp estimate within 30 %. The loop figures are held point
+Welt's VOUT over the load within 25 %, and the undershoot at ff_cold_max
+with 100 pF to Welt's ramp estimate within 25 %. The loop figures are held point
 by point by ``welt compare --schematic`` (welt_agreement.rst).
 
 5.5 Load step
@@ -493,34 +538,36 @@ by point by ``welt compare --schematic`` (welt_agreement.rst).
 
 The step testbench gives the figures in the table below, from the run of
 section 5.2, beside Welt's undershoot estimate printed by ``welt predict`` on
-the same working tree. The undershoot and overshoot are taken from VOUT just
-before each ramp, and the settling time from the end of the rising ramp to
-the last exit from 1 % of VOUT at the end of the hold.
+the same working tree and the testbench's undershoot of the starting design
+(the run of .ci/run at commit 5e61af5). The undershoot and overshoot are
+taken from VOUT just before each ramp, and the settling time from the end of
+the rising ramp to the last exit from 1 % of VOUT at the end of the hold.
 
-===========  ===============  ===============  ===========  ===============
-Corner       Undershoot,      Welt,            Settling,    Overshoot,
-             0 / 100 pF       0 / 100 pF       0 / 100 pF   0 / 100 pF
-===========  ===============  ===============  ===========  ===============
-tt_nom       302.1 / 375.0    259.1 / 288.7    152 / 154    537.0 / 245.4
-ss_cold_min  275.5 / 340.4    213.1 / 235.2    229 / 229    288.6 / 239.3
-ss_hot_min   382.4 / 466.6    306.1 / 341.5    197 / 197    289.6 / 275.5
-ff_hot_max   363.7 / 452.9    342.6 / 387.0    98 / 100     595.6 / 271.6
-ff_cold_max  260.2 / 327.0    234.4 / 261.9    113 / 114    448.3 / 203.5
-===========  ===============  ===============  ===========  ===============
+===========  ===============  ===============  ===============  ===========  ===============
+Corner       Undershoot,      Welt,            Before,          Settling,    Overshoot,
+             0 / 100 pF       0 / 100 pF       0 / 100 pF       0 / 100 pF   0 / 100 pF
+===========  ===============  ===============  ===============  ===========  ===============
+tt_nom       179.6 / 162.6    136.8 / 127.5    302.1 / 375.0    119 / 115    529.6 / 236.5
+ss_cold_min  183.8 / 199.9    154.0 / 171.1    275.5 / 340.4    194 / 193    288.2 / 229.1
+ss_hot_min   232.8 / 224.3    172.9 / 168.8    382.4 / 466.6    157 / 154    289.0 / 271.5
+ff_hot_max   202.5 / 166.1    170.3 / 139.5    363.7 / 452.9    75 / 69      587.7 / 265.2
+ff_cold_max  151.0 / 134.3    142.4 / 143.7    260.2 / 327.0    89 / 84      442.8 / 197.0
+===========  ===============  ===============  ===============  ===========  ===============
 
 Undershoot and overshoot are in millivolts, settling in nanoseconds. The
-undershoot misses 80 mV at every point. At 0.1 mA Mo has about 2.5 mS, so to
-follow a load that rises by 0.1 mA per nanosecond its gate must fall at about
-40 mV/ns, which takes some 200 uA into its gate. The boost rests near 1 nA
-and an 80 mV dip raises it only about tenfold, the sense mirror needs tens of
-nanoseconds to raise the adaptive tail, and Cc passes a few microamperes. In
-a scratch run at tt_nom with 100 pF, VOUT reached its lowest point, 0.83 V,
-40 ns into the ramp, while the gate of the sense mirror had barely moved.
-Once the tail has caught up, VOUT returns within 100 ns to 230 ns, so the
-settling row is met. At the fall of the load only the tail turns Mo off,
-because the boost can only pull the gate down, and with no load capacitance
-VOUT overshoots by up to 596 mV, which misses the stretch row. Welt's
-estimate reads 6 % to 31 % low (welt_method.rst, section 3.5).
+undershoot misses 80 mV at every point, at 134 mV to 233 mV against 260 mV
+to 467 mV before. At 0.1 mA Mo has about 2.5 mS, so to follow a load that
+rises by 0.1 mA per nanosecond its gate must fall at about 40 mV/ns, which
+takes some 200 uA into its gate. The dip detector adds its first microampere
+to the tail 5 ns to 8 ns into the ramp at 0 pF and 15 ns to 22 ns at 100 pF
+(design review finding 21), when VOUT has already fallen by 110 mV to
+260 mV, and then adds 50 uA to 180 uA. At 0 pF the output node holds about
+1.6 pF, so the dip forms within a few nanoseconds. Once the tail has caught
+up, VOUT returns within 70 ns to 200 ns, so the settling row is met. At the
+fall of the load only the tail turns Mo off, and with no load capacitance
+VOUT overshoots by up to 588 mV, which misses the stretch row. Welt's
+estimate reads 6 % to 26 % low, and 7 % high at ff_cold_max with 100 pF
+(welt_method.rst, section 3.5).
 
 5.6 Start-up
 ------------
@@ -534,59 +581,31 @@ those of the late start from the rise of VREF at 20 us. The row
 Corner       Load      Settling,     Late,         Peak,         Late peak,
                        0 / 100 pF    0 / 100 pF    0 / 100 pF    0 / 100 pF
 ===========  ========  ============  ============  ============  ============
-tt_nom       none      21.2 / 56.9   1.6 / 24.4    1.81 / 1.88   1.65 / 1.67
-tt_nom       120 ohm   3.9 / 3.9     1.1 / 1.1     1.21 / 1.21   1.23 / 1.24
-ss_cold_min  none      16.9 / 16.9   5.5 / 6.5     1.20 / 1.22   1.20 / 1.22
-ss_cold_min  120 ohm   8.7 / 8.7     1.1 / 1.1     1.20 / 1.20   1.28 / 1.28
-ss_hot_min   none      10.9 / 22.5   2.8 / 6.4     1.22 / 1.39   1.22 / 1.25
-ss_hot_min   120 ohm   8.9 / 8.9     1.1 / 1.1     1.21 / 1.21   1.23 / 1.23
-ff_hot_max   none      none          none          1.86 / 1.68   1.55 / 1.31
-ff_hot_max   120 ohm   3.6 / 3.6     1.0 / 1.0     1.21 / 1.21   1.22 / 1.22
-ff_cold_max  none      23.7 / 54.8   1.2 / 28.1    2.04 / 1.96   1.81 / 1.82
-ff_cold_max  120 ohm   3.5 / 3.5     1.0 / 1.0     1.21 / 1.21   1.23 / 1.23
+tt_nom       none      10.1 / 15.8   2.9 / 5.2     1.25 / 1.32   1.21 / 1.24
+tt_nom       120 ohm   8.2 / 8.2     1.1 / 1.1     1.74 / 1.92   1.24 / 1.24
+ss_cold_min  none      38.4 / 38.7   18.8 / 18.4   1.21 / 1.22   1.21 / 1.22
+ss_cold_min  120 ohm   31.6 / 31.6   10.9 / 10.9   1.43 / 1.43   1.43 / 1.43
+ss_hot_min   none      15.4 / 19.9   2.9 / 6.9     1.22 / 1.26   1.22 / 1.25
+ss_hot_min   120 ohm   13.3 / 13.3   1.1 / 1.1     1.41 / 1.41   1.30 / 1.29
+ff_hot_max   none      none          none          1.64 / 1.53   1.24 / 1.27
+ff_hot_max   120 ohm   3.9 / 3.9     1.0 / 1.0     1.28 / 1.28   1.22 / 1.22
+ff_cold_max  none      8.6 / 14.0    2.6 / 4.0     1.28 / 1.26   1.21 / 1.23
+ff_cold_max  120 ohm   7.5 / 7.5     1.0 / 1.0     1.78 / 1.99   1.23 / 1.23
 ===========  ========  ============  ============  ============  ============
 
 Settling is in microseconds and peaks are in volts. "none" marks a start
 that is still outside its band at 80 us, which gives no figure and fails its
-row. With 120 ohm every start settles within 9 us and peaks at 1.28 V at
-most. Every miss lies at no load. There only the tail lifts the gate of Mo,
-and only the divider discharges the output once Mo is off. At ff_hot_max
-with no load VOUT rests at 1.241 V, the offset of the load regulation row,
-so neither start settles in its band. With 120 ohm the late start peaks
-higher than the first, at up to 1.28 V (ss_cold_min). VOUT never went below
-0 V in any start, so the resistive load keeps the start physical (design
-review, finding 9).
-
-A scratch run at ff_cold_max with no load and 100 pF, with the currents into
-the gate of Mo written, shows two mechanisms. VOUT crosses 1.2 V at 4.44 us,
-with VIN at 1.60 V and 0.56 V of VSG on Mo, and reaches a first peak of
-1.38 V at 4.93 us, when the tail has lifted the gate. The boost then turns
-on. Its input diode is referenced to VIN and coupled to VOUT through Cb, so
-the rising VIN makes it conduct, and it pulls 1.7 uA to 2.6 uA from the gate
-against the 3.3 uA to 3.9 uA that MA4 delivers less the 1.7 uA of the buffer.
-The gate then lags VIN by about 0.5 V, Mo conducts again, and VOUT follows
-VIN up to 1.96 V at 10.3 us. Afterwards only the divider discharges it.
-
-The boost is the cause of the misses of the peak. In scratch runs of the
-same start at no load with the drain of MW2 moved from the gate of Mo to
-ground, so that the boost pulls nothing from the gate, the peak was 1.22 V
-and 1.24 V at ff_cold_max (0 pF and 100 pF), 1.22 V and 1.25 V at tt_nom,
-1.26 V and 1.27 V at ff_hot_max, and 1.22 V and 1.25 V at ss_hot_min,
-against 2.04 V, 1.96 V, 1.81 V, 1.88 V, 1.86 V, 1.68 V, 1.22 V and 1.39 V
-with the boost. The load-step path that replaces the boost must therefore
-not conduct on a rising VIN.
-
-The first peak is compared with a hand estimate of the gate slew. Mo stops
-charging the output once its VSG falls to 0.44 V, where Welt's operating
-point at ff_cold_max carries the divider current at no load. The gate must
-therefore gain 0.12 V on VIN, which takes 0.33 pC on the 2.75 pF between
-the gate and VIN, while the other 0.72 pF of the gate must follow VIN at
-0.36 V/us, which takes 0.26 uA. The no-load tail of 0.86 uA at 1.6 V
-(Welt) leaves 0.60 uA for the charge, so Mo turns off after 0.55 us. VOUT
-rises at 0.53 V/us at the crossing, so the estimate is 1.2 V + 0.29 V =
-1.49 V, against the first peak of 1.38 V reached after 0.50 us. The
-estimate holds the slope of VOUT while Mo closes, so it bounds the peak from
-above, and its turn-off time is within 10 % of the testbench's.
+row. Every other start settles within 39 us. With the boost gone, the
+no-load starts peak at 1.21 V to 1.64 V, against 1.20 V to 2.04 V before,
+because nothing mirrored from VIN pulls the gate of Mo down while VIN rises.
+At ff_hot_max with no load VOUT rests outside the 2 % band, the offset of
+the load regulation row, so neither start settles. The starts with 120 ohm
+now peak at 1.28 V to 1.99 V, against 1.21 V to 1.28 V before. Without the
+boost, and further with CIB on the buffer gate, the gate of Mo is held low
+for longer while the bias starts, and Mo drives the load and the output up
+with VIN. The fast turn-off of Mo at start-up belongs to the second revision
+(design review findings 17 and 26). VOUT never went below 0 V in any start,
+so the resistive load keeps the start physical (design review, finding 9).
 
 5.7 Device voltages
 -------------------
@@ -597,20 +616,16 @@ and the moment that reached it.
 ===========  ======  ========================================  ========================================
 Corner       Cload   Gate (soa_gate, 3.3 V)                    Drain (soa_drain, 3.6 V)
 ===========  ======  ========================================  ========================================
-ff_hot_max   0 pF    3.62 V, VGD of MP2 (boost), load falls    3.94 V, VDS of MY0 (boost), load falls
-ff_hot_max   100 pF  3.54 V, VGD of MA2, VREF late at 20 us    3.67 V, VDS of MY0 (boost), load falls
-ff_cold_max  0 pF    3.18 V, VGD of MA2, VREF late at 20 us    3.58 V, VDS of MSU1, load falls
-ff_cold_max  100 pF  3.55 V, VGD of MA2, VREF late at 20 us    3.58 V, VDS of MSU1, VIN settled
+ff_hot_max   0 pF    3.57 V, VGD of MA2, VREF late, 10.9 us    3.59 V, VDS of MSU1, load rises
+ff_hot_max   100 pF  3.53 V, VGD of MA2, VREF late, 20 us      3.59 V, VDS of MSU1, load rises
+ff_cold_max  0 pF    3.20 V, VGD of MA2, VREF late, 10.3 us    3.58 V, VDS of MSU1, load rises
+ff_cold_max  100 pF  3.17 V, VGD of MA2, VREF late, 20 us      3.58 V, VDS of MSU1, load rises
 ===========  ======  ========================================  ========================================
 
-When the load falls with no load capacitance, VOUT overshoots by about
-0.6 V and Cb lifts the boost input about 0.34 V above VIN, which puts
-3.62 V from gate to drain on MP2 and 3.94 V across MY0. While VREF is still
-at 0 V in the late start, the gate of MA2 sits at 0 V and its drain at the
-gate of Mo, near VIN, so MA2 carries 3.54 V to 3.55 V from gate to drain.
-Without the late start the gate figures are 3.62 V, 3.37 V, 3.05 V and
-3.03 V in the order of the table. MSU1 of the start-up branch holds 3.58 V
-with its drain 20 mV above ground in every steady state, which leaves 20 mV
-of the drain limit. Mo itself stays within the gate limit in every run, with
-at most 2.80 V from its gate to its source or drain (ff_hot_max, 0 pF).
-
+While VREF is still at 0 V in the late start, the gate of MA2 sits at 0 V and
+its drain at the gate of Mo, near VIN, so MA2 carries up to 3.57 V from gate
+to drain. That is the only miss of the gate limit. No revision names it yet,
+and it is carried by ``ldo:spec:soa_gate*``. MSU1 of the start-up branch
+holds 3.59 V with its drain just above ground, which meets the drain limit
+with 5 mV to spare. The devices of the dip detector stay within both limits
+in every run.

@@ -40,21 +40,23 @@ over every crossing and the highest crossing.
 2. Result
 =========
 
-The run of 24 December 2026 (``signoff run signoff/ldo.toml``, then
+The run of 25 December 2026 (``signoff run signoff/ldo.toml``, then
 ``welt compare --schematic``, with the working tree that became the commit
-of the schematic) puts all 100 points within 20 %. The worst point of each
-figure is given in the table below.
+of the dip detector) puts all 100 points within 20 %. The worst point of
+each figure is given in the table below.
 
 =====================  ==========  ==========  ==========  ==============================
 Figure                 Welt        ngspice     Deviation   Where
 =====================  ==========  ==========  ==========  ==============================
-phase margin           45.2 deg    48.4 deg    -6.7 %      ff_hot_max, 50 uA, 100 pF
-unity-gain frequency   8.39 MHz    9.41 MHz    -10.8 %     ss_cold_min, 3 mA, 100 pF
+phase margin           58.5 deg    68.0 deg    -14.0 %     ff_cold_max, 50 uA, 100 pF
+unity-gain frequency   13.6 MHz    15.0 MHz    -9.0 %      ff_hot_max, 10 mA, 0 pF
 =====================  ==========  ==========  ==========  ==============================
 
-The model's margin is below ngspice's at almost every point, so the model
-errs on the safe side for the phase margin row. The worst margin point of
-both is the same, ff_hot_max at 50 uA and 100 pF.
+The model's margin is below ngspice's at most points, so the model errs on
+the safe side for the phase margin row. Before CIB held the buffer gate, the
+coupling of the dip detector into it lowered the testbench's unity-gain
+frequency at 200 uA by a fifth, which the model does not see, and 7 points
+lay outside 20 % (22.5 % at tt_nom, 200 uA, 100 pF).
 
 Every point is listed in doc/tables/agreement_schematic.csv, which
 ``welt compare --schematic --out doc/tables/agreement_schematic.csv`` wrote
@@ -67,12 +69,14 @@ deviations (%) and whether the point lies outside.
    :header-rows: 1
 
 The loop opened at the gates of Mo and MS is not part of the gated
-comparison. Read from the same run, it puts 2 of 100 points outside 20 %,
+comparison. Read from the run of 24 December 2026 on the starting design, it
+put 2 of 100 points outside 20 %,
 both on the unity-gain frequency at ss_cold_min with no load capacitance
 (104 MHz against 84 MHz at 10 mA, 78.7 MHz against 64.8 MHz at 3 mA). The
 largest margin deviation there is -18 % (39.3 degrees against 47.9 degrees
 at tt_nom, 3 mA, 10 pF). This reading was made by a script outside the
-repository and is not repeated by CI.
+repository, is not repeated by CI and was not made again for the dip
+detector.
 
 3. Mends of the model
 =====================

@@ -20,7 +20,7 @@ the optimiser will be held to. The model follows the direct current feedback
 loop of "Adaptively-Biased Capacitor-Less CMOS Low Dropout Regulator with
 Direct Current Feedback" (section II) with the additions of the design
 review: current-buffer compensation, a feed-forward capacitor across the
-upper divider resistor, a gate-drive boost and a gate clamp.
+upper divider resistor, a load-step path and a gate clamp.
 
 The circuit, its grid and a starting design are described in
 design/ldo/welt.toml. ``welt predict`` prints the figures of that design per
@@ -57,8 +57,11 @@ Compensation                Cc from VOUT into the source of the common-gate buff
                             is biased by the replica MCB of MC over the resistor RX, which
                             carries Ib1
 Feedback                    rhigh divider from SENSE to FB, Cff across the upper resistor
-Boost                       Cb from VOUT into the PMOS diode MP1, copied by MP2 into the NMOS diode
-                            MW1 and by MW2 onto the gate of Mo
+Load-step path              ``dip_tail`` (drawn): CD from VOUT into the source of the common-gate
+                            detector MDC, whose excess over its load is copied through MDD and MDO
+                            past a bleeder into MDW and by MDT into the tail; ``dip_gate`` puts MDT
+                            on the gate of Mo instead; ``boost`` is the starting design's Cb into
+                            the PMOS diode MP1, copied by MP2 into MW1 and by MW2 onto the gate
 Gate clamp                  ``clamp_stack`` PMOS diodes from VIN to the gate of Mo
 ==========================  ==========================================================================
 
@@ -197,11 +200,13 @@ of a current-buffer compensated stage.
 3.5 Load ramp
 -------------
 
-The undershoot of the 100 ns ramp is estimated by integrating three nodes
-(VOUT, the gate of Mo and the boost input) with a linearly implicit Euler
-step of 0.1 ns over 1 us. Mo is taken from the table over VSG and VSD. The
+The undershoot of the 100 ns ramp is estimated by integrating VOUT, the gate
+of Mo and the nodes of the load-step path (section 3.7) with a linearly
+implicit Euler step of 0.1 ns over 1 us. Mo is taken from the table over VSG and VSD. The
 amplifier is a hyperbolic tangent of the feedback error that delivers at
-most the tail current. The tail follows the sensed current through the diode
+most the tail current. Its slope is the pair's gm/ID at rest, lowered as the
+tail grows by the inversion level of a slope factor of 1.3, because an added
+tail widens the pair's input range. The tail follows the sensed current through the diode
 of the sense mirror, whose current rises towards the sensed share of Mo with
 the time constant of its gate node in weak inversion, C(SG)·nUT/I. The boost
 output follows its input through the time constant of its mirror node in the
@@ -214,12 +219,14 @@ low (200.2 mV against 302.1 mV at tt_nom with 0 pF, 184.4 mV against
 340.4 mV at ss_cold_min with 100 pF), because at 0.1 mA the sense mirror
 carries about 0.6 uA into some 2 pF and needs tens of nanoseconds to follow
 the ramp, while the gate of Mo must already move. With the lag of the sense
-mirror the estimate reads 6 % to 31 % low at the ten points of the step
-testbench (section 4), and tests/test_ldo.py holds it to the testbench at
-tt_nom with 100 pF within 30 % (288.7 mV against 375.0 mV). The remaining
-gap is largest at 100 pF and at the cold corner, where the mirror leaves weak
-inversion less than the model assumes and the voltage mirror adds its own
-delay.
+mirror the estimate of the starting design read 6 % to 31 % low at the ten
+points of the step testbench (section 4). For the revised design with the
+dip detector it reads 6 % to 26 % low, and 7 % high at ff_cold_max with
+100 pF (ldo.rst, section 5.5). tests/test_ldo.py holds it to the testbench
+at ff_cold_max with 100 pF within 25 % (143.7 mV against 134.3 mV). The
+estimate acts earlier and stronger than the testbench's path, which adds its
+first microampere 3 ns to 4 ns later (tt_nom, 100 pF), and it does not model
+MA2 leaving saturation when the gate falls low at ss corners.
 
 The estimate sits above the small-signal model in the package.
 ``transient.evaluate`` adds its figures to those of ``loop.evaluate``, whose
@@ -231,10 +238,36 @@ ramp is not asked for (``welt predict --no-step``).
 
 The quiescent current is the current drawn from VIN at no load: the divider,
 the sensed share, both mirror-load branches (which carry the tail and both
-buffers), the reference branches of Ib1, the boost at rest, the clamp and
-the start-up allowance. The model holds Ib1 independent of VIN, so the
+buffers), the reference branches of Ib1, the load-step path at rest, the
+clamp and the start-up allowance. The model holds Ib1 independent of VIN, so the
 quiescent current depends on VIN only through the drain voltages of the
 copies and the clamp.
+
+3.7 Load-step paths
+-------------------
+
+Each load-step path is a model of its own, chosen by ``load_step`` in
+``[fixed]`` of welt.toml, and the sizes of the paths not chosen are set to
+zero width. ``boost`` is the boost of the starting design. ``dip_tail`` is
+the dip detector of ldo.rst, section 3.4, and ``dip_gate`` the same detector
+with MDT on the gate of Mo instead of the tail. welt/paths.py solves the
+detector at rest: MDS sinks its copy of the bias unit from DIPS, MDC passes
+it at the buffer gate, MDL carries dip_load_ratio Ib1, MDD the rest, and MDO
+its copy up to the limit of MDM. The bleeder, the reset device and the
+keeper set DIPM, and MDT (or the gate device) copies MDW. The detector's
+devices and CD enter the small-signal network like every other device, and
+CIB holds the buffer gate.
+
+Two figures describe a path at rest. ``path_rest_ua`` is its current from
+VIN, held to 2 uA at the highest supply by the ``path_rest`` check. The net
+current into the gate at no load, ``gate_current_na``, is what the path
+draws from the gate less what MA4 returns of the current it draws from
+DIODE (the boost's MWD), less the share of an added tail that MA4 does not
+return, (1 − copy)/2 of it. The ``gate_current`` check holds it to 1 nA at
+every corner. In the ramp, DIPS, DIPD and DIPM are states beside VOUT and the
+gate, each with its table curve (MDC against its gate voltage, MDD and MDW
+as diodes, MDO at the drain voltage of its cascode), and the added tail
+enters the pair's hyperbolic tangent.
 
 4. Starting design
 ==================
@@ -293,8 +326,10 @@ drawn by ``welt predict --plot doc/figures``.
 5. Study
 ========
 
-Every figure of this section was printed by ``welt study`` for the starting
-design, and tests/test_study.py asserts each one.
+The figures of sections 5.1 to 5.4 were printed by ``welt study`` for the
+starting design, and those of the path table of section 5.6 for the revised
+one. tests/test_study.py asserts each one. The yardstick and the scratch
+attempts of section 5.6 name their own runs.
 
 5.1 Miller against current buffer
 ---------------------------------
@@ -372,7 +407,7 @@ the undershoot at 100 pF.
 ==========  ==========  =================  =================  ==============  ============
 Idle ratio  Idle (nA)   Margin at SENSE    Margin at gate     PSRR 100 kHz    Undershoot
 ==========  ==========  =================  =================  ==============  ============
-0.0003      0.50        64.2 deg           51.9 deg           31.0 dB         288.7 mV
+0.0003      0.50        64.2 deg           51.9 deg           31.0 dB         288.8 mV
 0.001       1.64        65.8 deg           50.7 deg           20.5 dB         277.8 mV
 0.003       4.89        78.9 deg           45.3 deg           13.7 dB         260.9 mV
 0.01        16.19       116.7 deg          36.8 deg           10.2 dB         239.0 mV
@@ -399,7 +434,83 @@ of the row miss 45 degrees. The inner loop through Cc and the buffer closes at
 the gate and is invisible at SENSE, which is second review case 1. The
 closed-loop damping ratio at that point is 0.25, with a natural frequency of
 78 MHz, so the regulator rings there but is stable. The schematic's loop_gate
-bench misses the same row at 31 of its 100 points (ldo.rst, section 5).
+bench misses the same row at 31 of its 100 points (ldo.rst, section 5). With
+the dip detector and CIB of the first revision, Welt gives 31.5 degrees at the
+same point and misses at 88 of the 180 points, and the schematic at 25 of 100.
+
+5.6 Load-step paths
+-------------------
+
+Ideal pull-down laws on the gate of Mo of the starting schematic show what a
+path must do. ``make yardstick`` runs them on the step testbench at tt_nom
+(benches/ldo/yardstick.sp). The fixed laws switch on at a dip of 2 mV, and
+the exponential laws subtract their rest current so that they draw nothing
+at rest. The table below gives the figures of its run at the commit that
+added the deck, on the starting schematic.
+
+=============================================  ==============  ===============
+Law on the gate of Mo                          Undershoot 0 pF Undershoot 100 pF
+=============================================  ==============  ===============
+none (starting schematic)                      302.1 mV        375.0 mV
+35 uA above a 2 mV dip                         109.3 mV        77.1 mV
+100 uA above a 2 mV dip                        26.2 mV         4.9 mV
+2 uA at rest, exponential in the dip           120.2 mV        137.0 mV
+6.6 uA at rest, exponential in the dip         86.4 mV         97.4 mV
+2 uA at rest, gain of 3 ahead of the exponent  48.0 mV         51.1 mV
+=============================================  ==============  ===============
+
+Only a path of about 100 uA that acts within a few millivolts meets 80 mV at
+both load capacitances. ``welt study`` scores the candidates below against
+the starting design. The boost at its largest rest is the largest idle
+ratio of 0.0003 to 0.03 (11 steps) at which the amplifier still balances at
+every corner. Undershoot is the worst over the corners, PSRR the worst at
+50 uA, the gate margin the least from 50 uA over the grid, and the net gate
+current the largest at no load.
+
+==========================  ===============  ============  ===========  ========  ========  ===========
+Path                        Undershoot 0 pF  PSRR 100 kHz  Gate margin  Iq        Path at   Net gate
+                            / 100 pF                                    ff_hot    rest      current
+==========================  ===============  ============  ===========  ========  ========  ===========
+starting boost              342.6 / 387.1    27.3 dB       29.8 deg     22.90 uA  0.006 uA  25.9 nA
+boost at its largest rest   246.5 / 289.9    7.8 dB        24.9 deg     28.47 uA  0.348 uA  1343 nA
+dip onto the gate           173.1 / 171.9    36.4 dB       31.5 deg     24.31 uA  1.506 uA  0.275 nA
+dip onto the tail           172.9 / 171.1    36.6 dB       31.5 deg     24.31 uA  1.506 uA  0.012 nA
+==========================  ===============  ============  ===========  ========  ========  ===========
+
+Raising the boost's rest current costs PSRR and unbalances the amplifier
+long before it helps the undershoot, which is design review finding 16. Both
+dip detectors rest under the 2 uA share and keep the PSRR row. Onto the tail
+the added current is common to both sides of the pair, so it puts almost no
+net current into the gate. Onto the gate it pulls the gate directly at
+every corner, and its 0.275 nA at rest comes from the bleeder's margin at
+ff_hot_max. The tail was drawn.
+
+The dip detector onto the tail is the only candidate that reached the
+schematic. Before it, the scratch attempts below were run on the plan's step
+testbench with the starting netlist and the boost replaced, at all five
+corners with 0 pF and 100 pF. They are listed with their worst undershoot,
+as the attempts behind the open undershoot row.
+
+=====================================================  ===============  ===========================================
+Attempt                                                Worst undershoot Outcome
+=====================================================  ===============  ===========================================
+common-gate detector with a current-source load, a     352 mV           VOUT overshoots to 2.9 V during the ramp
+PMOS switch and a tenfold NMOS mirror onto the gate                     at tt_nom with 0 pF
+the same onto the tail                                 396 mV           rings at about 30 ns with 100 pF
+dead-zone copy of MDD and a bleeder, onto the gate     246 mV           relaxes and fires again about every 50 ns
+the same with a copy limit and a reset by DIPS         361 mV           still relaxes at tt_nom with 100 pF
+the same onto the tail (the proposal of section 3.1    274 mV           the path acts 5 ns to 20 ns into the ramp
+of design_review.rst)
+the proposal with copies into both buffer sinks        284 mV           4 to 6 swings instead of 8 to 10
+the proposal with CD also onto DIPD                    359 mV           worse at every point run
+drawn: limit 160/4, keeper MDP and CIB (ldo.rst, 5.5)  233 mV           the sign-off run
+=====================================================  ===============  ===========================================
+
+A dip of 80 mV forms at 0 pF within about 3 ns, because the output node
+holds about 1.6 pF. A node that rests at a microampere and must move a
+threshold's worth takes longer than that, so none of the attempts acts in
+time at 0 pF. The undershoot row stays open with its best figure, 232.8 mV
+at ss_hot_min with 0 pF.
 
 6. Agreement
 ============
@@ -420,11 +531,17 @@ test_loop_spice.py         Loop gain at 100 kHz, 3 MHz and 30 MHz against an ngs
 test_transient.py          Undershoot against an ngspice transient of the same reduced
                            regulator with the kit's PMOS as Mo and the sense mirror and
                            the boost mirror as exponential diodes, within 10 % (259.1 mV
-                           against 257.6 mV at 0 pF, 288.7 mV against 289.1 mV at
+                           against 257.6 mV at 0 pF, 288.8 mV against 289.1 mV at
                            100 pF), and the fall with a frozen gate against the charge
                            deficit of the ramp, within 2 %
-test_ldo.py                Undershoot against the step testbench on the schematic at
-                           tt_nom with 100 pF, within 30 % (288.7 mV against 375.0 mV)
+test_ldo.py                Undershoot of the dip detector against the step testbench on
+                           the schematic at ff_cold_max with 100 pF, within 25 %
+                           (143.7 mV against 134.3 mV)
+test_paths.py              Rest current of the dip detector at ff_hot_max and 3.6 V
+                           against the hand figure 0.69 Ib1, within 25 % (1.51 uA against
+                           1.79 uA); the net gate current of a path without its bleeder
+                           against the share of its tail that MA4 does not return, and
+                           the 1 nA check missed by that path
 test_operating_point.py    Gate of Mo, offset, VOUT and the split of the pair against an
                            ngspice operating point of Mo, MS, the pair, its mirror load and
                            the divider drawn from the kit's devices, with the tail and the
@@ -452,6 +569,10 @@ against the iq and dcload benches (test_ldo.py).
 
 7. Benchmark
 ============
+
+The figures below were taken on the starting design with the boost, before
+the dip detector, whose ramp integrates five nodes instead of three. They
+were not measured again for this revision.
 
 ``welt bench`` times the model on one design and on 1,000 designs scattered
 within 20 % of the starting design (seed 1, lengths kept on the tables). Of
@@ -492,12 +613,16 @@ The items below are known shortcomings of the starting design or of the
 model, and none is waived.
 
 - The starting design misses the undershoot, load regulation, 100 kHz PSRR
-  and gate margin checks (section 4), and the schematic misses the same rows
-  (ldo.rst, section 5). Sizing them is the optimiser's work, and the boost
-  and the no-load bias need circuit changes first. These misses are carried
-  by the rows ``ldo:spec:undershoot*``, ``ldo:spec:load_regulation*``,
-  ``ldo:spec:psrr_100k*``, ``ldo:spec:phase_margin_gate*`` and
-  ``welt:optimiser`` of signoff/pending.
+  and gate margin checks (section 4). With the dip detector the model and
+  the schematic meet the PSRR row and still miss the others (ldo.rst,
+  section 5). Sizing them is the optimiser's work, and the undershoot and the
+  no-load bias need circuit changes first. These misses are carried by the
+  rows ``ldo:spec:undershoot*``, ``ldo:spec:load_regulation*``,
+  ``ldo:spec:phase_margin_gate*`` and ``welt:optimiser`` of signoff/pending.
+- The ramp estimate of the dip detector acts earlier and stronger than the
+  schematic's path (section 3.5), and the model has no figure for the gate
+  margin while the path conducts (design review finding 22,
+  ``welt:path_margin``).
 - The buffer sinks lose their headroom at ss_cold_min from 1 mA up
   (section 4), a check of the project's that no row of the specification
   holds.

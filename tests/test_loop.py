@@ -514,12 +514,14 @@ def test_quiescent_current_returns_to_ground(description, op):
     # The pass device carries load, divider and the sense mirror's out branch,
     # the sense device its own branch. The mirror load feeds the pair tail, two
     # buffer followers and the boost sink on each side. The boost chain draws
-    # its idle and middle currents, and the reference its branches.
+    # its idle and middle currents, the dip detector its sink and its copy,
+    # and the reference its branches. The tail already holds the dip's share.
     sizes, fixed = description.sizes, description.fixed
     idle = op["boost_idle"]
     middle = op["boost_middle"]
     branches = ((op["mo_total"] - op["load"]) + op["sensed"] + op["tail_current"]
                 + 2 * op["buffer_current"] + op["boost_out"] + op["boost_held"] + middle + idle
+                + op["dip_i0"] + op["dip_copied"] + op["dip_keeper"] + op["dip_gate"]
                 + fixed["reference_branches"] * op["ib1"] + fixed["startup_rest"])
     np.testing.assert_allclose(op["iq"], branches, rtol=1e-6)
 

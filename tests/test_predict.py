@@ -28,6 +28,8 @@ SOURCE = {
 }
 HEADROOM_FLOOR_V = 0.0   # welt/predict.py: no stack may leave saturation
 GATE_LIMIT_KEY = "gate_limit"   # design/ldo/welt.toml [fixed]
+# The load-step path's own checks, in the figures' units (nA and uA), from [fixed] in amperes
+OWN = {"gate_current": ("gate_current_limit", 1e9), "path_rest": ("path_rest_limit", 1e6)}
 
 # Pass device fingers at the bottom of their range, too few to carry the top
 # load at the lowest VIN (see test_small_pass_device_leaves_the_table)
@@ -81,7 +83,7 @@ def edited(text, pattern, replacement):
 def test_checks_cover_the_predicted_rows(description, rows):
     """Every row the loop model predicts has its check, plus headroom and gate voltage."""
     names = [check.name for check in predict.checks(description, rows)]
-    assert sorted(names) == sorted(list(SOURCE) + ["headroom", "gate_voltage"])
+    assert sorted(names) == sorted(list(SOURCE) + ["headroom", "gate_voltage"] + list(OWN))
 
 
 def test_check_limits_follow_their_sources(description, rows):
@@ -91,6 +93,9 @@ def test_check_limits_follow_their_sources(description, rows):
             assert (check.sense, check.limit) == ("min", HEADROOM_FLOOR_V)
         elif check.name == "gate_voltage":
             assert (check.sense, check.limit) == ("max", description.fixed[GATE_LIMIT_KEY])
+        elif check.name in OWN:
+            key, scale = OWN[check.name]
+            assert (check.sense, check.limit) == ("max", pytest.approx(description.fixed[key] * scale))
         else:
             row, sense = SOURCE[check.name]
             assert check.sense == sense
@@ -109,7 +114,7 @@ def test_passing_figures_miss_nothing(description, rows):
 # One point at the limit
 # ----------------------------------------------------------------------------
 
-CHECKS = list(SOURCE) + ["headroom", "gate_voltage"]
+CHECKS = list(SOURCE) + ["headroom", "gate_voltage"] + list(OWN)
 
 
 @pytest.mark.parametrize("name", CHECKS)
@@ -143,6 +148,17 @@ def test_one_point_just_inside_or_at_the_limit_passes(description, rows, name, m
     outcome = outcome_of(predict.judge(result, description, rows), name)
     assert not outcome.miss.any()
     assert outcome.worst == pytest.approx(inside(check, margin))
+
+
+def test_path_rest_is_judged_at_the_highest_supply_only(description, rows):
+    """A path resting over its share at 1.5 V is no miss; the same at 3.6 V is."""
+    result = passing(description, rows)
+    check = next(check for check in predict.checks(description, rows) if check.name == "path_rest")
+    low, high = (int(np.argmin(description.grid.quiescent_vdd)), int(np.argmax(description.grid.quiescent_vdd)))
+    result["path_rest_ua"][0, :, low] = past(check)
+    assert not outcome_of(predict.judge(result, description, rows), "path_rest").miss.any()
+    result["path_rest_ua"][0, 0, high] = past(check)
+    assert outcome_of(predict.judge(result, description, rows), "path_rest").miss.sum() == 1
 
 
 # ----------------------------------------------------------------------------

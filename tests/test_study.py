@@ -229,7 +229,7 @@ def test_design_without_bias_is_marked_not_raised(description, model):
 
 # idle ratio: idle (nA), phase margin (degrees), PSRR at 100 kHz (dB), undershoot at 100 pF (mV)
 BOOST = {
-    0.0003: (0.496, 64.2, 31.0, 288.7),
+    0.0003: (0.496, 64.2, 31.0, 288.8),
     0.001:  (1.642, 65.8, 20.5, 277.8),
     0.003:  (4.893, 78.9, 13.7, 260.9),
     0.01:   (16.19, 116.7, 10.2, 239.0),
@@ -256,3 +256,49 @@ def test_idling_boost_costs_rejection_not_undershoot(boost, rows):
     assert np.all(boost["psrr_100k_db"][1:] < rows["psrr_100k"].low)
     assert np.all(boost["undershoot_mv"] > rows["undershoot"].high)
     assert np.all(np.diff(boost["psrr_100k_db"]) < 0)
+
+
+# ----------------------------------------------------------------------------
+# Load-step paths
+# ----------------------------------------------------------------------------
+
+# name: undershoot 0 and 100 pF (mV), PSRR (dB), gate margin (degrees), Iq and rest (uA), gate current (nA)
+PATHS = {
+    "starting boost":            (342.6, 387.1, 27.3, 29.8, 22.90, 0.006, 25.9),
+    "boost at its largest rest": (246.5, 289.9, 7.8, 24.9, 28.47, 0.348, 1343.0),
+    "dip onto the gate":         (173.1, 171.9, 36.4, 31.5, 24.31, 1.506, 0.275),
+    "dip onto the tail":         (172.9, 171.1, 36.6, 31.5, 24.31, 1.506, 0.012),
+}
+
+
+@pytest.fixture(scope="module")
+def paths(description, model):
+    return {row["name"]: row for row in study.load_step_paths(description, model)}
+
+
+@pytest.mark.parametrize("name", PATHS)
+def test_path_figures(paths, name):
+    fall_0, fall_100, psrr, margin, iq, rest, gate = PATHS[name]
+    row = paths[name]
+    assert row["undershoot_mv"] == pytest.approx([fall_0, fall_100], abs=DECIBELS)
+    assert row["psrr_100k_db"] == pytest.approx(psrr, abs=DECIBELS)
+    assert row["pm_gate_deg"] == pytest.approx(margin, abs=DEGREES)
+    assert row["iq_ua"] == pytest.approx(iq, rel=RELATIVE)
+    assert row["path_rest_ua"] == pytest.approx(rest, rel=RELATIVE, abs=1e-3)
+    assert row["gate_current_na"] == pytest.approx(gate, rel=RELATIVE, abs=1e-3)
+
+
+def test_only_the_dip_paths_keep_rejection_and_the_gate_current(paths, rows):
+    for name, row in paths.items():
+        kept = row["psrr_100k_db"] >= rows["psrr_100k"].low and row["gate_current_na"] <= 1.0
+        assert kept is name.startswith("dip"), name
+
+
+def test_largest_boost_rest_is_the_last_that_balances(description, model):
+    """The next idle ratio up leaves no operating point at some corner."""
+    ratio = study.spent_boost(description, model)
+    k = int(np.flatnonzero(np.isclose(study.SPENT_RATIOS, ratio))[0])
+    result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=study.SPENT_RATIOS[k:k + 2]),
+                           model=model, load_step="boost")
+    balanced = np.all(result["valid"], axis=(1, 2))
+    assert balanced.tolist() == [True, False]

@@ -31,9 +31,10 @@ RESERVOIR = 100e-9
 # Shared inputs
 # ----------------------------------------------------------------------------
 
+# The reduced regulator in ngspice holds the boost of the starting design
 @pytest.fixture(scope="module")
 def fixed(description):
-    return dict(description.fixed, compensation=description.compensation)
+    return dict(description.fixed, compensation=description.compensation, load_step="boost")
 
 
 def at_corner(description, name=CORNER, **changes):
@@ -334,9 +335,9 @@ def test_evaluate_adds_the_ramp_to_the_loop_figures(description, model, fixed):
     """The ramp figures of evaluate are those of undershoot, and the rest those of the loop model."""
     single = at_corner(description)
     sizes = single.batch()
-    both = transient.evaluate(single, sizes, model)
+    both = transient.evaluate(single, sizes, model, load_step=fixed["load_step"])
     np.testing.assert_array_equal(both["undershoot_mv"], transient.undershoot(single, sizes, model, fixed)["undershoot_mv"])
-    alone = loop.evaluate(single, sizes, model)
+    alone = loop.evaluate(single, sizes, model, load_step=fixed["load_step"])
     for key in ("pm_deg", "pm_deg_gate", "psrr_100k_db", "iq_ua", "load_reg_mv"):
         np.testing.assert_array_equal(both[key], alone[key], err_msg=key)
 
@@ -344,7 +345,7 @@ def test_evaluate_adds_the_ramp_to_the_loop_figures(description, model, fixed):
 def test_evaluate_without_the_ramp_leaves_it_undecided(description, model):
     single = at_corner(description)
     result = transient.evaluate(single, single.batch(), model, step=False)
-    for key in ("undershoot_mv", "gate_drive_v", "boost_peak_ua"):
+    for key in ("undershoot_mv", "gate_drive_v", "path_peak_ua"):
         assert result[key].shape == (1, 1, len(single.grid.step_cloads))
         assert np.isnan(result[key]).all(), key
 

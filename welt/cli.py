@@ -131,6 +131,7 @@ def studies(args):
         feedforward = study.feedforward(description, model)
         point = study.one_point(description, model)
         boost = study.boost_idle(description, model)
+        paths = study.load_step_paths(description, model)
     except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
 
@@ -155,6 +156,17 @@ def studies(args):
     for j, ratio in enumerate(boost["ratio"]):
         print(f"{ratio:10.4f} {boost['idle_a'][j] * 1e9:8.2f} {boost['pm_deg'][j]:7.1f} {boost['pm_deg_gate'][j]:12.1f}"
               f" {boost['psrr_100k_db'][j]:12.1f} {boost['undershoot_mv'][j]:14.1f}")
+
+    falls = "/".join(f"{value * 1e12:g}" for value in description.grid.step_cloads)
+    print(f"\nLoad-step paths: worst undershoot at {falls} pF, PSRR at 100 kHz and 50 uA, least gate margin"
+          f" from 50 uA, quiescent current and path rest at ff_hot_max and 3.6 V, net gate current at no load")
+    print(f"{'path':<26s} {'undershoot_mV':>14s} {'psrr100k_db':>12s} {'pm_gate_deg':>12s} {'iq_uA':>7s}"
+          f" {'rest_uA':>8s} {'gate_nA':>9s} {'peak_uA':>13s}")
+    for row in paths:
+        fall = "/".join(f"{value:.1f}" for value in row["undershoot_mv"])
+        peak = "/".join(f"{value:.1f}" for value in row["peak_ua"])
+        print(f"{row['name']:<26s} {fall:>14s} {row['psrr_100k_db']:12.1f} {row['pm_gate_deg']:12.1f}"
+              f" {row['iq_ua']:7.2f} {row['path_rest_ua']:8.3f} {row['gate_current_na']:9.3f} {peak:>13s}")
 
     corner, load, cload = point["where"]
     print(f"\nOne-point sizing: the least Cc meeting {study.MARGIN:g} degrees at tt_nom, 10 mA, 100 pF is "

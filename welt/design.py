@@ -57,6 +57,23 @@ SIZES = {
     "boost_out_l":         ("m",  0.45e-6, 5e-6,  False),
     "boost_gain_n":        ("",   1,      64,     True),
     "boost_idle_ratio":    ("",   0,      4,      False),
+    "dip_cap_side":        ("m",  0,      60e-6,  False),
+    "dip_bias_cap_side":   ("m",  0,      60e-6,  False),
+    "dip_sink_ratio":      ("",   0,      4,      False),
+    "dip_detector_w":      ("m",  0.3e-6, 100e-6, False),
+    "dip_detector_l":      ("m",  0.45e-6, 5e-6,  False),
+    "dip_load_ratio":      ("",   0,      4,      False),
+    "dip_diode_w":         ("m",  0.3e-6, 20e-6,  False),
+    "dip_diode_l":         ("m",  0.4e-6, 5e-6,   False),
+    "dip_copy":            ("",   1,      64,     True),
+    "dip_limit_ratio":     ("",   0,      64,     False),
+    "dip_cascode_w":       ("m",  0.3e-6, 100e-6, False),
+    "dip_bleed_ratio":     ("",   0,      4,      False),
+    "dip_keeper_ratio":    ("",   0,      1,      False),
+    "dip_reset_w":         ("m",  0,      20e-6,  False),
+    "dip_mirror_w":        ("m",  0.3e-6, 20e-6,  False),
+    "dip_mirror_l":        ("m",  0.45e-6, 5e-6,  False),
+    "dip_gain":            ("",   1,      64,     True),
     "clamp_stack":         ("",   1,      8,      True),
     "clamp_w":             ("m",  1e-6,   500e-6, False),
     "clamp_l":             ("m",  0.4e-6, 5e-6,   False),
@@ -72,9 +89,13 @@ FIXED = {
     "startup_rest":     ("A",  0,       2e-6),
     "saturation_margin": ("V", 0,       0.3),
     "gate_limit":       ("V",  1.0,     3.6),
+    "gate_current_limit": ("A", 0,      1e-6),
+    "path_rest_limit":  ("A",  0,       10e-6),
 }
 
 COMPENSATIONS = ("buffer", "miller", "none")
+LOAD_STEPS = ("boost", "dip_tail", "dip_gate")
+CHOICES = ("compensation", "load_step")
 
 
 @dataclass
@@ -96,6 +117,7 @@ class Description:
     sizes: dict
     compensation: str = "buffer"
     path: Path = field(default=DESCRIPTION)
+    load_step: str = "boost"
 
     def batch(self, **changes):
         """Sizes as one-element arrays, with named sizes replaced."""
@@ -125,7 +147,7 @@ def read(path=DESCRIPTION, limits=spec.LIMITS):
         if not isinstance(data.get(section), dict):
             raise DesignError(f"{path}: no [{section}] table")
     grid = _grid(data["grid"], path, limits)
-    fixed = _numbers({key: value for key, value in data["fixed"].items() if key != "compensation"},
+    fixed = _numbers({key: value for key, value in data["fixed"].items() if key not in CHOICES},
                      FIXED, path, "fixed")
     sizes = _numbers(data["sizes"], SIZES, path, "sizes")
     try:
@@ -135,7 +157,11 @@ def read(path=DESCRIPTION, limits=spec.LIMITS):
     compensation = data["fixed"].get("compensation", "buffer")
     if compensation not in COMPENSATIONS:
         raise DesignError(f"{path}: fixed.compensation is {compensation!r}, not one of {', '.join(COMPENSATIONS)}")
-    return Description(grid, fixed, sizes, compensation, path)
+    load_step = data["fixed"].get("load_step", "boost")
+    if load_step not in LOAD_STEPS:
+        raise DesignError(f"{path}: fixed.load_step is {load_step!r}, not one of {', '.join(LOAD_STEPS)}")
+    fixed.update(compensation=compensation, load_step=load_step)
+    return Description(grid, fixed, sizes, compensation, path, load_step)
 
 
 def check_sizes(sizes):
@@ -183,6 +209,8 @@ def _grid(table, path, limits):
     cloads = _list(table, "cloads", path)
     if loads != sorted(set(loads)) or cloads != sorted(set(cloads)):
         raise DesignError(f"{path}: grid.loads and grid.cloads must rise")
+    if loads[0] != 0:
+        raise DesignError(f"{path}: grid.loads must start at no load")
     names = table.get("corners")
     if not isinstance(names, list) or not names or not all(isinstance(name, str) for name in names):
         raise DesignError(f"{path}: grid.corners must be a list of corner names")

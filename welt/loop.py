@@ -6,12 +6,10 @@ import multiprocessing
 
 import numpy as np
 
-from . import passives, tables
+from . import passives, paths, tables
 from .design import DesignError, check_sizes
+from .devices import BOLTZMANN_OVER_Q, NMOS, PMOS, diode as _diode, mos as _mos, vdsat
 
-BOLTZMANN_OVER_Q = 8.617333e-5
-NMOS = "sg13_hv_nmos"
-PMOS = "sg13_hv_pmos"
 FREQUENCIES = np.logspace(1, 10, 73)
 PSRR_FREQUENCIES = (1e5, 1e7)
 CHUNK = 40000
@@ -24,7 +22,8 @@ MIRROR_VSG = 0.8
 
 # Small-signal nodes; bias gates and ground are AC ground (None).
 NODES = ("vin", "out", "probe", "fb", "tail", "diode", "gate", "buffer", "buffer2",
-         "sense", "mirror", "sensegate", "boostin", "boostmid", "buffergate", "replica")
+         "sense", "mirror", "sensegate", "boostin", "boostmid", "buffergate", "replica",
+         "dips", "dipd", "dipm")
 INDEX = {name: k for k, name in enumerate(NODES)}
 SOURCE_VIN = len(NODES)
 SOURCE_PROBE = len(NODES) + 1
@@ -57,6 +56,15 @@ TERMINALS = {
     "mw1":  (NMOS, ("boostmid", "boostmid", None, None)),
     "mw2":  (NMOS, ("gate", "boostmid", None, None)),
     "mwd":  (NMOS, ("diode", None, None, None)),
+    "mds":  (NMOS, ("dips", None, None, None)),
+    "mdc":  (NMOS, ("dipd", "buffergate", "dips", None)),
+    "mdd":  (PMOS, ("dipd", "dipd", "vin", "vin")),
+    "mdo":  (PMOS, ("dipm", "dipd", "vin", "vin")),
+    "mdb":  (NMOS, ("dipm", None, None, None)),
+    "mdr":  (NMOS, ("dipm", "dips", None, None)),
+    "mdw":  (NMOS, ("dipm", "dipm", None, None)),
+    "mdt":  (NMOS, ("tail", "dipm", None, None)),
+    "mdg":  (NMOS, ("gate", "dipm", None, None)),
 }
 
 
@@ -68,9 +76,10 @@ class LoopError(RuntimeError):
 # Tables and passives of the grid's corners
 # ----------------------------------------------------------------------------
 
-def fixed_inputs(description, compensation=None):
-    """The description's fixed values with the compensation in use."""
-    return dict(description.fixed, compensation=compensation or description.compensation)
+def fixed_inputs(description, compensation=None, load_step=None):
+    """The description's fixed values with the compensation and load-step path in use."""
+    return dict(description.fixed, compensation=compensation or description.compensation,
+                load_step=load_step or description.load_step)
 
 
 def models(corners, folder=tables.FOLDER):
@@ -83,66 +92,6 @@ def models(corners, folder=tables.FOLDER):
             "passives": passives.load(corner.name, folder),
         }
     return found
-
-
-# ----------------------------------------------------------------------------
-# Device lookups
-# ----------------------------------------------------------------------------
-
-def _mos(table, width, length, vds, vsb, current=None, vgs=None):
-    """Small-signal values of one device; current is a magnitude (A)."""
-    given = current if vgs is None else vgs
-    width, length, vds, vsb, given = np.broadcast_arrays(*(np.asarray(item, dtype=float)
-                                                           for item in (width, length, vds, vsb, given)))
-    shape = width.shape
-    p = table.device.polarity
-    if vgs is None:
-        current = given
-        active = (width > 0) & (current > 0)
-        given = {"id_w": np.where(active, p * current / np.where(width > 0, width, 1.0), p * 1e-3)}
-    else:
-        active = width > 0
-        given = {"vgs": given}
-    found = table.lookup_many(np.where(active, length, table.length[0]).ravel(), vds.ravel(), vsb.ravel(),
-                              **{key: value.ravel() for key, value in given.items()})
-    w = np.where(active, width, 0.0)
-    i = p * found["id_w"].reshape(shape) * w
-    out = {
-        "vgs": found["vgs"].reshape(shape),
-        "vds": vds,
-        "vsb": vsb,
-        "vth": found["vth"].reshape(shape),
-        "i": i,
-        "gm": found["gm_id"].reshape(shape) * i,
-        "gds": found["gds_id"].reshape(shape) * i,
-        "gmb": found["gmb_id"].reshape(shape) * i,
-        "cgs": found["cgs_w"].reshape(shape) * w,
-        "cgd": found["cgd_w"].reshape(shape) * w,
-        "cdb": found["cdb_w"].reshape(shape) * w,
-        "leak": p * found["ileak_w"].reshape(shape) * w,
-    }
-    out["cgb"] = np.maximum(found["cgg_w"].reshape(shape) * w - out["cgs"] - out["cgd"], 0.0)
-    out["valid"] = found["valid"].reshape(shape) | ~active
-    out["polarity"] = p
-    for key in ("vgs", "vth", "i", "gm", "gds", "gmb", "cgs", "cgd", "cdb", "leak", "cgb"):
-        out[key] = np.where(active, np.nan_to_num(out[key]), 0.0)
-    return out
-
-
-def _diode(table, width, length, current, vsb=0.0, start=0.7, rounds=4):
-    p = table.device.polarity
-    shape = np.broadcast_shapes(np.shape(width), np.shape(current), np.shape(vsb), np.shape(start))
-    vds = np.broadcast_to(p * np.asarray(start, dtype=float), shape).copy()
-    for _ in range(rounds - 1):
-        op = _mos(table, width, length, np.clip(np.abs(vds), 0.03, 3.5) * p, vsb, current=current)
-        vds = np.where(op["valid"] & (np.abs(op["vgs"]) > 0), op["vgs"], vds)
-    return _mos(table, width, length, np.clip(np.abs(vds), 0.03, 3.5) * p, vsb, current=current)
-
-
-def vdsat(op, temp):
-    """Saturation voltage: overdrive (never below zero) plus four thermal voltages."""
-    p = op["polarity"]
-    return np.maximum(p * (op["vgs"] - op["vth"]), 0.0) + 4 * BOLTZMANN_OVER_Q * (temp + 273.15)
 
 
 # ----------------------------------------------------------------------------
@@ -169,6 +118,12 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     """DC solution at every design and load of one corner; arrays (designs, loads)."""
     check_sizes(sizes)
     s = {name: np.asarray(value, dtype=float)[:, None] for name, value in sizes.items()}
+    kind = fixed["load_step"]
+    if kind not in paths.KINDS:
+        raise DesignError(f"unknown load-step path {kind}")
+    if kind != "boost":
+        for name in ("boost_in_w", "boost_out_w", "boost_idle_ratio", "cb_side"):
+            s[name] = s[name] * 0.0
     load = np.asarray(loads, dtype=float)[None, :]
     vin = np.asarray(corner.vdd if vin is None else vin, dtype=float)
     temp = corner.temp
@@ -189,6 +144,8 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op["cc"] = full(_mim(values, s["cc_side"]))
     op["cff"] = full(_mim(values, s["cff_side"]))
     op["cb"] = full(_mim(values, s["cb_side"]))
+    op["cd"] = full(_mim(values, s["dip_cap_side"] * paths.uses_dip(kind)))
+    op["cib"] = full(_mim(values, s["dip_bias_cap_side"] * paths.uses_dip(kind)))
     divider = vout / (r_top + r_bottom)
 
     # Minimum bias: beta multiplier, a unit diode against bias_ratio units over R
@@ -291,6 +248,11 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op.update(r_replica=full(r_replica), c_replica=full(_resistor_cap(values, x_length)),
               buffergate=full(buffergate))
 
+    # Dip detector at rest; its tail or gate device carries leakage only
+    dip = paths.dip(s, nmos, pmos, vin, ib1, nb, buffergate, gate, kind, temp)
+    bad["dip"] = full(~dip["valid"])
+    tail = tail + dip["tail"]
+
     # Mirror load, pair and buffer sources. The tail and the sinks copy MN1 and MB1 at the drain
     # voltages that the pair and the replica set, so the three are solved in turn.
     w_load = s["load_fingers"] * finger
@@ -310,7 +272,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
             mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, vgs=nb)
             mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, vgs=sensegate)
             mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
-            tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"], tail)
+            tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"] + dip["tail"], tail)
             buffer = np.where(mq["valid"] & mq0["valid"], mq["i"] + mq0["i"], buffer)
 
         # Mirror load balance
@@ -319,7 +281,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
             start = np.where(ma3["valid"], -ma3["vgs"], start)
             ma4 = _mos(pmos, w_load, fixed["pass_l"], gate - vin, 0.0, vgs=ma3["vgs"])
             copy = ma4["i"] / np.where(ma3["i"] > 0, ma3["i"], 1.0)
-            left = (tail - copy * (buffer + held) - clamp_current + buffer + boost_out) / (1 + copy)
+            left = (tail - copy * (buffer + held) - clamp_current + buffer + boost_out + dip["gate"]) / (1 + copy)
             mwd = _mos(nmos, w_held, s["bias_l"], np.maximum(vin + ma3["vgs"], 0.03), 0.0, vgs=nb)
             held = np.where(mwd["valid"], mwd["i"], held)
         right = tail - left
@@ -343,6 +305,10 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
               diode=full(diode), boost_idle=full(idle), boost_middle=full(boost_mid),
               boost_out=full(boost_out), boost_held=full(held), clamp_current=full(clamp_current),
               buffer_source=full(x))
+    op.update({f"dip_{key}": value for key, value in dip.items() if key not in ("devices", "valid")})
+    # Net current the path puts into the gate: the mirror returns what it takes from DIODE, and a
+    # tail current splits evenly, so only its share that MA4 does not return is left
+    op["path_gate_net"] = full(copy * held - boost_out - dip["gate"] + dip["tail"] * (copy - 1) / 2)
 
     # Pair
     ma2 = _mos(nmos, s["pair_w"], s["pair_l"], np.maximum(gate - node, 0.03), node, current=right)
@@ -363,7 +329,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     devices = {"mo": mo, "ms": ms, "mv1": mv1, "mv2": mv2, "mn1": mn1, "mn2": mn2, "mt": mt, "mt0": mt0,
                "ma1": ma1, "ma2": ma2, "ma3": ma3, "ma4": ma4, "mc": mc, "mc2": mc2, "mq": mq,
                "mq2": mq, "mq0": mq0, "mq02": mq0, "mp1": mp1, "mp2": mp2, "my0": my0, "mw1": mw1,
-               "mw2": mw2, "mwd": mwd, "mcb": mcb}
+               "mw2": mw2, "mwd": mwd, "mcb": mcb, **dip["devices"]}
     op["devices"] = {name: {key: (full(value) if isinstance(value, np.ndarray) else value)
                             for key, value in device.items()} for name, device in devices.items()}
     op["clamp"] = {"g": full(clamp["gm"] / s["clamp_stack"]),
@@ -393,8 +359,9 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
 
     # Current drawn from VIN
     branches = fixed["reference_branches"] * ib1
-    supply = (total + sensed + ma3["i"] + ma4["i"] + branches + idle + boost_mid + clamp_current
-              + fixed["startup_rest"])
+    path = idle + boost_mid + dip["supply"]
+    supply = (total + sensed + ma3["i"] + ma4["i"] + branches + path + clamp_current + fixed["startup_rest"])
+    op["path_supply"] = full(path)
     op["supply"] = full(supply)
     op["iq"] = full(supply - load)
     op["bad"] = bad
@@ -442,6 +409,8 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
             ("c", "c_divider.fb", ("fb", None), op["c_top"] / 2 + op["c_bottom"] / 2),
             ("c", "cff", (top, "fb"), op["cff"]),
             ("c", "cb", ("out", "boostin"), op["cb"]),
+            ("c", "cd", ("out", "dips"), op["cd"]),
+            ("c", "cib", ("buffergate", None), op["cib"]),
             ("g", "r_replica", ("replica", None), 1 / op["r_replica"]),
             ("c", "c_replica", ("replica", None), op["c_replica"] / 2),
             ("c", "cload", ("out", None), np.broadcast_to(cload, np.shape(op["vin"])))]
@@ -582,7 +551,7 @@ def damping(conductance, capacitance, highest=1e9):
 # ----------------------------------------------------------------------------
 
 def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, frequencies=FREQUENCIES,
-             compensation=None, workers=1):
+             compensation=None, workers=1, load_step=None):
     """Figures of a batch of designs over the grid; arrays lead with (designs, corners).
 
     With more than one worker the blocks of designs go to forked processes,
@@ -590,7 +559,7 @@ def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, frequenc
     """
     grid = description.grid
     sizes = description.batch() if sizes is None else sizes
-    fixed = fixed_inputs(description, compensation)
+    fixed = fixed_inputs(description, compensation, load_step)
     compensation = fixed["compensation"]
     model = model or models(grid.corners, folder)
     designs = next(iter(sizes.values())).size
@@ -651,7 +620,7 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
         pole, zero = feedback_node(op)
         found["fb_pole_hz"], found["ff_zero_hz"] = pole, zero
         for key in ("iq", "offset", "vout_dc", "headroom_v", "vref_low", "vref_high", "gate", "tail_current",
-                    "buffer_current", "ib1", "sensed", "gate_swing_v"):
+                    "buffer_current", "ib1", "sensed", "gate_swing_v", "path_gate_net"):
             found[key] = np.where(op["valid"], op[key], np.nan)
         found["valid"] = op["valid"]
         found["mo_triode"] = op["mo_triode"] & op["valid"]
@@ -659,11 +628,15 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
         rest = operating_point(sizes, fixed, corner, model[corner.name], np.zeros(supplies.size),
                                vin=supplies[None, :])
         found["iq_vdd"] = np.where(rest["valid"], rest["iq"], np.nan)
+        found["path_vdd"] = np.where(rest["valid"], rest["path_supply"], np.nan)
         for key, value in found.items():
             figures.setdefault(key, []).append(value)
     result = {key: np.stack(value, axis=1) for key, value in figures.items()}
     result["iq_ua"] = result.pop("iq_vdd") * 1e6
     result["iq_load_ua"] = result.pop("iq") * 1e6
+    result["path_rest_ua"] = result.pop("path_vdd") * 1e6
+    # the grid starts at no load, which the loads' check in design.py holds
+    result["gate_current_na"] = np.abs(result["path_gate_net"][:, :, 0]) * 1e9
     vout = result["vout_dc"]
     result["load_reg_mv"] = 1e3 * (vout.max(axis=2) - vout.min(axis=2))
     for key in [name for name in result if name.startswith(("pm_deg", "ugf_hz", "psrr", "gain_db", "damping",
@@ -682,7 +655,7 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
 def _expanded(op, expand):
     devices = {name: {key: (expand(value) if isinstance(value, np.ndarray) else value)
                       for key, value in device.items()} for name, device in op["devices"].items()}
-    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cff", "cb",
+    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cff", "cb", "cd", "cib",
                                               "r_replica", "c_replica")}
     return {"devices": devices, "clamp": {key: expand(value) for key, value in op["clamp"].items()}, **plain}
 

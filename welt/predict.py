@@ -63,6 +63,9 @@ def checks(description, rows):
     found += [
         Check("headroom", "headroom_v", "min", 0.0, ("load",)),
         Check("gate_voltage", "gate_drive_v", "max", fixed["gate_limit"], ("step_cload",)),
+        Check("gate_current", "gate_current_na", "max", fixed["gate_current_limit"] * 1e9, ()),
+        Check("path_rest", "path_rest_ua", "max", fixed["path_rest_limit"] * 1e6, ("vdd",),
+              supplies=(max(description.grid.quiescent_vdd),)),
     ]
     return found
 
@@ -197,6 +200,11 @@ def report(result, description, outcomes, design=0):
         lines.append(f"  Ib1 {result['ib1'][design, c, 0] * 1e6:.2f} uA; VREF window "
                      f"{np.max(result['vref_low'][design, c]):.3f} V to {np.min(result['vref_high'][design, c]):.3f} V;"
                      f" largest gate drive {_number(np.max(result['gate_drive_v'][design, c]), 0, 2).strip()} V")
+        rests = ", ".join(f"{_number(result['path_rest_ua'][design, c, v], 0, 2).strip()} uA at {vdd:g} V"
+                          for v, vdd in enumerate(grid.quiescent_vdd))
+        lines.append(f"  load-step path at rest {rests}; its net current into the gate at no load "
+                     f"{_number(result['gate_current_na'][design, c], 0, 3).strip()} nA"
+                     + ("*" if missed["gate_current_na"][c] else ""))
         triode = [_si(load, "A") for load, flag in zip(grid.loads, result["mo_triode"][design, c]) if flag]
         lines.append(f"  Mo in triode at {', '.join(triode)}" if triode else "  Mo in saturation at every load")
         lines.append("")

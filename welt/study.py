@@ -12,6 +12,8 @@ MILLER_SIDES = np.array([10e-6, 20e-6, 30e-6, 40e-6, 45e-6, 50e-6, 58e-6])
 ONE_POINT_SIDES = np.arange(10e-6, 46e-6, 2e-6)
 BOOST_RATIOS = np.array([0.0003, 0.001, 0.003, 0.01])
 MARGIN = 45.0
+# The compensation, feed-forward, one-point and boost studies are of the starting design
+STARTING_PATH = "boost"
 
 
 def _index(values, value):
@@ -40,7 +42,7 @@ def miller_versus_buffer(description, model, corner="tt_nom", load=50e-6, cload=
     rows = []
     for compensation in ("buffer", "miller"):
         result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model,
-                               compensation=compensation)
+                               compensation=compensation, load_step=STARTING_PATH)
         for j, side in enumerate(sides):
             rows.append({"compensation": compensation, "cc_side": side,
                          "pm_deg": result["pm_deg"][j, c, l, k],
@@ -56,7 +58,8 @@ def feedforward(description, model, load=10e-3):
     """Phase margin at one load without and with the feed-forward capacitor."""
     l = _index(description.grid.loads, load)
     sides = np.array([0.0, description.sizes["cff_side"]])
-    result = loop.evaluate(description, sizes=description.batch(cff_side=sides), model=model)
+    result = loop.evaluate(description, sizes=description.batch(cff_side=sides), model=model,
+                           load_step=STARTING_PATH)
     return {"cff_side": sides, "pm_deg": result["pm_deg"][:, :, l, :],
             "fb_pole_hz": result["fb_pole_hz"][:, :, l], "ff_zero_hz": result["ff_zero_hz"][:, :, l]}
 
@@ -66,7 +69,8 @@ def one_point(description, model, corner="tt_nom", load=10e-3, cload=100e-12, si
     c = _corner(description, corner)
     l = _index(description.grid.loads, load)
     k = _index(description.grid.cloads, cload)
-    result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model)
+    result = loop.evaluate(description, sizes=description.batch(cc_side=sides), model=model,
+                           load_step=STARTING_PATH)
     at_point = result["pm_deg"][:, c, l, k]
     meeting = np.flatnonzero(at_point >= MARGIN)
     if meeting.size == 0:
@@ -89,13 +93,71 @@ def boost_idle(description, model, corner="tt_nom", load=50e-6, cload=100e-12, r
     l = _index(description.grid.loads, load)
     k = _index(description.grid.cloads, cload)
     step = _index(np.asarray(description.grid.step_cloads, dtype=float), cload)
-    result = transient.evaluate(description, sizes=description.batch(boost_idle_ratio=ratios), model=model)
+    result = transient.evaluate(description, sizes=description.batch(boost_idle_ratio=ratios), model=model,
+                                load_step=STARTING_PATH)
     ratios = np.asarray(ratios, dtype=float)
     # the rest current is the copy of the bias unit at its own drain, not the ratio times Ib1
     idle = np.concatenate([block[c]["boost_idle"][:, l] for block in result["ops"]])
     return {"ratio": ratios, "idle_a": idle, "pm_deg": result["pm_deg"][:, c, l, k],
             "pm_deg_gate": result["pm_deg_gate"][:, c, l, k], "psrr_100k_db": result["psrr_100k_db"][:, c, l, k],
             "undershoot_mv": result["undershoot_mv"][:, c, step]}
+
+
+# ----------------------------------------------------------------------------
+# Load-step paths
+# ----------------------------------------------------------------------------
+
+# The path's share of the quiescent budget at ff_hot_max and 3.6 V (A)
+PATH_REST = 2e-6
+SPENT_RATIOS = np.geomspace(0.0003, 0.03, 11)
+
+
+def path_candidates(description, model):
+    """The load-step paths of the study, each a name, a kind and its changed sizes."""
+    ratio = spent_boost(description, model)
+    return [("starting boost", "boost", {}),
+            ("boost at its largest rest", "boost", {"boost_idle_ratio": ratio}),
+            ("dip onto the gate", "dip_gate", {}),
+            ("dip onto the tail", "dip_tail", {})]
+
+
+def spent_boost(description, model, corner="ff_hot_max", rest=PATH_REST):
+    """Largest idle ratio of the boost that balances at every corner and rests under rest at the corner."""
+    c = _corner(description, corner)
+    result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=SPENT_RATIOS), model=model,
+                           load_step=STARTING_PATH)
+    found = result["path_rest_ua"][:, c, int(np.argmax(description.grid.quiescent_vdd))] * 1e-6
+    balanced = np.all(result["valid"], axis=(1, 2))
+    usable = np.flatnonzero(balanced & (found <= rest))
+    if usable.size == 0:
+        raise loop.LoopError(f"no boost idle ratio from {SPENT_RATIOS[0]:g} to {SPENT_RATIOS[-1]:g} balances")
+    return float(SPENT_RATIOS[usable[-1]])
+
+
+def load_step_paths(description, model, candidates=None, corner="ff_hot_max", load=50e-6, least=50e-6):
+    """Undershoot, PSRR, gate margin, quiescent current and gate current of each candidate path."""
+    candidates = candidates or path_candidates(description, model)
+    grid = description.grid
+    c = _corner(description, corner)
+    l = _index(grid.loads, load)
+    top = int(np.argmax(grid.quiescent_vdd))
+    rows = []
+    for name, kind, changes in candidates:
+        result = transient.evaluate(description, sizes=description.batch(**changes), model=model, load_step=kind)
+        falls = result["undershoot_mv"][0]
+        margins = result["pm_deg_gate"][0][:, grid.loads >= least]
+        rows.append({"name": name, "kind": kind, "changes": changes,
+                     "undershoot_mv": [float(np.max(falls[:, k])) for k in range(len(grid.step_cloads))],
+                     "undershoot_corner": [grid.corners[int(np.argmax(falls[:, k]))].name
+                                           for k in range(len(grid.step_cloads))],
+                     "psrr_100k_db": float(np.min(result["psrr_100k_db"][0][:, l])),
+                     "pm_gate_deg": float(np.min(margins)),
+                     "iq_ua": float(result["iq_ua"][0, c, top]),
+                     "path_rest_ua": float(result["path_rest_ua"][0, c, top]),
+                     "gate_current_na": float(np.max(result["gate_current_na"][0])),
+                     "peak_ua": [float(np.max(result["path_peak_ua"][0][:, k]))
+                                 for k in range(len(grid.step_cloads))]})
+    return rows
 
 
 # ----------------------------------------------------------------------------

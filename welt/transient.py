@@ -4,13 +4,15 @@
 
 import numpy as np
 
-from . import loop, tables
+from . import loop, paths, tables
 
 STEP = 0.1e-9
 STOP = 1.0e-6
 
 # Inverse gm/ID of the boost mirror node, taken as weak inversion (V)
 THERMAL_SLOPE = 0.04
+# Subthreshold slope factor of the pair, for its inversion level as the tail grows
+SLOPE_FACTOR = 1.3
 VSG = np.linspace(0.0, 2.4, 481)
 
 
@@ -44,6 +46,18 @@ def _pass_curves(model, corners, fixed, vsd_axis):
     return np.stack(rows)
 
 
+def _device_curve(table, width, length, vds, vsb):
+    """Current of one device against its gate voltage, at a drain and source voltage per design."""
+    p = table.device.polarity
+    gate = np.broadcast_to(VSG[None, :], (width.size, VSG.size))
+    lengths = np.broadcast_to(length[:, None], gate.shape)
+    drains = np.broadcast_to(np.asarray(vds, dtype=float)[:, None], gate.shape)
+    sources = np.broadcast_to(np.asarray(vsb, dtype=float)[:, None], gate.shape)
+    found = table.lookup_many(lengths.ravel(), drains.ravel(), sources.ravel(), vgs=p * gate.ravel())
+    current = np.nan_to_num(p * found["id_w"].reshape(gate.shape), nan=0.0)
+    return np.maximum(current, 0.0) * width[:, None]
+
+
 def _diode_curve(table, width, length, count=1):
     """Current of a stack of count diode-connected devices against the stack voltage."""
     p = table.device.polarity
@@ -60,21 +74,29 @@ def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, step=Tru
     model = model or loop.models(description.grid.corners, folder)
     result = loop.evaluate(description, sizes, model, **options)
     if step:
-        result.update(undershoot(description, sizes, model, loop.fixed_inputs(description, options.get("compensation"))))
+        fixed = loop.fixed_inputs(description, options.get("compensation"), options.get("load_step"))
+        result.update(undershoot(description, sizes, model, fixed))
     else:
         designs = next(iter(sizes.values())).size
         blank = np.full((designs, len(description.grid.corners), len(description.grid.step_cloads)), np.nan)
-        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), boost_peak_ua=blank.copy())
+        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), path_peak_ua=blank.copy())
     return result
 
 
-def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
-    """Largest fall of VOUT over the load ramp; arrays (designs, corners, step cloads)."""
+def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=None):
+    """Largest fall of VOUT over the load ramp; arrays (designs, corners, step cloads).
+
+    A list given as trace collects, at every step, the time, VOUT, the gate and the path's current,
+    each flat over (corner, design, step cload).
+    """
     grid = description.grid
     corners = grid.corners
     designs = next(iter(sizes.values())).size
     cloads = np.asarray(grid.step_cloads, dtype=float)
     s = {name: np.asarray(value, dtype=float) for name, value in sizes.items()}
+    kind = fixed["load_step"]
+    dip = paths.uses_dip(kind)
+    nodes = DIP_NODES if dip else BOOST_NODES
 
     # Operating points at both ends of the ramp
     start, end, capacitance = [], [], []
@@ -83,16 +105,15 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
         shape = op["vin"].shape
         items = loop.elements(op, np.zeros(shape), fixed.get("compensation", "buffer"), "sense")
         # the sense break leaves the divider top and Cff on the probe node, which is VOUT here
-        items = [(kind, name, tuple("out" if node == "probe" else node for node in nodes), value)
-                 for kind, name, nodes, value in items]
+        items = [(kind_, name, tuple("out" if node == "probe" else node for node in nodes_), value)
+                 for kind_, name, nodes_, value in items]
         _, matrix = loop.matrices(items, shape)
-        start.append({key: op[key][:, 0] for key in ("vin", "vout", "gate", "tail_current", "valid",
-                                                      "boost_idle", "clamp_current")}
+        start.append({key: op[key][:, 0] for key in START_KEYS}
                      | {"left": op["left"][:, 0], "gm": op["devices"]["ma1"]["gm"][:, 0],
                         "rdiv": (op["r_top"] + op["r_bottom"])[:, 0], "beta": op["beta"][:, 0],
                         "ib1": op["ib1"][:, 0]})
         end.append({"valid": op["valid"][:, 1]})
-        pick = [loop.INDEX[name] for name in ("out", "gate", "boostin", "boostmid", "sensegate")]
+        pick = [loop.INDEX[name] for name in nodes]
         capacitance.append(0.5 * (matrix[:, 0][:, pick][:, :, pick] + matrix[:, 1][:, pick][:, :, pick]))
         if fixed.get("compensation", "buffer") == "buffer":
             capacitance[-1][:, 1, 0] -= op["cc"][:, 0]
@@ -101,20 +122,18 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
     widen = lambda value: np.broadcast_to(np.asarray(value)[..., None], shape).ravel()
     row_corner = widen(np.arange(len(corners))[:, None] * np.ones(designs, int))
     row_design = widen(np.ones(len(corners), int)[:, None] * np.arange(designs))
+    curve_row = row_corner * designs + row_design
 
-    # Curves of Mo, the boost input and the gate clamp
+    # Curves of Mo and the gate clamp
     vsd_axis = np.linspace(0.025, 3.6, 144)
     pass_table = _pass_curves(model, corners, fixed, vsd_axis)
     width = s["mo_fingers"] * fixed["pass_finger_w"]
     ratio = s["mo_fingers"] / s["ms_fingers"]
-    boost_rows, clamp_rows = [], []
+    clamp_rows = []
     for corner in corners:
         pmos = model[corner.name][loop.PMOS]
-        boost_rows.append(_diode_curve(pmos, s["boost_in_w"], s["boost_in_l"], np.ones(designs)))
         clamp_rows.append(_diode_curve(pmos, s["clamp_w"], s["clamp_l"], s["clamp_stack"]))
-    boost_curve = _Curve(VSG, np.concatenate(boost_rows))
     clamp_curve = _Curve(VSG, np.concatenate(clamp_rows))
-    curve_row = row_corner * designs + row_design
 
     # Flat views (corner, design, cload)
     w = widen(width[None, :] * np.ones((len(corners), 1)))
@@ -124,18 +143,23 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
     rdiv = widen(collect("rdiv"))
     beta = widen(collect("beta"))
     slope_pair = widen(collect("gm") / collect("left"))
+    thermal = widen(np.stack([np.full(designs, loop.BOLTZMANN_OVER_Q * (corner.temp + 273.15))
+                              for corner in corners]))
+    share = np.clip(slope_pair * SLOPE_FACTOR * thermal, 1e-3, 1.0)
+    inversion_rest = np.maximum(((2 / share - 1) ** 2 - 1) / 4, 0.0)
+    tail_rest = widen(collect("tail_current"))
     tail_fixed = widen(s["tail_bias_ratio"][None, :] * collect("ib1"))
     tail_share = widen(np.broadcast_to(s["tail_units"] / s["sense_units"] / ratio, (len(corners), designs)))
     sense_share = widen(np.broadcast_to(1 / ratio, (len(corners), designs)))
-    idle = widen(collect("boost_idle"))
-    gain = widen(np.broadcast_to(s["boost_gain_p"] * s["boost_gain_n"], (len(corners), designs)))
-    gain_out = widen(np.broadcast_to(s["boost_gain_n"], (len(corners), designs)))
-    matrix = np.broadcast_to(np.stack(capacitance)[:, :, None], shape + (5, 5)).reshape(-1, 5, 5).copy()
+    count = len(nodes)
+    matrix = np.broadcast_to(np.stack(capacitance)[:, :, None], shape + (count, count))
+    matrix = matrix.reshape(-1, count, count).copy()
     matrix[:, 0, 0] += np.broadcast_to(cloads, shape).ravel()
-    states = matrix[:, :3, :3]
-    mid_capacitance = matrix[:, 3, 3]
-    sense_capacitance = matrix[:, 4, 4]
+    sense_capacitance = matrix[:, -1, -1].copy()
     valid = widen(np.stack([item["valid"] for item in start]) & np.stack([item["valid"] for item in end]))
+    flat = {"vin": vin, "widen": widen, "collect": collect, "row": curve_row, "designs": designs,
+            "corners": corners, "model": model, "sizes": s, "matrix": matrix}
+    path = (_DipPath if dip else _BoostPath)(flat, kind)
     load_from, load_to, ramp = grid.step_from, grid.step_to, grid.step_ramp
 
     # Pass and mirror currents by table rows
@@ -160,12 +184,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
     vo = vout0.copy()
     vg = gate0.copy()
     clamp_start, _ = clamp_curve(curve_row, vin - vg)
-    vy = vin - _boost_voltage(boost_curve, curve_row, idle)
-    boost = gain * idle
-    boost_start = boost.copy()
     lowest = vo.copy()
     drive = vin - vg
-    boost_peak = boost.copy()
     sensed, _, _ = pass_current(vg, vo)
     sensed = sensed * sense_share
 
@@ -173,30 +193,30 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
         t = (n + 1) * step
         load = load_from + (load_to - load_from) * min(t / ramp, 1.0)
         current, gm, gds = pass_current(vg, vo)
-        argument = 0.5 * slope_pair * beta * (vo - vout0)
-        swing = np.tanh(argument)
         tail = tail_fixed + tail_share / sense_share * sensed
         clamp, clamp_slope = clamp_curve(curve_row, vin - vg)
-        boost_in, boost_slope = boost_curve(curve_row, vin - vy)
+        jacobian = np.zeros((vo.size, count - 1, count - 1))
+        forces = np.zeros((vo.size, count - 1))
+        added_tail, pulled, column, slope_out = path.drive(forces, jacobian)
 
-        f_out = current * (1 - sense_share) - load - vo / rdiv
-        f_gate = tail * swing + (clamp - clamp_start) - (boost - boost_start)
-        f_in = boost_in - idle
-        jacobian = np.zeros((vo.size, 3, 3))
+        # The pair leaves weak inversion as the tail grows, which widens its input range
+        inversion = inversion_rest * (tail + added_tail) / np.maximum(tail_rest, 1e-12)
+        slope = 2 / (SLOPE_FACTOR * thermal * (1 + np.sqrt(1 + 4 * inversion)))
+        argument = 0.5 * slope * beta * (vo - vout0)
+        swing = np.tanh(argument)
+        if column is not None:
+            jacobian[:, 1, column] += slope_out * swing if path.onto_tail else -slope_out
+
+        forces[:, 0] = current * (1 - sense_share) - load - vo / rdiv
+        forces[:, 1] = (tail + added_tail) * swing + (clamp - clamp_start) - pulled
         jacobian[:, 0, 0] = -gds * (1 - sense_share) - 1 / rdiv
         jacobian[:, 0, 1] = -gm * (1 - sense_share)
-        jacobian[:, 1, 0] = tail * (1 - swing ** 2) * 0.5 * slope_pair * beta
+        jacobian[:, 1, 0] = (tail + added_tail) * (1 - swing ** 2) * 0.5 * slope * beta
         jacobian[:, 1, 1] = -clamp_slope
-        jacobian[:, 2, 2] = -boost_slope
-        change = np.linalg.solve(states - step * jacobian, step * np.stack([f_out, f_gate, f_in], axis=-1)[..., None])[..., 0]
+        change = np.linalg.solve(matrix[:, :-1, :-1] - step * jacobian, step * forces[..., None])[..., 0]
         vo = vo + change[:, 0]
         vg = vg + change[:, 1]
-        vy = vy + change[:, 2]
-
-        # Boost output follows its input through the mirror node
-        target = gain * boost_in
-        time_constant = mid_capacitance * THERMAL_SLOPE / np.maximum(boost / gain_out, 1e-12)
-        boost = target + (boost - target) * np.exp(-step / np.maximum(time_constant, 1e-15))
+        path.advance(change, step)
 
         # The tail follows the sensed current through the diode of the sense mirror
         sense_target = current * sense_share
@@ -205,12 +225,154 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP):
 
         lowest = np.minimum(lowest, vo)
         drive = np.maximum(drive, vin - vg)
-        boost_peak = np.maximum(boost_peak, boost)
+        if trace is not None:
+            trace.append((t, vo.copy(), vg.copy(), path.current.copy()))
 
     fall = np.where(valid, 1e3 * (vout0 - lowest), np.nan)
     reshape = lambda value: np.moveaxis(value.reshape(shape), 0, 1)
     return {"undershoot_mv": reshape(fall), "gate_drive_v": reshape(np.where(valid, drive, np.nan)),
-            "boost_peak_ua": reshape(np.where(valid, boost_peak * 1e6, np.nan))}
+            "path_peak_ua": reshape(np.where(valid, path.peak * 1e6, np.nan))}
+
+
+# ----------------------------------------------------------------------------
+# Load-step paths in the ramp
+# ----------------------------------------------------------------------------
+
+BOOST_NODES = ("out", "gate", "boostin", "boostmid", "sensegate")
+DIP_NODES = ("out", "gate", "dips", "dipd", "dipm", "sensegate")
+START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "clamp_current", "buffergate",
+              "dip_source", "dip_drain", "dip_out", "dip_load", "dip_limit", "dip_bleed")
+
+
+class _BoostPath:
+    """Boost: its input node is a state, its output follows through the mirror node."""
+
+    onto_tail = False
+
+    def __init__(self, flat, kind):
+        s, widen, collect, designs = flat["sizes"], flat["widen"], flat["collect"], flat["designs"]
+        rows = []
+        for corner in flat["corners"]:
+            pmos = flat["model"][corner.name][loop.PMOS]
+            rows.append(_diode_curve(pmos, s["boost_in_w"], s["boost_in_l"], np.ones(designs)))
+        self.curve = _Curve(VSG, np.concatenate(rows))
+        self.row = flat["row"]
+        self.vin = flat["vin"]
+        corners = len(flat["corners"])
+        self.idle = widen(collect("boost_idle"))
+        self.gain = widen(np.broadcast_to(s["boost_gain_p"] * s["boost_gain_n"], (corners, designs)))
+        self.gain_out = widen(np.broadcast_to(s["boost_gain_n"], (corners, designs)))
+        self.mid_capacitance = flat["matrix"][:, 3, 3].copy()
+        flat["matrix"][:, :, 3] = 0.0
+        flat["matrix"][:, 3, :] = 0.0
+        flat["matrix"][:, 3, 3] = 1.0
+        self.vy = self.vin - _boost_voltage(self.curve, self.row, self.idle)
+        self.boost = self.gain * self.idle
+        self.start = self.boost.copy()
+        self.peak = self.boost.copy()
+
+    def drive(self, forces, jacobian):
+        self.boost_in, slope = self.curve(self.row, self.vin - self.vy)
+        forces[:, 2] = self.boost_in - self.idle
+        jacobian[:, 2, 2] = -slope
+        # the mirror node is no state of its own here
+        jacobian[:, 3, 3] = 0.0
+        return 0.0, self.boost - self.start, None, 0.0
+
+    def advance(self, change, step):
+        self.vy = self.vy + change[:, 2]
+        target = self.gain * self.boost_in
+        time_constant = self.mid_capacitance * THERMAL_SLOPE / np.maximum(self.boost / self.gain_out, 1e-12)
+        self.boost = target + (self.boost - target) * np.exp(-step / np.maximum(time_constant, 1e-15))
+        self.peak = np.maximum(self.peak, self.boost)
+        self.current = self.boost - self.start
+
+
+class _DipPath:
+    """Dip detector: DIPS, DIPD and DIPM are states beside VOUT and the gate."""
+
+    def __init__(self, flat, kind):
+        s, widen, collect, designs = flat["sizes"], flat["widen"], flat["collect"], flat["designs"]
+        corners = flat["corners"]
+        rows = {key: [] for key in ("detector", "diode", "copy", "mirror", "reset")}
+        for c, corner in enumerate(corners):
+            nmos = flat["model"][corner.name][loop.NMOS]
+            pmos = flat["model"][corner.name][loop.PMOS]
+            source = collect("dip_source")[c]
+            drain = collect("dip_drain")[c]
+            vin = collect("vin")[c]
+            rows["detector"].append(_device_curve(nmos, s["dip_detector_w"], s["dip_detector_l"],
+                                                  np.maximum(drain - source, 0.03), source))
+            rows["diode"].append(_diode_curve(pmos, s["dip_diode_w"], s["dip_diode_l"], np.ones(designs)))
+            rows["copy"].append(_device_curve(pmos, s["dip_copy"] * s["dip_diode_w"], s["dip_diode_l"],
+                                              -np.maximum(vin - paths.COPY_DROP, 0.03), np.zeros(designs)))
+            rows["mirror"].append(_diode_curve(nmos, s["dip_mirror_w"], s["dip_mirror_l"], np.ones(designs)))
+            rows["reset"].append(_device_curve(nmos, s["dip_reset_w"], s["dip_mirror_l"],
+                                               np.full(designs, paths.TAIL_DRAIN), np.zeros(designs)))
+        self.curves = {key: _Curve(VSG, np.concatenate(value)) for key, value in rows.items()}
+        self.row = flat["row"]
+        self.vin = flat["vin"]
+        self.thermal = widen(np.stack([np.full(designs, loop.BOLTZMANN_OVER_Q * (corner.temp + 273.15))
+                                       for corner in corners]))
+        self.buffergate = widen(collect("buffergate"))
+        self.load = widen(collect("dip_load"))
+        self.limit = widen(collect("dip_limit"))
+        self.bleed = widen(collect("dip_bleed"))
+        self.gain = widen(np.broadcast_to(s["dip_gain"], (len(corners), designs)))
+        self.onto_tail = kind == "dip_tail"
+        self.vs = widen(collect("dip_source"))
+        self.vd = widen(collect("dip_drain"))
+        self.vm = widen(collect("dip_out"))
+        self.offset = None
+        self.peak = np.zeros_like(self.vs)
+
+    def _currents(self):
+        detector, detector_slope = self.curves["detector"](self.row, self.buffergate - self.vs)
+        diode, diode_slope = self.curves["diode"](self.row, self.vin - self.vd)
+        room = np.exp(-np.maximum(self.vin - self.vd, 0.0) / self.thermal)
+        load = self.load * (1 - room)
+        load_slope = -self.load * room / self.thermal
+        copy, copy_slope = self.curves["copy"](self.row, self.vin - self.vd)
+        limited = copy > self.limit
+        copy = np.where(limited, self.limit, copy)
+        copy_slope = np.where(limited, 0.0, copy_slope)
+        reset, reset_slope = self.curves["reset"](self.row, self.vs)
+        triode = 1 - np.exp(-np.maximum(self.vm, 0.0) / self.thermal)
+        sink = (self.bleed + reset) * triode
+        sink_slope = (self.bleed + reset) * (1 - triode) / self.thermal
+        mirror, mirror_slope = self.curves["mirror"](self.row, np.maximum(self.vm, 0.0))
+        return {"s": detector, "d": load + diode - detector, "m": copy - sink - mirror,
+                "detector_slope": detector_slope, "diode_slope": diode_slope - load_slope,
+                "copy_slope": copy_slope, "sink_slope": sink_slope + mirror_slope,
+                "reset_slope": reset_slope * triode, "mirror": mirror, "mirror_slope": mirror_slope}
+
+    def drive(self, forces, jacobian):
+        found = self._currents()
+        if self.offset is None:
+            # the curves sit a little off the operating point, which is held at rest
+            self.offset = {key: found[key].copy() for key in ("s", "d", "m", "mirror")}
+        forces[:, 2] = found["s"] - self.offset["s"]
+        forces[:, 3] = found["d"] - self.offset["d"]
+        forces[:, 4] = found["m"] - self.offset["m"]
+        jacobian[:, 2, 2] = -found["detector_slope"]
+        jacobian[:, 3, 2] = found["detector_slope"]
+        jacobian[:, 3, 3] = -found["diode_slope"]
+        jacobian[:, 4, 3] = -found["copy_slope"]
+        jacobian[:, 4, 4] = -found["sink_slope"]
+        jacobian[:, 4, 2] = -found["reset_slope"]
+        added = self.gain * (found["mirror"] - self.offset["mirror"])
+        self.added = added
+        slope = self.gain * found["mirror_slope"]
+        if self.onto_tail:
+            return added, 0.0, 4, slope
+        return 0.0, added, 4, slope
+
+    def advance(self, change, step):
+        self.vs = self.vs + change[:, 2]
+        self.vd = np.minimum(self.vd + change[:, 3], self.vin)
+        self.vm = self.vm + change[:, 4]
+        self.peak = np.maximum(self.peak, self.added)
+        self.current = self.added
 
 
 def _boost_voltage(curve, row, current):

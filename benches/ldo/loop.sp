@@ -20,7 +20,10 @@ xdut vin vout sense vref 0 ldo
 * There is no node set.
 * At ff and 1.5 V Newton needs more steps than the default, and at -40 C so do
 * the gmin steps.
-.options itl1=1000 itl2=200
+* A shunt of 10 Tohm from every node to ground lets Newton find the operating
+* point at ss_cold_min, where the dip detector's nodes rest at nanoamperes. It
+* draws at most 0.4 pA a node.
+.options itl1=1000 itl2=200 rshunt=1e13
 
 * ----------------------------------------------------------------------------
 * Measure

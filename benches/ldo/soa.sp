@@ -41,12 +41,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set terminals = ( v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.vsns)
-+ v(xdut.xcore.diode) v(xdut.xcore.fb) v(xdut.xcore.ib) v(xdut.xcore.nb) v(xdut.xcore.sg)
-+ v(xdut.xcore.xamp.mirror) v(xdut.xcore.xamp.tail)
-+ v(xdut.xcore.xbias.nr) v(xdut.xcore.xbias.pb) v(xdut.xcore.xbias.su)
-+ v(xdut.xcore.xboost.boostin) v(xdut.xcore.xboost.boostmid)
++ v(xdut.xcore.diode) v(xdut.xcore.fb) v(xdut.xcore.ib) v(xdut.xcore.nb) v(xdut.xcore.pb)
++ v(xdut.xcore.sg) v(xdut.xcore.tail) v(xdut.xcore.xamp.mirror)
++ v(xdut.xcore.xbias.nr) v(xdut.xcore.xbias.su)
 + v(xdut.xcore.xbuffer.buf) v(xdut.xcore.xbuffer.buf2) v(xdut.xcore.xbuffer.xb)
-+ v(xdut.xcore.xclamp.k1) v(xdut.xcore.xclamp.k2) v(xdut.xcore.xclamp.k3) )
++ v(xdut.xcore.xclamp.k1) v(xdut.xcore.xclamp.k2) v(xdut.xcore.xclamp.k3)
++ v(xdut.xcore.xdip.dipd) v(xdut.xcore.xdip.dipl) v(xdut.xcore.xdip.dipm)
++ v(xdut.xcore.xdip.dipp) v(xdut.xcore.xdip.dips) )
 
 * DC load sweep
 dc iload 0 10m 0.1m

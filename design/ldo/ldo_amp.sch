@@ -20,6 +20,7 @@ C {devices/iopin.sym} -600 -320 0 1 {name=p7 lab=DIODE}
 C {devices/iopin.sym} -600 -290 0 1 {name=p8 lab=SG}
 C {devices/iopin.sym} -600 -260 0 1 {name=p9 lab=NB}
 C {devices/iopin.sym} -600 -230 0 1 {name=p10 lab=VSS}
+C {devices/iopin.sym} -600 -200 0 1 {name=p11 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 1 {name=MA3
 l=0.5u
 w=19.8u

@@ -14,6 +14,7 @@ C {devices/iopin.sym} -560 -300 0 1 {name=p1 lab=VIN}
 C {devices/iopin.sym} -560 -260 0 1 {name=p2 lab=NB}
 C {devices/iopin.sym} -560 -220 0 1 {name=p3 lab=IB}
 C {devices/iopin.sym} -560 -180 0 1 {name=p4 lab=VSS}
+C {devices/iopin.sym} -560 -140 0 1 {name=p5 lab=PB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -300 0 1 {name=MB3
 l=4u
 w=10u

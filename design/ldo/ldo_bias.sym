@@ -13,24 +13,27 @@ V {}
 S {}
 E {}
 T {@symname} -60 -65 0 0 0.25 0.25 {}
-T {@name} -60 45 0 0 0.2 0.2 {}
+T {@name} -60 65 0 0 0.2 0.2 {}
 
 L 4 -60 -40 60 -40 {}
-L 4 -60 40 60 40 {}
-L 4 -60 -40 -60 40 {}
-L 4 60 -40 60 40 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -40 -60 60 {}
+L 4 60 -40 60 60 {}
 
 L 4 -80 -20 -60 -20 {}
 L 4 80 -20 60 -20 {}
 L 4 80 0 60 0 {}
 L 4 -80 20 -60 20 {}
+L 4 80 40 60 40 {}
 
 B 5 -82.5 -22.5 -77.5 -17.5 {name=VIN dir=inout}
 B 5 77.5 -22.5 82.5 -17.5 {name=NB dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=IB dir=inout}
 B 5 -82.5 17.5 -77.5 22.5 {name=VSS dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=PB dir=inout}
 
 T {VIN} -55 -26 0 0 0.2 0.2 {}
 T {NB} 55 -26 0 1 0.2 0.2 {}
 T {IB} 55 -6 0 1 0.2 0.2 {}
 T {VSS} -55 14 0 0 0.2 0.2 {}
+T {PB} 55 34 0 1 0.2 0.2 {}

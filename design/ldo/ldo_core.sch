@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2
 *--------------------------------------------------------------------
 * ldo_core.sch
-* Regulator control: amplifier, compensation, boost, bias
+* Regulator control: amplifier, compensation, dip detector, bias
 *--------------------------------------------------------------------
 }
 G {}
@@ -28,6 +28,7 @@ C {devices/lab_pin.sym} 100 -280 0 1 {name=l7 lab=DIODE}
 C {devices/lab_pin.sym} 100 -260 0 1 {name=l8 lab=SG}
 C {devices/lab_pin.sym} -100 -240 0 0 {name=l9 lab=NB}
 C {devices/lab_pin.sym} -100 -220 0 0 {name=l10 lab=VSS}
+C {devices/lab_pin.sym} 100 -200 0 1 {name=l34 lab=TAIL}
 C {ldo_buffer.sym} 400 -300 0 0 {name=xbuffer}
 C {devices/lab_pin.sym} 480 -360 0 1 {name=l11 lab=VOUT}
 C {devices/lab_pin.sym} 480 -340 0 1 {name=l12 lab=GATE}
@@ -36,13 +37,14 @@ C {devices/lab_pin.sym} 320 -300 0 0 {name=l14 lab=SG}
 C {devices/lab_pin.sym} 320 -280 0 0 {name=l15 lab=NB}
 C {devices/lab_pin.sym} 320 -260 0 0 {name=l16 lab=IB}
 C {devices/lab_pin.sym} 320 -240 0 0 {name=l17 lab=VSS}
-C {ldo_boost.sym} 800 -300 0 0 {name=xboost}
+C {ldo_dip.sym} 800 -300 0 0 {name=xdip}
 C {devices/lab_pin.sym} 720 -340 0 0 {name=l18 lab=VIN}
 C {devices/lab_pin.sym} 880 -340 0 1 {name=l19 lab=VOUT}
-C {devices/lab_pin.sym} 880 -320 0 1 {name=l20 lab=GATE}
-C {devices/lab_pin.sym} 880 -300 0 1 {name=l21 lab=DIODE}
+C {devices/lab_pin.sym} 880 -320 0 1 {name=l20 lab=TAIL}
+C {devices/lab_pin.sym} 720 -300 0 0 {name=l21 lab=IB}
 C {devices/lab_pin.sym} 720 -280 0 0 {name=l22 lab=NB}
-C {devices/lab_pin.sym} 720 -260 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 720 -260 0 0 {name=l23 lab=PB}
+C {devices/lab_pin.sym} 720 -240 0 0 {name=l33 lab=VSS}
 C {ldo_clamp.sym} 400 -50 0 0 {name=xclamp}
 C {devices/lab_pin.sym} 340 -70 0 0 {name=l24 lab=VIN}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l25 lab=GATE}
@@ -51,6 +53,7 @@ C {devices/lab_pin.sym} -80 -70 0 0 {name=l26 lab=VIN}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l27 lab=NB}
 C {devices/lab_pin.sym} 80 -50 0 1 {name=l28 lab=IB}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 80 -10 0 1 {name=l35 lab=PB}
 C {ldo_divider.sym} 800 -50 0 0 {name=xdivider}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=l30 lab=SENSE}
 C {devices/lab_pin.sym} 860 -50 0 1 {name=l31 lab=FB}
