@@ -432,7 +432,7 @@ and 6.
        inner loop is the second revision's.
      - loop_gate with the path held on, and a ring step that fires it.
      - open: no testbench holds the path on yet. Carried by
-       ``welt:path_margin``.
+       ``ldo:spec:phase_margin_gate*``.
    * - 23
      - ngspice reports converged operating points that are not solutions:
        2.8 dB of PSRR at ss_hot_min (50 uA, 100 pF), loop_gate at VOUT

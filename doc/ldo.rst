@@ -498,15 +498,17 @@ are listed in the table below.
 ==========  ===========  ===========  ======================================
 Commit      .ci/run      Spec check   Change
 ==========  ===========  ===========  ======================================
-3b7a6ba     7 min 56 s               small-signal testbenches
+3b7a6ba     7 min 56 s   --           small-signal testbenches
 81595c2     12 min 46 s  258 s        operating points of section 5.1
 a13cad3     17 min 56 s  540 s        transient testbenches
 5e61af5     19 min 4 s   615 s        second read of the transient work
+43621e9     23 min 33 s  693 s        dip detector; the lock check failed on a
+                                      pending row of its own, since removed
 ==========  ===========  ===========  ======================================
 
 The CI budget is 60 minutes. The runs on the extracted netlist of the whole
 regulator are still to come. If every run took twice as long there and the
-schematic runs stayed as well, .ci/run would take about 40 minutes.
+schematic runs stayed as well, .ci/run would take about 35 minutes.
 
 5.3 Loop gain
 -------------

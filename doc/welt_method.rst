@@ -224,9 +224,10 @@ points of the step testbench (section 4). For the revised design with the
 dip detector it reads 6 % to 26 % low, and 7 % high at ff_cold_max with
 100 pF (ldo.rst, section 5.5). tests/test_ldo.py holds it to the testbench
 at ff_cold_max with 100 pF within 25 % (143.7 mV against 134.3 mV). The
-estimate acts earlier and stronger than the testbench's path, which adds its
-first microampere 3 ns to 4 ns later (tt_nom, 100 pF), and it does not model
-MA2 leaving saturation when the gate falls low at ss corners.
+estimate acts earlier and stronger than the testbench's path. In a scratch
+comparison on the proposed netlist at tt_nom with 100 pF, the testbench's
+path reached 90 uA about 4 ns after Welt's. The estimate also does not model
+MA2 leaving saturation when the gate falls low at the ss corners.
 
 The estimate sits above the small-signal model in the package.
 ``transient.evaluate`` adds its figures to those of ``loop.evaluate``, whose
@@ -448,16 +449,16 @@ the exponential laws subtract their rest current so that they draw nothing
 at rest. The table below gives the figures of its run at the commit that
 added the deck, on the starting schematic.
 
-=============================================  ==============  ===============
-Law on the gate of Mo                          Undershoot 0 pF Undershoot 100 pF
-=============================================  ==============  ===============
-none (starting schematic)                      302.1 mV        375.0 mV
-35 uA above a 2 mV dip                         109.3 mV        77.1 mV
-100 uA above a 2 mV dip                        26.2 mV         4.9 mV
-2 uA at rest, exponential in the dip           120.2 mV        137.0 mV
-6.6 uA at rest, exponential in the dip         86.4 mV         97.4 mV
-2 uA at rest, gain of 3 ahead of the exponent  48.0 mV         51.1 mV
-=============================================  ==============  ===============
+=============================================  ================  =================
+Law on the gate of Mo                          Undershoot, 0 pF  Undershoot, 100 pF
+=============================================  ================  =================
+none (starting schematic)                      302.1 mV          375.0 mV
+35 uA above a 2 mV dip                         109.3 mV          77.1 mV
+100 uA above a 2 mV dip                        26.2 mV           4.9 mV
+2 uA at rest, exponential in the dip           120.2 mV          137.0 mV
+6.6 uA at rest, exponential in the dip         86.4 mV           97.4 mV
+2 uA at rest, gain of 3 ahead of the exponent  48.0 mV           51.1 mV
+=============================================  ================  =================
 
 Only a path of about 100 uA that acts within a few millivolts meets 80 mV at
 both load capacitances. ``welt study`` scores the candidates below against
@@ -491,20 +492,37 @@ testbench with the starting netlist and the boost replaced, at all five
 corners with 0 pF and 100 pF. They are listed with their worst undershoot,
 as the attempts behind the open undershoot row.
 
-=====================================================  ===============  ===========================================
-Attempt                                                Worst undershoot Outcome
-=====================================================  ===============  ===========================================
-common-gate detector with a current-source load, a     352 mV           VOUT overshoots to 2.9 V during the ramp
-PMOS switch and a tenfold NMOS mirror onto the gate                     at tt_nom with 0 pF
-the same onto the tail                                 396 mV           rings at about 30 ns with 100 pF
-dead-zone copy of MDD and a bleeder, onto the gate     246 mV           relaxes and fires again about every 50 ns
-the same with a copy limit and a reset by DIPS         361 mV           still relaxes at tt_nom with 100 pF
-the same onto the tail (the proposal of section 3.1    274 mV           the path acts 5 ns to 20 ns into the ramp
-of design_review.rst)
-the proposal with copies into both buffer sinks        284 mV           4 to 6 swings instead of 8 to 10
-the proposal with CD also onto DIPD                    359 mV           worse at every point run
-drawn: limit 160/4, keeper MDP and CIB (ldo.rst, 5.5)  233 mV           the sign-off run
-=====================================================  ===============  ===========================================
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Attempt
+     - Worst undershoot
+     - Outcome
+   * - common-gate detector with a current-source load, a PMOS switch and a tenfold NMOS mirror onto the gate
+     - 352 mV
+     - VOUT overshoots to 2.9 V during the ramp at tt_nom with 0 pF
+   * - the same onto the tail
+     - 396 mV
+     - rings at about 30 ns with 100 pF
+   * - dead-zone copy of MDD and a bleeder, onto the gate
+     - 246 mV
+     - relaxes and fires again about every 50 ns
+   * - the same with a copy limit and a reset by DIPS
+     - 361 mV
+     - still relaxes at tt_nom with 100 pF
+   * - the same onto the tail, the proposal of design_review.rst, section 3.1
+     - 274 mV
+     - the path acts 5 ns to 20 ns into the ramp
+   * - the proposal with copies into both buffer sinks
+     - 284 mV
+     - 4 to 6 swings instead of 8 to 10
+   * - the proposal with CD also onto DIPD
+     - 359 mV
+     - worse at every point run
+   * - drawn, with the limit 160/4, the keeper MDP and CIB (ldo.rst, section 5.5)
+     - 233 mV
+     - the sign-off run
 
 A dip of 80 mV forms at 0 pF within about 3 ns, because the output node
 holds about 1.6 pF. A node that rests at a microampere and must move a
@@ -621,8 +639,8 @@ model, and none is waived.
   ``ldo:spec:phase_margin_gate*`` and ``welt:optimiser`` of signoff/pending.
 - The ramp estimate of the dip detector acts earlier and stronger than the
   schematic's path (section 3.5), and the model has no figure for the gate
-  margin while the path conducts (design review finding 22,
-  ``welt:path_margin``).
+  margin while the path conducts (design review finding 22, carried by
+  ``ldo:spec:phase_margin_gate*``).
 - The buffer sinks lose their headroom at ss_cold_min from 1 mA up
   (section 4), a check of the project's that no row of the specification
   holds.

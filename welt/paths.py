@@ -55,8 +55,9 @@ def dip(s, nmos, pmos, vin, ib1, nb, buffergate, gate, kind, temp):
     sink = np.maximum(bleed["i"], 0.0) + np.maximum(reset["i"], 0.0)
     over = np.maximum(copied + keeper - sink, 0.0)
     mdw = diode(nmos, on * s["dip_mirror_w"], s["dip_mirror_l"], over)
-    held = np.minimum((copied + keeper) / np.where(sink > 0, sink, 1.0), 1.0 - 1e-9)
-    out = np.where(over > 0, mdw["vgs"], -thermal * np.log1p(-held))
+    # below the bleeder's capacity DIPM sits where MDB and MDR, in triode, carry the copy
+    share = np.minimum((copied + keeper) / np.where(sink > 0, sink, 1.0), 1.0 - 1e-9)
+    out = np.where(over > 0, mdw["vgs"], -thermal * np.log1p(-share))
     mdb = mos(nmos, on * s["dip_bleed_ratio"] * s["bias_w"], s["bias_l"], np.maximum(out, 0.03), 0.0, vgs=nb)
     mdr = mos(nmos, on * s["dip_reset_w"], s["dip_mirror_l"], np.maximum(out, 0.03), 0.0, vgs=source)
 

@@ -11,8 +11,9 @@ specification's corners.
 
 The power stage `ldo_pass` (pass device Mo with its sense device MS) is laid
 out and signed off. The whole regulator is drawn in xschem with the sizes of
-Welt's starting design (`welt apply` writes them from design/ldo/welt.toml) and
-its schematic is benched by `signoff run` over the specification's corners.
+design/ldo/welt.toml (`welt apply` writes them), with the dip detector of the
+first revision as its load-step path, and its schematic is benched by
+`signoff run` over the specification's corners.
 Welt builds its device tables (`welt tables`, described in
 doc/welt_tables.rst), evaluates the regulator's loop over the whole load range
 (`welt predict`, described in doc/welt_method.rst) and holds that prediction
@@ -29,7 +30,7 @@ The commands below are used from the repository's root.
 | `make`      | Builds every view from source (xschem netlists, KLayout GDS) and runs `signoff run signoff/ldo.toml` |
 | `make tables` | Builds the MOS device tables in build/tables with ngspice, one run per core |
 | `make yardstick` | Runs the step testbench at tt_nom with ideal pull-down laws on the gate of Mo (benches/ldo/yardstick.sp), outside the sign-off, and writes build/yardstick/table.txt |
-| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the starting design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
+| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the described design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
 | `.venv/bin/welt predict --plot doc/figures` | Figures of the design in design/ldo/welt.toml over the load grid, per corner, with every miss marked, and plots of phase margin and unity-gain frequency against load |
 | `.venv/bin/welt study` | Compensation, feed-forward, one-point, boost and load-step path studies of doc/welt_method.rst, section 5 |
 | `.venv/bin/welt bench --workers N` | Run time of the loop model on one design and on 1,000 scattered designs |
