@@ -4,15 +4,16 @@
 
 import numpy as np
 
+from .design import LOAD_STEPS
 from .devices import BOLTZMANN_OVER_Q, diode, mos
 
-KINDS = ("boost", "dip_tail", "dip_gate")
+KINDS = LOAD_STEPS
 ROUNDS = 4
 
 # Voltage across the cascode and the copy at rest, from the copy's drain to VIN (V)
 COPY_DROP = 0.8
-# Drain voltage of the tail device when it is looked up at rest (V)
-TAIL_DRAIN = 0.3
+# Drain voltage at which the bleeder, the reset and the tail device are looked up (V)
+SINK_DRAIN = 0.3
 
 
 def uses_dip(kind):
@@ -50,8 +51,8 @@ def dip(s, nmos, pmos, vin, ib1, nb, buffergate, gate, kind, temp):
     keeper = on * s["dip_keeper_ratio"] * ib1
 
     # Bleeder and reset hold DIPM down while the copy stays below them
-    bleed = mos(nmos, on * s["dip_bleed_ratio"] * s["bias_w"], s["bias_l"], TAIL_DRAIN, 0.0, vgs=nb)
-    reset = mos(nmos, on * s["dip_reset_w"], s["dip_mirror_l"], TAIL_DRAIN, 0.0, vgs=source)
+    bleed = mos(nmos, on * s["dip_bleed_ratio"] * s["bias_w"], s["bias_l"], SINK_DRAIN, 0.0, vgs=nb)
+    reset = mos(nmos, on * s["dip_reset_w"], s["dip_mirror_l"], SINK_DRAIN, 0.0, vgs=source)
     sink = np.maximum(bleed["i"], 0.0) + np.maximum(reset["i"], 0.0)
     over = np.maximum(copied + keeper - sink, 0.0)
     mdw = diode(nmos, on * s["dip_mirror_w"], s["dip_mirror_l"], over)
@@ -63,7 +64,7 @@ def dip(s, nmos, pmos, vin, ib1, nb, buffergate, gate, kind, temp):
 
     # Tail or gate device, a copy of MDW
     w_out = on * s["dip_gain"] * s["dip_mirror_w"]
-    mdt = mos(nmos, w_out * (kind == "dip_tail"), s["dip_mirror_l"], TAIL_DRAIN, 0.0, vgs=out)
+    mdt = mos(nmos, w_out * (kind == "dip_tail"), s["dip_mirror_l"], SINK_DRAIN, 0.0, vgs=out)
     mdg = mos(nmos, w_out * (kind == "dip_gate"), s["dip_mirror_l"], np.maximum(gate, 0.03), 0.0, vgs=out)
     full = lambda value: np.broadcast_to(value, shape).copy()
     valid = mds["valid"] & mdc["valid"] & mdd["valid"] & mdo["valid"] & bleed["valid"] & mdw["valid"]

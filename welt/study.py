@@ -107,8 +107,6 @@ def boost_idle(description, model, corner="tt_nom", load=50e-6, cload=100e-12, r
 # Load-step paths
 # ----------------------------------------------------------------------------
 
-# The path's share of the quiescent budget at ff_hot_max and 3.6 V (A)
-PATH_REST = 2e-6
 SPENT_RATIOS = np.geomspace(0.0003, 0.03, 11)
 
 
@@ -121,8 +119,9 @@ def path_candidates(description, model):
             ("dip onto the tail", "dip_tail", {})]
 
 
-def spent_boost(description, model, corner="ff_hot_max", rest=PATH_REST):
-    """Largest idle ratio of the boost that balances at every corner and rests under rest at the corner."""
+def spent_boost(description, model, corner="ff_hot_max"):
+    """Largest idle ratio of the boost that balances at every corner and rests within the path's share."""
+    rest = description.fixed["path_rest_limit"]
     c = _corner(description, corner)
     result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=SPENT_RATIOS), model=model,
                            load_step=STARTING_PATH)

@@ -94,9 +94,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
     designs = next(iter(sizes.values())).size
     cloads = np.asarray(grid.step_cloads, dtype=float)
     s = {name: np.asarray(value, dtype=float) for name, value in sizes.items()}
-    kind = fixed["load_step"]
-    dip = paths.uses_dip(kind)
-    nodes = DIP_NODES if dip else BOOST_NODES
+    load_step = fixed["load_step"]
+    Path = _DipPath if paths.uses_dip(load_step) else _BoostPath
 
     # Operating points at both ends of the ramp
     start, end, capacitance = [], [], []
@@ -105,15 +104,15 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         shape = op["vin"].shape
         items = loop.elements(op, np.zeros(shape), fixed.get("compensation", "buffer"), "sense")
         # the sense break leaves the divider top and Cff on the probe node, which is VOUT here
-        items = [(kind_, name, tuple("out" if node == "probe" else node for node in nodes_), value)
-                 for kind_, name, nodes_, value in items]
+        items = [(kind, name, tuple("out" if node == "probe" else node for node in nodes), value)
+                 for kind, name, nodes, value in items]
         _, matrix = loop.matrices(items, shape)
         start.append({key: op[key][:, 0] for key in START_KEYS}
                      | {"left": op["left"][:, 0], "gm": op["devices"]["ma1"]["gm"][:, 0],
                         "rdiv": (op["r_top"] + op["r_bottom"])[:, 0], "beta": op["beta"][:, 0],
                         "ib1": op["ib1"][:, 0]})
         end.append({"valid": op["valid"][:, 1]})
-        pick = [loop.INDEX[name] for name in nodes]
+        pick = [loop.INDEX[name] for name in Path.NODES]
         capacitance.append(0.5 * (matrix[:, 0][:, pick][:, :, pick] + matrix[:, 1][:, pick][:, :, pick]))
         if fixed.get("compensation", "buffer") == "buffer":
             capacitance[-1][:, 1, 0] -= op["cc"][:, 0]
@@ -151,15 +150,18 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
     tail_fixed = widen(s["tail_bias_ratio"][None, :] * collect("ib1"))
     tail_share = widen(np.broadcast_to(s["tail_units"] / s["sense_units"] / ratio, (len(corners), designs)))
     sense_share = widen(np.broadcast_to(1 / ratio, (len(corners), designs)))
-    count = len(nodes)
+    count = len(Path.NODES)
     matrix = np.broadcast_to(np.stack(capacitance)[:, :, None], shape + (count, count))
     matrix = matrix.reshape(-1, count, count).copy()
     matrix[:, 0, 0] += np.broadcast_to(cloads, shape).ravel()
-    sense_capacitance = matrix[:, -1, -1].copy()
+    sense_capacitance = matrix[:, -1, -1]
     valid = widen(np.stack([item["valid"] for item in start]) & np.stack([item["valid"] for item in end]))
     flat = {"vin": vin, "widen": widen, "collect": collect, "row": curve_row, "designs": designs,
-            "corners": corners, "model": model, "sizes": s, "matrix": matrix}
-    path = (_DipPath if dip else _BoostPath)(flat, kind)
+            "corners": corners, "model": model, "sizes": s, "matrix": matrix, "thermal": thermal}
+    path = Path(flat, load_step)
+    # VOUT, the gate and the path's own states are integrated together; the nodes after them are not
+    size = 2 + Path.STATES
+    states = matrix[:, :size, :size]
     load_from, load_to, ramp = grid.step_from, grid.step_to, grid.step_ramp
 
     # Pass and mirror currents by table rows
@@ -195,8 +197,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         current, gm, gds = pass_current(vg, vo)
         tail = tail_fixed + tail_share / sense_share * sensed
         clamp, clamp_slope = clamp_curve(curve_row, vin - vg)
-        jacobian = np.zeros((vo.size, count - 1, count - 1))
-        forces = np.zeros((vo.size, count - 1))
+        jacobian = np.zeros((vo.size, size, size))
+        forces = np.zeros((vo.size, size))
         added_tail, pulled, column, slope_out = path.drive(forces, jacobian)
 
         # The pair leaves weak inversion as the tail grows, which widens its input range
@@ -213,7 +215,7 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         jacobian[:, 0, 1] = -gm * (1 - sense_share)
         jacobian[:, 1, 0] = (tail + added_tail) * (1 - swing ** 2) * 0.5 * slope * beta
         jacobian[:, 1, 1] = -clamp_slope
-        change = np.linalg.solve(matrix[:, :-1, :-1] - step * jacobian, step * forces[..., None])[..., 0]
+        change = np.linalg.solve(states - step * jacobian, step * forces[..., None])[..., 0]
         vo = vo + change[:, 0]
         vg = vg + change[:, 1]
         path.advance(change, step)
@@ -238,8 +240,6 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
 # Load-step paths in the ramp
 # ----------------------------------------------------------------------------
 
-BOOST_NODES = ("out", "gate", "boostin", "boostmid", "sensegate")
-DIP_NODES = ("out", "gate", "dips", "dipd", "dipm", "sensegate")
 START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "clamp_current", "buffergate",
               "dip_source", "dip_drain", "dip_out", "dip_load", "dip_limit", "dip_bleed")
 
@@ -247,6 +247,8 @@ START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "cla
 class _BoostPath:
     """Boost: its input node is a state, its output follows through the mirror node."""
 
+    NODES = ("out", "gate", "boostin", "boostmid", "sensegate")
+    STATES = 1
     onto_tail = False
 
     def __init__(self, flat, kind):
@@ -262,10 +264,7 @@ class _BoostPath:
         self.idle = widen(collect("boost_idle"))
         self.gain = widen(np.broadcast_to(s["boost_gain_p"] * s["boost_gain_n"], (corners, designs)))
         self.gain_out = widen(np.broadcast_to(s["boost_gain_n"], (corners, designs)))
-        self.mid_capacitance = flat["matrix"][:, 3, 3].copy()
-        flat["matrix"][:, :, 3] = 0.0
-        flat["matrix"][:, 3, :] = 0.0
-        flat["matrix"][:, 3, 3] = 1.0
+        self.mid_capacitance = flat["matrix"][:, 3, 3]
         self.vy = self.vin - _boost_voltage(self.curve, self.row, self.idle)
         self.boost = self.gain * self.idle
         self.start = self.boost.copy()
@@ -275,8 +274,6 @@ class _BoostPath:
         self.boost_in, slope = self.curve(self.row, self.vin - self.vy)
         forces[:, 2] = self.boost_in - self.idle
         jacobian[:, 2, 2] = -slope
-        # the mirror node is no state of its own here
-        jacobian[:, 3, 3] = 0.0
         return 0.0, self.boost - self.start, None, 0.0
 
     def advance(self, change, step):
@@ -290,6 +287,9 @@ class _BoostPath:
 
 class _DipPath:
     """Dip detector: DIPS, DIPD and DIPM are states beside VOUT and the gate."""
+
+    NODES = ("out", "gate", "dips", "dipd", "dipm", "sensegate")
+    STATES = 3
 
     def __init__(self, flat, kind):
         s, widen, collect, designs = flat["sizes"], flat["widen"], flat["collect"], flat["designs"]
@@ -308,12 +308,11 @@ class _DipPath:
                                               -np.maximum(vin - paths.COPY_DROP, 0.03), np.zeros(designs)))
             rows["mirror"].append(_diode_curve(nmos, s["dip_mirror_w"], s["dip_mirror_l"], np.ones(designs)))
             rows["reset"].append(_device_curve(nmos, s["dip_reset_w"], s["dip_mirror_l"],
-                                               np.full(designs, paths.TAIL_DRAIN), np.zeros(designs)))
+                                               np.full(designs, paths.SINK_DRAIN), np.zeros(designs)))
         self.curves = {key: _Curve(VSG, np.concatenate(value)) for key, value in rows.items()}
         self.row = flat["row"]
         self.vin = flat["vin"]
-        self.thermal = widen(np.stack([np.full(designs, loop.BOLTZMANN_OVER_Q * (corner.temp + 273.15))
-                                       for corner in corners]))
+        self.thermal = flat["thermal"]
         self.buffergate = widen(collect("buffergate"))
         self.load = widen(collect("dip_load"))
         self.limit = widen(collect("dip_limit"))
