@@ -24,7 +24,19 @@ KIT_RC   := $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib \
                        $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi)
 
-.PHONY: all test install tables views signoff pending yardstick clean
+SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+KIT_FILES := $(SPICEINIT) \
+             $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib \
+             $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib \
+             $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib \
+             $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib \
+             $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi \
+             $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+
+.PHONY: all test install kit tables views signoff pending yardstick clean
+
+# A recipe that fails must not leave a target behind that a later make takes as built.
+.DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -51,6 +63,14 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# The kit files drop out of the wildcards above when PDK_ROOT is wrong, so the
+# targets that run ngspice take this check as an order-only prerequisite.
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set; the kit must be under \$$PDK_ROOT/ihp-sg13g2" >&2; exit 1; }
+	@for file in $(KIT_FILES); do \
+	    test -f "$$file" || { echo "make: PDK_ROOT is $(PDK_ROOT), which lacks $${file#$(PDK_ROOT)/}" >&2; exit 1; }; \
+	done
+
 # ----------------------------------------------------------------------------
 # Device tables
 # ----------------------------------------------------------------------------
@@ -58,7 +78,7 @@ $(VENV)/installed: pyproject.toml
 tables: $(TABLES)
 
 $(TABLES): welt/tables.py welt/passives.py welt/ngspice.py welt/spec.py signoff/ldo.limits.toml \
-           $(KIT_MOS) $(KIT_RC) $(VENV)/installed
+           $(KIT_MOS) $(KIT_RC) $(VENV)/installed | kit
 	$(BIN)/welt tables
 	touch $@
 
@@ -89,28 +109,28 @@ build/gds/%.gds: design/ldo/%.py $(PACKAGE) $(VENV)/installed
 # and apart from the sign-off. Each entry of LAWS holds the case name, the fixed
 # current, the rest current of the exponential and the gain ahead of it.
 YARDSTICK := build/yardstick
-SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 LAWS      := none:0:0:1 fixed_35u:35u:0:1 fixed_100u:100u:0:1 \
              exp_2u:0:2u:1 exp_6u6:0:6.6u:1 gain3_2u:0:2u:3
 CLOADS    := 0p 100p
 
-# ngspice exits with 0 after an error in its control section, so its log is
-# searched as well.
-yardstick: build/netlist/ldo.spice $(VENV)/installed
-	rm -rf $(YARDSTICK)
-	mkdir -p $(YARDSTICK)
+# The runs go to a partial folder that replaces the earlier results only once
+# every run has passed. ngspice exits with 0 after an error in its control
+# section, so its log is searched as well.
+yardstick: build/netlist/ldo.spice $(VENV)/installed | kit
+	rm -rf $(YARDSTICK).partial
+	mkdir -p $(YARDSTICK).partial
 	printf '%-12s %-6s %14s %10s %13s\n' case cload undershoot_mv settle_ns overshoot_mv \
-	    > $(YARDSTICK)/table.txt
+	    > $(YARDSTICK).partial/table.txt
 	set -e; export PDK=ihp-sg13g2; \
 	for law in $(LAWS); do \
 	    set -- $$(echo $$law | tr : ' '); \
 	    for cload in $(CLOADS); do \
-	        run=$(YARDSTICK)/$${1}_$$cload; \
+	        run=$(YARDSTICK).partial/$${1}_$$cload; \
 	        mkdir $$run; \
 	        cp $(SPICEINIT) build/netlist/ldo.spice $$run; \
 	        echo "ngspice $$run"; \
 	        (cd $$run && ngspice -b -D cload=$$cload -D ifixed=$$2 -D irest=$$3 -D gain=$$4 \
-	            ../../../benches/ldo/yardstick.sp > run.log 2>&1); \
+	            $(CURDIR)/benches/ldo/yardstick.sp > run.log 2>&1); \
 	        if grep -q '^Error' $$run/run.log; then \
 	            grep '^Error' $$run/run.log >&2; exit 1; \
 	        fi; \
@@ -118,9 +138,11 @@ yardstick: build/netlist/ldo.spice $(VENV)/installed
 	        awk -v law=$$1 -v cload=$$cload '{ figure[$$1] = $$3 } \
 	            END { printf "%-12s %-6s %14s %10s %13s\n", law, cload, \
 	                  figure["undershoot_mv"], figure["settle_ns"], figure["overshoot_mv"] }' \
-	            $$run/post.log >> $(YARDSTICK)/table.txt; \
+	            $$run/post.log >> $(YARDSTICK).partial/table.txt; \
 	    done; \
 	done
+	rm -rf $(YARDSTICK)
+	mv $(YARDSTICK).partial $(YARDSTICK)
 	cat $(YARDSTICK)/table.txt
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import LIMITS, ROOT
 from welt import apply
 
 CASES = ROOT / "tests/cases/apply"
@@ -29,6 +29,7 @@ def run(folder, *options, mapping=None, sizing=None, schematics=None):
         "--mapping", str(mapping or folder / "instances.toml"),
         "--design", str(sizing or folder / "sizing.toml"),
         "--schematics", str(schematics or folder),
+        "--limits", str(LIMITS),
         *options,
     ])
     args.run(args)
@@ -69,7 +70,7 @@ AMP = [
     ("l=0.45u", "l=0.5u"),
     ("w=2200u", "w=3080u"),
     ("ng=1000", "ng=1400"),
-    ("l = 1u", "l = 0.3u"),
+    ("l = 1u", "l = 0.45u"),
     ('w="10u"', 'w="43.935u"'),
     ("ng=1 m=1", "ng=2 m=1"),
     ("w=0.5e-6", "w=0.5u"),
@@ -228,7 +229,7 @@ def test_check_exit_status(folder):
     script = "import argparse, sys; from welt import apply; parser = argparse.ArgumentParser();" \
              " apply.configure(parser); args = parser.parse_args(sys.argv[1:]); args.run(args)"
     options = ["--check", "--mapping", str(folder / "instances.toml"), "--design", str(folder / "sizing.toml"),
-               "--schematics", str(folder)]
+               "--schematics", str(folder), "--limits", str(LIMITS)]
     before = snapshot(folder)
     result = subprocess.run([sys.executable, "-c", script, *options], cwd=ROOT, capture_output=True, text=True,
                             timeout=60)
@@ -247,7 +248,7 @@ def test_check_passes_once_applied(folder, capsys):
 
 def test_check_catches_one_changed_size(folder, capsys):
     run(folder)
-    edit(folder / "sizing.toml", "units        = 4", "units        = 5")
+    edit(folder / "sizing.toml", "tail_units            = 4", "tail_units            = 5")
     capsys.readouterr()
     fails(folder, "2 values in 2 of 2 schematics differ", options=["--check"])
     lines = capsys.readouterr().out.splitlines()
@@ -255,7 +256,7 @@ def test_check_catches_one_changed_size(folder, capsys):
 
 
 def test_count_sets_the_range(folder):
-    edit(folder / "instances.toml", 'count = "units"', "count = 1")
+    edit(folder / "instances.toml", 'count = "tail_units"', "count = 1")
     run(folder)
     assert "{name=xamp[0:0]}" in (folder / "top.sch").read_text()
 
@@ -270,12 +271,12 @@ def test_unknown_instance(folder):
 
 
 def test_unknown_attribute(folder):
-    edit(folder / "instances.toml", 'ng = "fingers"', 'ng = "fingers"\nnf = "fingers"')
+    edit(folder / "instances.toml", 'ng = "mo_fingers"', 'ng = "mo_fingers"\nnf = "mo_fingers"')
     fails(folder, "amp.sch", "instance M1", "no attribute nf")
 
 
 def test_unsized_kit_device(folder):
-    edit(folder / "instances.toml", '[amp.C1]\nw  = "cap_side"\nl  = "cap_side"\n', "")
+    edit(folder / "instances.toml", '[amp.C1]\nw  = "cc_side"\nl  = "cc_side"\n', "")
     fails(folder, "amp.sch", "C1 (cap_cmim) is unsized")
 
 
@@ -316,7 +317,7 @@ def test_garbled_expression(folder):
 
 
 def test_fractional_finger_count(folder):
-    edit(folder / "instances.toml", "ng = 2", 'ng = "units / 3"')
+    edit(folder / "instances.toml", "ng = 2", 'ng = "tail_units / 3"')
     fails(folder, "[amp.M2] ng", "not a whole number")
 
 
@@ -332,7 +333,7 @@ def test_length_not_positive_in_mapping(folder, expression):
 
 
 def test_count_below_one(folder):
-    edit(folder / "instances.toml", 'count = "units"', 'count = "units - 4"')
+    edit(folder / "instances.toml", 'count = "tail_units"', 'count = "tail_units - 4"')
     fails(folder, "[top.xamp] count", "below 1")
 
 
@@ -348,7 +349,7 @@ def test_count_on_kit_device(folder):
 
 def test_m_on_own_subcircuit(folder):
     edit(folder / "top.sch", "{name=xamp[1:0]}", "{name=xamp[1:0] m=1}")
-    edit(folder / "instances.toml", 'count = "units"', 'count = "units"\nm = 2')
+    edit(folder / "instances.toml", 'count = "tail_units"', 'count = "tail_units"\nm = 2')
     fails(folder, "[top.xamp] m", "never written on an own subcircuit")
 
 
@@ -388,19 +389,37 @@ def test_missing_schematics_folder(folder):
 
 def test_missing_sizing_file(folder):
     (folder / "sizing.toml").unlink()
-    fails(folder, "no sizing file")
+    fails(folder, "no description file", "sizing.toml")
 
 
 @pytest.mark.parametrize("old, new, words", [
     ("[sizes]", "[sizes", "sizing.toml"),
     ("[sizes]", "[other]", "no [sizes] table"),
-    ("units        = 4", 'units        = "4"', "sizes.units is not a number"),
-    ("units        = 4", "units        = nan", "not finite"),
-    ("units        = 4", "units        = 4\nlength = 1e-6", "in both [sizes] and [fixed]"),
+    ("tail_units            = 4", 'tail_units            = "4"', "sizes.tail_units is not a number"),
+    ("tail_units            = 4", "tail_units            = nan", "sizes.tail_units is not a number: nan"),
+    ("tail_units            = 4", "tail_units            = 4\npass_l = 1e-6", "unknown sizes pass_l"),
 ])
 def test_garbled_sizing_file(folder, old, new, words):
     edit(folder / "sizing.toml", old, new)
-    fails(folder, words)
+    fails(folder, "sizing.toml", words)
+
+
+# The sizes that apply writes are held to the ranges of the description, and
+# a fault names the description, as it does for welt predict.
+@pytest.mark.parametrize("old, new, words", [
+    ("pair_w                = 43.935e-6", "pair_w                = 5000e-6",
+     "sizes.pair_w = 0.005 outside 2e-06 to 0.002"),
+    ("pair_w                = 43.935e-6\n", "", "sizes.pair_w missing"),
+    ("cc_side               = 45e-6", "cc_side               = -1e-6", "sizes.cc_side = -1e-06 outside 0 to 8e-05"),
+    ("mo_fingers            = 1400", "mo_fingers            = 1400.5", "size mo_fingers must be a whole number"),
+    ("pass_l             = 0.5e-6", "pass_l             = 5e-6", "fixed.pass_l = 5e-06 outside"),
+    ("step_ramp     = [100e-9]", "step_ramp     = [100e-9]\nstep_rmap     = [100e-9]", "unknown grid step_rmap"),
+    ("[sizes]", "[sizing]\nmo_fingers = 1400\n\n[sizes]", "unknown table or key sizing"),
+])
+def test_sizing_outside_the_description_rules(folder, old, new, words):
+    edit(folder / "sizing.toml", old, new)
+    message = fails(folder, "sizing.toml", words)
+    assert "instances.toml" not in message
 
 
 @pytest.mark.parametrize("old, new, words", [
@@ -425,7 +444,8 @@ def test_committed_schematics_match_the_sizing(capsys):
     args = parser.parse_args(["--check",
                               "--design", str(ROOT / "design/ldo/welt.toml"),
                               "--mapping", str(ROOT / "design/ldo/instances.toml"),
-                              "--schematics", str(ROOT / "design/ldo")])
+                              "--schematics", str(ROOT / "design/ldo"),
+                              "--limits", str(LIMITS)])
     try:
         args.run(args)
     except SystemExit as error:

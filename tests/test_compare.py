@@ -265,14 +265,37 @@ def test_agreement_row_does_not_open_a_missing_report(signoff, tmp_path, descrip
 # Sign-off folder
 # ----------------------------------------------------------------------------
 
-def test_missing_report_fails_and_leaves_no_table(signoff, tmp_path, description, grid, measured):
-    """Without report.json the command fails and removes the table of an earlier run."""
+@pytest.mark.parametrize("garble, words", [
+    (lambda path: path.unlink(), "no sign-off report"),
+    (lambda path: path.write_text('{"version": 1, "name": "ldo", "checks": {'), "is unreadable"),
+])
+def test_bad_report_fails_and_keeps_the_earlier_table(signoff, tmp_path, description, grid, measured, garble,
+                                                      words):
+    """A missing or garbled report fails, leaves the table of an earlier run as it was, and says so."""
     args = arguments(signoff, tmp_path)
     args.out.parent.mkdir(parents=True)
     args.out.write_text("left from an earlier run\n")
+    garble(signoff[0] / "report.json")
+    message = failure(args, prediction(description, grid, measured))
+    assert words in message and f"{args.out} is left from an earlier comparison" in message
+    assert args.out.read_text() == "left from an earlier run\n"
+    assert [path.name for path in args.out.parent.iterdir()] == [args.out.name]
+
+
+def test_bad_report_without_an_earlier_table_names_none(signoff, tmp_path, description, grid, measured):
+    args = arguments(signoff, tmp_path)
     (signoff[0] / "report.json").unlink()
-    assert "no sign-off report" in failure(args, prediction(description, grid, measured))
-    assert not args.out.exists()
+    message = failure(args, prediction(description, grid, measured))
+    assert "earlier comparison" not in message and not args.out.exists()
+
+
+def test_whole_comparison_replaces_the_earlier_table(signoff, tmp_path, description, grid, measured):
+    args = arguments(signoff, tmp_path)
+    args.out.parent.mkdir(parents=True)
+    args.out.write_text("left from an earlier run\n")
+    compare.command(args, prediction(description, grid, measured))
+    assert len(table(args)) == POINTS
+    assert [path.name for path in args.out.parent.iterdir()] == [args.out.name]
 
 
 def test_missing_values_fail(signoff, tmp_path, description, grid, measured):

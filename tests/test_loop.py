@@ -8,7 +8,7 @@ import warnings
 import numpy as np
 import pytest
 
-from conftest import BUILT, ROOT
+from conftest import BUILT, LIMITS, ROOT
 from welt import apply, loop, passives
 
 
@@ -609,7 +609,7 @@ def heavy(description, model, corner):
 def test_replica_resistor_is_the_schematic_one(description, op, values, point):
     """RX of the model has the length that the schematic mapping gives it."""
     entry = apply.mapping(ROOT / "design/ldo/instances.toml")["ldo_buffer"]["RX"]
-    length = apply.evaluate(entry["l"], apply.sizes(ROOT / "design/ldo/welt.toml"))
+    length = apply.evaluate(entry["l"], apply.sizes(ROOT / "design/ldo/welt.toml", LIMITS))
     assert length == pytest.approx(replica_length(description.sizes, description.fixed), rel=1e-12)
     assert at(op["r_replica"], point) == pytest.approx(rhigh(values, length), rel=1e-12)
 

@@ -175,7 +175,7 @@ def test_load_other_corner(stored):
         passives.load("tt_nom", stored.parent)
 
 
-@pytest.mark.parametrize("key, value", [("models_sha256", "0" * 64), ("simulator", "ngspice-0")])
+@pytest.mark.parametrize("key, value", [("models_sha256", "0" * 64), ("simulator", "ngspice-0"), ("kit", "nokit")])
 def test_load_stale_settings(stored, key, value):
     rewrite(stored, lambda record: record.update({key: value}))
     with pytest.raises(TableError, match=f"other settings .*{key}.*rebuild"):

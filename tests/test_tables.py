@@ -233,6 +233,7 @@ def test_inconsistent_archive_fails(tmp_path, change, words):
     (dict(simulator="ngspice-30"), "simulator 'ngspice-30'"),
     (dict(width_m=1e-6), "width_m 1e-06"),
     (dict(polarity=-1), "polarity -1"),
+    (dict(kit="nokit"), "kit 'nokit', now 'ihp-sg13g2'"),
 ])
 def test_archive_from_other_settings_fails(tmp_path, change, words):
     synthetic_archive(tmp_path, info=change)

@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import design
+from . import design, spec
 
 MAPPING = Path("design/ldo/instances.toml")
 SCHEMATICS = Path("design/ldo")
@@ -51,27 +51,14 @@ def _toml(path, kind):
         raise ApplyError(f"{path}: {error}")
 
 
-def sizes(path):
-    """Numeric entries of [sizes] and [fixed], by name."""
-    data = _toml(path, "sizing")
-    values = {}
-    for section in ("sizes", "fixed"):
-        table = data.get(section)
-        if not isinstance(table, dict):
-            raise ApplyError(f"{path}: no [{section}] table")
-        for name, value in table.items():
-            number = isinstance(value, (int, float)) and not isinstance(value, bool)
-            if not number:
-                # [fixed] also holds choices such as the compensation, which are no sizes.
-                if section == "sizes":
-                    raise ApplyError(f"{path}: sizes.{name} is not a number: {value!r}")
-                continue
-            if not math.isfinite(value):
-                raise ApplyError(f"{path}: {section}.{name} is not finite")
-            if name in values:
-                raise ApplyError(f"{path}: {name} is in both [sizes] and [fixed]")
-            values[name] = float(value)
-    return values
+def sizes(path, limits=spec.LIMITS):
+    """Sizes and numeric fixed values of a description, by name, read as every command reads it."""
+    try:
+        description = design.read(path, limits)
+    except design.DesignError as error:
+        raise ApplyError(str(error))
+    numbers = {name: value for name, value in description.fixed.items() if name not in design.CHOICES}
+    return {**description.sizes, **numbers}
 
 
 def mapping(path):
@@ -421,11 +408,11 @@ def _own(instance, folder):
     return instance.device is None and (folder / f"{Path(instance.symbol).stem}.sch").is_file()
 
 
-def plan(mapping_path=MAPPING, sizing_path=design.DESCRIPTION, folder=SCHEMATICS):
+def plan(mapping_path=MAPPING, sizing_path=design.DESCRIPTION, folder=SCHEMATICS, limits=spec.LIMITS):
     """Every change the sizing makes to the schematics; raises before any write."""
     mapping_path, folder = Path(mapping_path), Path(folder)
     table = mapping(mapping_path)
-    values = sizes(sizing_path)
+    values = sizes(sizing_path, limits)
     if not folder.is_dir():
         raise ApplyError(f"no schematics folder {folder}")
     for cell in table:
@@ -533,7 +520,8 @@ def write(result):
 
 def configure(parser):
     parser.add_argument("--design", type=Path, default=design.DESCRIPTION,
-                        help="sizing source with tables [sizes] and [fixed]")
+                        help="description whose [sizes] and [fixed] are written")
+    parser.add_argument("--limits", type=Path, default=spec.LIMITS)
     parser.add_argument("--mapping", type=Path, default=MAPPING)
     parser.add_argument("--schematics", type=Path, default=SCHEMATICS, metavar="FOLDER")
     parser.add_argument("--check", action="store_true",
@@ -543,7 +531,7 @@ def configure(parser):
 
 def command(args):
     try:
-        result = plan(args.mapping, args.design, args.schematics)
+        result = plan(args.mapping, args.design, args.schematics, args.limits)
         written = {} if args.check else write(result)
     except (ApplyError, OSError) as error:
         raise SystemExit(f"welt: {error}")

@@ -18,7 +18,12 @@ from . import tables as table_module
 from .layout import primitives
 
 # Errors of the loop model's inputs, reported as one line
-MODEL_ERRORS = (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError)
+MODEL_ERRORS = (design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError,
+                ngspice.NgspiceError)
+
+# Options that count runs, points, designs or workers, and those that seed a draw
+COUNTS = ("jobs", "points", "designs", "workers")
+SEEDS = ("seed",)
 
 
 def load_design(script):
@@ -293,7 +298,19 @@ def main(argv=None):
     check.set_defaults(run=agreement.command)
 
     args = parser.parse_args(argv)
+    _check_counts(args)
     return args.run(args) or 0
+
+
+def _check_counts(args):
+    for name in COUNTS:
+        value = getattr(args, name, None)
+        if value is not None and value < 1:
+            raise SystemExit(f"welt: --{name} must be at least 1, not {value}")
+    for name in SEEDS:
+        value = getattr(args, name, None)
+        if value is not None and value < 0:
+            raise SystemExit(f"welt: --{name} must be at least 0, not {value}")
 
 
 if __name__ == "__main__":

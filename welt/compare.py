@@ -6,6 +6,7 @@ import csv
 import hashlib
 import json
 import math
+import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -14,6 +15,7 @@ from pathlib import Path, PurePosixPath
 import numpy as np
 
 from . import design, loop, spec
+from .ngspice import NgspiceError
 from . import tables as table_module
 
 NAME       = "ldo"
@@ -314,9 +316,11 @@ def worst(deviations):
 
 
 def write_table(path, points, measured, welt_pm, welt_ugf, pm_deviation, ugf_deviation, missed):
+    """The table of every point, put in place of an earlier one only once it is whole."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
+    partial = path.with_name(f".{path.name}.partial")
+    with partial.open("w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(TABLE_COLUMNS)
         for j, point in enumerate(points):
@@ -325,6 +329,12 @@ def write_table(path, points, measured, welt_pm, welt_ugf, pm_deviation, ugf_dev
                              _figure(welt_ugf[j]), _figure(measured.ugf_hz[j]),
                              _percent(pm_deviation[j]), _percent(ugf_deviation[j]),
                              "yes" if missed[j] else "no"])
+    os.replace(partial, path)
+
+
+def _kept(path):
+    """Note for an error that a table of an earlier comparison stays in place."""
+    return f"; {path} is left from an earlier comparison and does not hold this one" if Path(path).exists() else ""
 
 
 def _figure(value):
@@ -368,9 +378,6 @@ def command(args, prediction=None):
     if not args.schematic:
         raise SystemExit("welt: compare needs --schematic, the only comparison built so far")
 
-    # A failed comparison leaves no table behind to be taken for a current one
-    Path(args.out).unlink(missing_ok=True)
-
     try:
         description = design.read(args.design, args.limits)
         bench, points = row_grid(args.limits)
@@ -379,8 +386,9 @@ def command(args, prediction=None):
             prediction = loop.evaluate(description, folder=args.tables)
         welt_pm, welt_ugf = predicted(description, points, prediction)
         open_keys = pending_keys(args.pending)
-    except (CompareError, design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError) as error:
-        raise SystemExit(f"welt: {error}")
+    except (CompareError, design.DesignError, spec.SpecError, table_module.TableError, loop.LoopError,
+            NgspiceError) as error:
+        raise SystemExit(f"welt: {error}{_kept(args.out)}")
 
     pm_deviation = deviation(welt_pm, measured.pm_deg)
     ugf_deviation = deviation(welt_ugf, measured.ugf_hz)

@@ -93,6 +93,9 @@ FIXED = {
     "path_rest_limit":  ("A",  0,       10e-6),
 }
 
+TABLES = ("grid", "fixed", "sizes")
+GRID_KEYS = ("loads", "cloads", "corners", "quiescent_vdd", "step_from", "step_to", "step_ramp", "step_cloads")
+
 COMPENSATIONS = ("buffer", "miller", "none")
 LOAD_STEPS = ("boost", "dip_tail", "dip_gate")
 CHOICES = ("compensation", "load_step")
@@ -140,12 +143,17 @@ def read(path=DESCRIPTION, limits=spec.LIMITS):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise DesignError(f"no description file {path}")
+    except OSError as error:
+        raise DesignError(f"{path}: {error.strerror}")
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise DesignError(f"{path}: {error}")
 
-    for section in ("grid", "fixed", "sizes"):
+    for section in TABLES:
         if not isinstance(data.get(section), dict):
             raise DesignError(f"{path}: no [{section}] table")
+    unknown = sorted(set(data) - set(TABLES))
+    if unknown:
+        raise DesignError(f"{path}: unknown table or key {', '.join(unknown)}; known are {', '.join(TABLES)}")
     grid = _grid(data["grid"], path, limits)
     fixed = _numbers({key: value for key, value in data["fixed"].items() if key not in CHOICES},
                      FIXED, path, "fixed")
@@ -205,6 +213,9 @@ def _list(table, key, path):
 
 
 def _grid(table, path, limits):
+    unknown = sorted(set(table) - set(GRID_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: unknown grid {', '.join(unknown)}")
     loads = _list(table, "loads", path)
     cloads = _list(table, "cloads", path)
     if loads != sorted(set(loads)) or cloads != sorted(set(cloads)):

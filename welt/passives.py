@@ -133,6 +133,7 @@ def settings():
         "mim_sides_m": list(MIM_SIDES),
         "bias_v": BIAS,
         "frequency_hz": FREQUENCY,
+        "kit": ngspice.KIT,
         "models_sha256": models_fingerprint(),
         "simulator": ngspice.version(),
     }

@@ -352,7 +352,7 @@ def load(device_name, corner_name, folder=FOLDER):
         raise TableError(f"{path} is not a readable table: {type(error).__name__}: {error}")
     table = Table(dev, corner_name, axes, values, info, path)
     stale = [f"{key} {info.get(key)!r}, now {wanted!r}" for key, wanted in (
-        ("polarity", dev.polarity), ("width_m", WIDTH),
+        ("polarity", dev.polarity), ("width_m", WIDTH), ("kit", ngspice.KIT),
         ("models_sha256", kit_fingerprint()["models_sha256"]), ("simulator", ngspice.version()))
         if info.get(key) != wanted]
     if stale:

@@ -24,9 +24,14 @@ export PDK=ihp-sg13g2
 mkdir -p "$HOME/.xschem" "$outdir"
 outdir=$(cd "$outdir" && pwd)
 netlist=$outdir/$cell.spice
-log=$(mktemp)
-trap 'rm -f "$log"' EXIT
 rm -f "$netlist"
+
+# xschem writes into a scratch folder, and the netlist is moved into place
+# only once every check has passed, so a failed run leaves no netlist behind.
+scratch=$(mktemp -d "$outdir/.$cell.XXXXXX")
+trap 'rm -rf "$scratch"' EXIT
+log=$scratch/xschem.log
+written=$scratch/$cell.spice
 
 # Netlist
 # top_is_subckt wraps the top level in .subckt without the M-prefixed lvs_format device lines.
@@ -36,17 +41,14 @@ cd "$here"
 xschem -n -s -q -x -r \
     --rcfile "$rcfile" \
     --tcl 'set undo_type memory; set top_is_subckt 1' \
-    -o "$outdir" -N "$cell.spice" \
+    -o "$scratch" -N "$cell.spice" \
     "$schematic" >"$log" 2>&1 || status=$?
 
 # Checks
-if [ ! -s "$netlist" ]; then
+# xschem goes on past a schematic cut inside a brace string and can exit 0.
+if [ ! -s "$written" ]; then
     cat "$log" >&2
     echo "netlist.sh: xschem wrote no netlist for $cell (exit $status)" >&2
-    exit 1
-fi
-if ! grep -qiE "^\.subckt $cell( |$)" "$netlist"; then
-    echo "netlist.sh: $netlist lacks the .subckt $cell line" >&2
     exit 1
 fi
 if [ "$status" -ne 0 ]; then
@@ -54,7 +56,17 @@ if [ "$status" -ne 0 ]; then
     echo "netlist.sh: xschem exited with $status for $cell" >&2
     exit 1
 fi
+if grep -qi "malformed" "$log"; then
+    cat "$log" >&2
+    echo "netlist.sh: xschem read a malformed schematic for $cell" >&2
+    exit 1
+fi
+if ! grep -qiE "^\.subckt $cell( |$)" "$written"; then
+    echo "netlist.sh: the netlist of $cell lacks the .subckt $cell line" >&2
+    exit 1
+fi
 
 # Drop the path comments so the netlist holds no path of this machine.
-sed -i '/^\*\* s[cy][hm]_path:/d' "$netlist"
+sed -i '/^\*\* s[cy][hm]_path:/d' "$written"
+mv "$written" "$netlist"
 echo "$netlist"

@@ -3,9 +3,9 @@
 # ============================================================================
 
 [amp.M1]
-w  = "fingers * finger_w"
-l  = "length"
-ng = "fingers"
+w  = "mo_fingers * pass_finger_w"
+l  = "pass_l"
+ng = "mo_fingers"
 
 [amp.M2]
 w  = "pair_w"
@@ -14,13 +14,13 @@ ng = 2
 
 [amp.R1]
 w  = 0.5e-6
-l  = "resistor_l"
-b  = "max(0, round(units / 2) - 1)"
+l  = "bias_r_length"
+b  = "max(0, round(tail_units / 2) - 1)"
 m  = 1
 
 [amp.C1]
-w  = "cap_side"
-l  = "cap_side"
+w  = "cc_side"
+l  = "cc_side"
 
 [top.xamp]
-count = "units"
+count = "tail_units"

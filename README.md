@@ -28,8 +28,9 @@ The commands below are used from the repository's root.
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | Builds every view from source (xschem netlists, KLayout GDS) and runs `signoff run signoff/ldo.toml` |
+| `make kit` | Fails, naming `PDK_ROOT`, unless the kit's ngspice set-up is under `$PDK_ROOT/ihp-sg13g2`; `make tables` and `make yardstick` run it first |
 | `make tables` | Builds the MOS device tables in build/tables with ngspice, one run per core |
-| `make yardstick` | Runs the step testbench at tt_nom with ideal pull-down laws on the gate of Mo (benches/ldo/yardstick.sp), outside the sign-off, and writes build/yardstick/table.txt |
+| `make yardstick` | Runs the step testbench at tt_nom with ideal pull-down laws on the gate of Mo (benches/ldo/yardstick.sp), outside the sign-off, and writes build/yardstick/table.txt once every run has passed |
 | `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the described design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
 | `.venv/bin/welt predict --plot doc/figures` | Figures of the design in design/ldo/welt.toml over the load grid, per corner, with every miss marked, and plots of phase margin and unity-gain frequency against load |
 | `.venv/bin/welt study` | Compensation, feed-forward, one-point, boost and load-step path studies of doc/welt_method.rst, section 5 |
@@ -40,6 +41,11 @@ The commands below are used from the repository's root.
 
 Each sets up a virtual environment in `.venv` with the Python packages of
 `pyproject.toml` on first use. CI runs `.ci/run`, which calls `make test`.
+A recipe that fails removes its target, so a broken netlist or GDS is never
+taken as built by the next `make`. Every `welt` command reads
+design/ldo/welt.toml through the same checks, so a size outside its range, a
+missing size or an unknown table or key stops `welt apply` as it stops
+`welt predict`.
 
 ## 2. Required tools
 
