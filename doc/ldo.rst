@@ -327,8 +327,8 @@ dcline     DC sweep of VIN, 3.6 V to 1.5 V in 10 mV,    line_reg_mv_per_v       
 accuracy   DC path of VIN from 3.6 V to 1.5 V in 40     in_window, vout_v                  0.5 s to 0.6 s
            steps at 10 mA, one mismatch sample a run
 step       transient to 10 us, largest step 1 ns: 0.1   undershoot_mv, settle_ns,          4.3 s to 7.5 s
-           mA to 2 us, ramp to 10 mA in 100 ns, hold    overshoot_mv
-           to 6 us, ramp back in 100 ns
+           mA to 2 us, ramp to 10 mA in 100 ns, hold    overshoot_mv, release_peak_v,
+           to 6 us, ramp back in 100 ns                 rise_swings, fall_swings
 ring       transient to 11 us, largest step 2 ns: the   decay_us                           2.4 s to 3.6 s
            load of the grid point up by 10 % at 1 us
            and back at 6 us, each in 10 ns
@@ -439,7 +439,9 @@ layout of ``ldo_pass``. The worst figure of every row it measured is given in
 the table below, beside that of the starting design with the boost (the run
 of .ci/run at commit 5e61af5). Each row was judged at every corner of the
 specification, and the ``where`` column names the corner and grid point of
-the worst figure.
+the worst figure. The undershoot, settling, release-peak and overshoot rows
+are given from the later run of section 5.5, at 0, 10, 33 and 100 pF, and
+the figures before were judged at 0 and 100 pF only.
 
 =================  ==========  ==========  =============  ==================================  ==========
 Row                Limit       Before      Worst          Where                               Status
@@ -452,9 +454,11 @@ load_regulation    <= 5 mV     40.3 mV     38.6 mV        ff_hot_max            
                                                                                               4 of 5
 psrr_100k          >= 30 dB    25.9 dB     31.8 dB        ss_cold_min, 50 uA, 100 pF          met
 accuracy_yield     >= 0.95     1.0         1.0            every corner, 40 samples            met
-undershoot         <= 80 mV    466.6 mV    232.8 mV       ss_hot_min, 0 pF                    missed,
-                                                                                              10 of 10
+undershoot         <= 80 mV    466.6 mV    269.8 mV       ss_hot_min, 10 pF                   missed,
+                                                                                              20 of 20
 settling           <= 1000 ns  229 ns      194 ns         ss_cold_min, 0 pF                   met
+release_peak       <= 1.32 V   --          1.79 V         ff_hot_max, 0 pF                    missed,
+                                                                                              20 of 20
 startup            <= 50 us    56.9 us     38.7 us        ss_cold_min, no load, 100 pF        missed,
                                                                                               2 unsettled
 settling_ring      <= 2 us     1.17 us     0.94 us        ss_cold_min, 50 uA, 33 pF           met
@@ -538,36 +542,64 @@ by point by ``welt compare --schematic`` (welt_agreement.rst).
 5.5 Load step
 -------------
 
-The step testbench gives the figures in the table below, from the run of
-section 5.2, beside Welt's undershoot estimate printed by ``welt predict`` on
-the same working tree and the testbench's undershoot of the starting design
-(the run of .ci/run at commit 5e61af5). The undershoot and overshoot are
-taken from VOUT just before each ramp, and the settling time from the end of
-the rising ramp to the last exit from 1 % of VOUT at the end of the hold.
+The step testbench gives the figures in the table below, from the whole
+``signoff run`` of 25 December 2026 on four cores (``taskset -c 4-7``) with
+the working tree that became the commit of the ``release_peak`` row. Since
+that run the undershoot, settling, overshoot and release-peak rows are judged
+at 0, 10, 33 and 100 pF, and every other figure of section 5.2 came out of it
+unchanged. Welt's undershoot estimate printed by ``welt predict`` on the
+working tree of the dip detector, and the testbench's undershoot of the
+starting design (the run of .ci/run at commit 5e61af5), are given where they
+exist, at 0 and 100 pF. The undershoot and overshoot are taken from VOUT just
+before each ramp, the settling time from the end of the rising ramp to the
+last exit from 1 % of VOUT at the end of the hold, and the release peak is the
+highest VOUT after the load falls. A swing is an excursion beyond 10 mV from
+VOUT at the end of the hold (rise) or of the run (fall), counted anew at each
+change of side.
 
-===========  ===============  ===============  ===============  ===========  ===============
-Corner       Undershoot,      Welt,            Before,          Settling,    Overshoot,
-             0 / 100 pF       0 / 100 pF       0 / 100 pF       0 / 100 pF   0 / 100 pF
-===========  ===============  ===============  ===============  ===========  ===============
-tt_nom       179.6 / 162.6    136.8 / 127.5    302.1 / 375.0    119 / 115    529.6 / 236.5
-ss_cold_min  183.8 / 199.9    154.0 / 171.1    275.5 / 340.4    194 / 193    288.2 / 229.1
-ss_hot_min   232.8 / 224.3    172.9 / 168.8    382.4 / 466.6    157 / 154    289.0 / 271.5
-ff_hot_max   202.5 / 166.1    170.3 / 139.5    363.7 / 452.9    75 / 69      587.7 / 265.2
-ff_cold_max  151.0 / 134.3    142.4 / 143.7    260.2 / 327.0    89 / 84      442.8 / 197.0
-===========  ===============  ===============  ===============  ===========  ===============
+===========  =======  =====  ======  ======  ===  =======  =======  =======
+Corner       Cload    Under  Welt    Before  Set  Over     Release  Swings
+===========  =======  =====  ======  ======  ===  =======  =======  =======
+tt_nom       0 pF     179.6  136.8   302.1   119  529.6    1.730    6 / 2
+tt_nom       10 pF    208.1  --      --      117  421.3    1.622    8 / 2
+tt_nom       33 pF    191.4  --      --      115  325.9    1.526    8 / 2
+tt_nom       100 pF   162.6  127.5   375.0   115  236.5    1.437    6 / 2
+ss_cold_min  0 pF     183.8  154.0   275.5   194  288.2    1.488    2 / 1
+ss_cold_min  10 pF    215.4  --      --      194  286.9    1.487    6 / 1
+ss_cold_min  33 pF    219.5  --      --      194  278.6    1.478    6 / 1
+ss_cold_min  100 pF   199.9  171.1   340.4   193  229.1    1.429    4 / 1
+ss_hot_min   0 pF     232.8  172.9   382.4   157  289.0    1.489    2 / 2
+ss_hot_min   10 pF    269.8  --      --      158  288.4    1.488    6 / 2
+ss_hot_min   33 pF    256.3  --      --      158  285.7    1.485    6 / 2
+ss_hot_min   100 pF   224.3  168.8   466.6   154  271.5    1.471    4 / 2
+ff_hot_max   0 pF     202.5  170.3   363.7   75   587.7    1.789    6 / 2
+ff_hot_max   10 pF    223.9  --      --      74   454.7    1.656    8 / 2
+ff_hot_max   33 pF    205.8  --      --      71   353.0    1.554    8 / 2
+ff_hot_max   100 pF   166.1  139.5   452.9   69   265.2    1.466    6 / 2
+ff_cold_max  0 pF     151.0  142.4   260.2   89   442.8    1.643    8 / 2
+ff_cold_max  10 pF    175.9  --      --      87   352.9    1.553    8 / 2
+ff_cold_max  33 pF    163.5  --      --      84   272.9    1.473    8 / 2
+ff_cold_max  100 pF   134.3  143.7   327.0   84   197.0    1.397    6 / 2
+===========  =======  =====  ======  ======  ===  =======  =======  =======
 
-Undershoot and overshoot are in millivolts, settling in nanoseconds. The
-undershoot misses 80 mV at every point, at 134 mV to 233 mV against 260 mV
-to 467 mV before. At 0.1 mA Mo has about 2.5 mS, so to follow a load that
+Undershoot (Under), Welt's estimate and the undershoot before are in
+millivolts, settling (Set) in nanoseconds, overshoot (Over) in millivolts and
+the release peak in volts, and the swings are given for the rise and the fall.
+The undershoot misses 80 mV at every point, at 134 mV to 270 mV against
+260 mV to 467 mV before, and at every corner 10 pF or 33 pF is worse than
+both 0 and 100 pF. At 0.1 mA Mo has about 2.5 mS, so to follow a load that
 rises by 0.1 mA per nanosecond its gate must fall at about 40 mV/ns, which
 takes some 200 uA into its gate. The dip detector adds its first microampere
 to the tail 5 ns to 8 ns into the ramp at 0 pF and 15 ns to 22 ns at 100 pF
 (design review finding 21), when VOUT has already fallen by 110 mV to
 260 mV, and then adds 50 uA to 180 uA. At 0 pF the output node holds about
-1.6 pF, so the dip forms within a few nanoseconds. Once the tail has caught
-up, VOUT returns within 70 ns to 200 ns, so the settling row is met. At the
-fall of the load only the tail turns Mo off, and with no load capacitance
-VOUT overshoots by up to 588 mV, which misses the stretch row. Welt's
+1.6 pF, so the dip forms within a few nanoseconds. While the tail catches up,
+VOUT rings through the ramp, with up to eight swings beyond 10 mV. At tt_nom
+with 10 pF it swings from 206 mV below to 157 mV above the final value with a
+period of about 18 ns (finding 22). VOUT then returns within 70 ns to 200 ns, so the
+settling row is met. At the fall of the load only the tail turns Mo off, and
+VOUT peaks at 1.40 V to 1.79 V, which misses the 1.32 V of ``release_peak``
+at every point and the overshoot of the stretch row by up to 588 mV. Welt's
 estimate reads 6 % to 26 % low, and 7 % high at ff_cold_max with 100 pF
 (welt_method.rst, section 3.5).
 

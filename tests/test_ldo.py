@@ -138,6 +138,25 @@ def test_undershoot_estimate_follows_the_step_bench(description, model, netlist,
     assert predicted == pytest.approx(bench, rel=UNDERSHOOT_RTOL)
 
 
+# Seen in this test's run: 1.7300 V from both at tt_nom with no load
+# capacitance, where the held load peaks at 1.2572 V.
+def test_release_peak_is_ngspice_maximum_after_the_fall(description, netlist, tmp_path):
+    """The post script's release peak against ngspice's own measure over 6 us to 10 us of the same run."""
+    deck = (BENCHES / "step.sp").read_text()
+    written = "wrdata step.txt v(vout)\n"
+    assert deck.count(written) == 1
+    measures = ("meas tran release_measured max v(vout) from=6u to=10u\n"
+                "meas tran held_measured max v(vout) from=2u to=6u\n"
+                "print release_measured held_measured\n")
+    (tmp_path / "step.sp").write_text(deck.replace(written, written + measures))
+    corner = corner_of(description, "tt_nom")
+    printed = simulate(tmp_path / "step.sp", netlist, tmp_path / "run", corner, {"cload": "0"})
+    columns = waveform.read(tmp_path / "run/step.txt")
+    peak = waveform.step_figures(columns["time"], columns["v(vout)"])["release_peak_v"]
+    assert printed["release_measured"] - printed["held_measured"] > 0.1
+    assert peak == pytest.approx(printed["release_measured"], abs=1e-4)
+
+
 @pytest.mark.parametrize("side, fails", [("45u", False), ("6u", True)])
 def test_ring_fails_a_loop_that_rings_on(description, netlist, tmp_path, side, fails):
     """Cc cut from 45 um to 6 um a side leaves about 5 degrees at 50 uA with 100 pF, and VOUT rings on."""

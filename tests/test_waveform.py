@@ -194,6 +194,80 @@ def test_step_that_rings_to_the_fall_settles_at_the_fall():
     assert figures["settle_ns"] > 3850
 
 
+@pytest.mark.parametrize("first, second", [(0.121, 0.07), (0.07, 0.121)])
+def test_release_peak_is_the_highest_after_the_fall_either_way(first, second):
+    time, vout = step_waveform()
+    vout = dip(time, vout, 6.5e-6, -first)
+    vout = dip(time, vout, 7.5e-6, -second)
+    assert waveform.step_figures(time, vout)["release_peak_v"] == pytest.approx(1.321, abs=1e-9)
+
+
+@pytest.mark.parametrize("height, peak", [(0.1201, 1.3201), (0.1199, 1.3199)])
+def test_release_peak_just_past_and_inside_the_limit(height, peak):
+    """A release 0.1 mV past and inside 1.32 V is read as such; the limit itself is the row's."""
+    time, vout = step_waveform()
+    vout = dip(time, vout, 6.5e-6, -height)
+    assert waveform.step_figures(time, vout)["release_peak_v"] == pytest.approx(peak, abs=1e-9)
+
+
+def test_release_peak_ignores_the_rise_edge():
+    """A peak before the fall is no release peak, whatever its height."""
+    time, vout = step_waveform()
+    vout = dip(time, vout, 4.0e-6, -0.3)
+    figures = waveform.step_figures(time, vout)
+    assert figures["release_peak_v"] == pytest.approx(1.27, abs=1e-9)
+
+
+def ringing(time, vout, edge, size, frequency, halving):
+    """A sinusoid from edge whose swings halve every halving swings, starting below the level."""
+    after = time >= edge
+    elapsed = time[after] - edge
+    half = 0.5 / frequency
+    vout = vout.copy()
+    vout[after] -= size * np.sin(2 * np.pi * frequency * elapsed) * 0.5 ** (elapsed / (halving * half))
+    return vout
+
+
+# 50 mV exp(-a t) sin(w t) peaks where tan(w t) = w / a, and each later swing
+# is one half period on. Halving every half period (w / a = pi / ln 2) puts the
+# first peak at w t = 1.354, 0.976 exp(-0.299) 50 mV = 36.2 mV, then 18.1 and
+# 9.05 mV, so two swings pass 10 mV. Halving over two half periods
+# (w / a = 2 pi / ln 2) gives 42.3 mV, then 29.9, 21.2, 15.0, 10.6 and 7.5 mV,
+# so five.
+@pytest.mark.parametrize("halving, count", [(1, 2), (2, 5)])
+def test_swings_of_a_decaying_ringing_by_hand(halving, count):
+    time, vout = flat(waveform.STEP_STOP)
+    vout = ringing(time, vout, waveform.STEP_RISE, 0.05, 10e6, halving)
+    vout = ringing(time, vout, waveform.STEP_FALL, -0.05, 10e6, halving)
+    figures = waveform.step_figures(time, vout)
+    assert figures["rise_swings"] == count and figures["fall_swings"] == count
+
+
+@pytest.mark.parametrize("depth, count", [(0.0101, 1), (0.0099, 0)])
+def test_swing_just_past_and_inside_its_band(depth, count):
+    time, vout = flat(waveform.STEP_STOP)
+    vout = dip(time, vout, waveform.STEP_RISE, depth)
+    figures = waveform.step_figures(time, vout)
+    assert figures["rise_swings"] == count and figures["fall_swings"] == 0
+
+
+def test_swings_keep_to_their_own_edge():
+    """Ringing after the fall is counted there, not at the rise."""
+    time, vout = flat(waveform.STEP_STOP)
+    vout = ringing(time, vout, waveform.STEP_FALL, 0.05, 10e6, 1)
+    figures = waveform.step_figures(time, vout)
+    assert (figures["rise_swings"], figures["fall_swings"]) == (0, 2)
+
+
+def test_level_held_from_the_edge_is_no_swing():
+    """A held load that settles 20 mV below the level before the rise counts its dip, not the offset."""
+    time, vout = flat(waveform.STEP_STOP)
+    vout[time > waveform.STEP_RISE + 50e-9] -= 0.02
+    vout = dip(time, vout, waveform.STEP_RISE, 0.05)
+    vout[time >= waveform.STEP_FALL] = 1.2
+    assert waveform.step_figures(time, vout)["rise_swings"] == 1
+
+
 # ----------------------------------------------------------------------------
 # Ring bench
 # ----------------------------------------------------------------------------
@@ -301,7 +375,8 @@ def test_post_prints_every_figure(tmp_path, capsys):
     write(tmp_path / "step.txt", {"time": time, "v(vout)": vout})
     assert waveform.main(["step"], tmp_path) == 0
     printed = capsys.readouterr().out.split("\n")
-    assert [line.split(" = ")[0] for line in printed if line] == ["undershoot_mv", "settle_ns", "overshoot_mv"]
+    assert [line.split(" = ")[0] for line in printed if line] == ["undershoot_mv", "settle_ns", "overshoot_mv",
+                                                                  "release_peak_v", "rise_swings", "fall_swings"]
 
 
 def test_post_leaves_out_an_undecided_figure(tmp_path, capsys):

@@ -18,6 +18,7 @@ STEP_RAMP = 0.1e-6
 STEP_FALL = 6.0e-6
 STEP_STOP = 10.0e-6
 STEP_BAND = 0.01
+SWING_BAND = 0.01
 
 # ring bench: up at 1 us, down at 6 us, stop at 11 us
 RING_EDGES = (1.0e-6, 6.0e-6)
@@ -136,8 +137,26 @@ def regulating(time, values, moment, name="VOUT"):
     return level
 
 
+def swings(time, values, start, stop, band=SWING_BAND):
+    """Excursions of values beyond band of their level at stop, from start on.
+
+    Each change of side counts as a new swing. An excursion that holds from
+    start itself is the level before the edge, not a swing of the response.
+    """
+    t, v = window(time, values, start, stop)
+    deviation = v - v[-1]
+    side = np.where(deviation > band, 1, np.where(deviation < -band, -1, 0))
+    if side[0]:
+        # the last point lies on its own level, so the run from start always ends
+        side = side[np.flatnonzero(side != side[0])[0]:]
+    sides = side[side != 0]
+    if not sides.size:
+        return 0
+    return int(1 + np.count_nonzero(np.diff(sides)))
+
+
 def step_figures(time, vout):
-    """Undershoot, settling and overshoot of the 0.1 mA to 10 mA step."""
+    """Undershoot, settling, overshoot, release peak and swings of the 0.1 mA to 10 mA step."""
     _covers(time, STEP_STOP)
     before = regulating(time, vout, STEP_RISE)
     final = regulating(time, vout, STEP_FALL)
@@ -149,6 +168,9 @@ def step_figures(time, vout):
         "settle_ns": lambda: 1e9 * settle_time(time, vout, STEP_RISE + STEP_RAMP, STEP_FALL, final,
                                                STEP_BAND * final),
         "overshoot_mv": lambda: 1e3 * (fallen.max() - final),
+        "release_peak_v": lambda: float(fallen.max()),
+        "rise_swings": lambda: swings(time, vout, STEP_RISE, STEP_FALL),
+        "fall_swings": lambda: swings(time, vout, STEP_FALL, STEP_STOP),
     })
 
 
