@@ -508,11 +508,17 @@ a13cad3     17 min 56 s  540 s        transient testbenches
 5e61af5     19 min 4 s   615 s        second read of the transient work
 43621e9     23 min 33 s  693 s        dip detector; the lock check failed on a
                                       pending row of its own, since removed
+6dd0661     37 min 16 s  967 s        step rows at four load capacitances,
+                                      ``release_peak``, checks of bad input
 ==========  ===========  ===========  ======================================
 
-The CI budget is 60 minutes. The runs on the extracted netlist of the whole
-regulator are still to come. If every run took twice as long there and the
-schematic runs stayed as well, .ci/run would take about 35 minutes.
+The run at 6dd0661 adds ten step runs, about 60 s of CPU time, and 64 tests,
+which take about 22 s on two cores. The machine itself ran slower
+during it: the device tables, whose code did not change, took 291.7 s
+against the 163.8 s of welt_tables.rst on the same two cores. The CI budget
+is 60 minutes. The runs on the extracted netlist of the whole regulator are
+still to come. If the spec check took twice as long there, .ci/run would take
+about 53 minutes at the speed of this run.
 
 5.3 Loop gain
 -------------
