@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from conftest import BUILT, DESCRIPTION, LIMITS, ROOT
-from welt import apply, cli, tables
+from welt import apply, cli
 
 
 def refused(arguments):

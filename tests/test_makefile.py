@@ -34,26 +34,29 @@ def repository(tmp_path):
     return folder
 
 
-def make(folder, *targets, pdk_root=None, unset=False, path=None):
-    environment = dict(os.environ, HOME=str(folder.parent / "home"))
-    (folder.parent / "home").mkdir(exist_ok=True)
-    if unset:
-        environment.pop("PDK_ROOT", None)
-    elif pdk_root is not None:
-        environment["PDK_ROOT"] = str(pdk_root)
+def environment(folder, path=None):
+    """The caller's environment with an empty HOME beside the copy, and path ahead of PATH."""
+    home = folder.parent / "home"
+    home.mkdir(exist_ok=True)
+    variables = dict(os.environ, HOME=str(home))
     if path is not None:
-        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
-    return subprocess.run(["make", "--no-print-directory", "-C", str(folder), *targets], env=environment,
+        variables["PATH"] = f"{path}{os.pathsep}{variables['PATH']}"
+    return variables
+
+
+def make(folder, *targets, pdk_root=None, unset=False, path=None):
+    variables = environment(folder, path)
+    if unset:
+        variables.pop("PDK_ROOT", None)
+    elif pdk_root is not None:
+        variables["PDK_ROOT"] = str(pdk_root)
+    return subprocess.run(["make", "--no-print-directory", "-C", str(folder), *targets], env=variables,
                           capture_output=True, text=True, timeout=300)
 
 
 def netlist(folder, output, path=None):
-    environment = dict(os.environ, HOME=str(folder.parent / "home"))
-    (folder.parent / "home").mkdir(exist_ok=True)
-    if path is not None:
-        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
-    return subprocess.run(["bash", str(folder / "design/ldo/netlist.sh"), "ldo", str(output)], env=environment,
-                          capture_output=True, text=True, timeout=120)
+    return subprocess.run(["bash", str(folder / "design/ldo/netlist.sh"), "ldo", str(output)],
+                          env=environment(folder, path), capture_output=True, text=True, timeout=120)
 
 
 def cut(folder):
