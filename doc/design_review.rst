@@ -378,9 +378,10 @@ and 6.
      - The second revision owns the fast turn-off of Mo and the no-load
        offset.
      - startup testbench with ``startup_peak`` at every corner.
-     - open: the no-load peaks are now 1.21 V to 1.64 V, but the 10 mA
-       starts rise to 1.28 V to 1.99 V (1.99 V at ff_cold_max, 100 pF;
-       1.23 V before). Carried by ``ldo:spec:startup*``.
+     - open: after the second revision every start settles within 41.7 us
+       and the no-load offset is gone, but the peak is 1.90 V at tt_nom
+       with no load and 0 pF, and 14 of 20 starts pass 1.32 V (sections
+       3.3 and 3.4, finding 32). Carried by ``ldo:spec:startup*``.
    * - 18
      - The ramp estimate is too slow for a 50-by-100 search on two cores.
      - major
@@ -395,7 +396,11 @@ and 6.
      - A project row at 0 A and a ring step of 0 A to 5 uA, in the second
        revision.
      - loop and loop_gate at 0 A; ring at 0 A.
-     - open: second revision
+     - covered for the margin: 52.9 degrees at SENSE and 55.1 degrees at
+       the gates worst at no load (ff_cold_max, 100 pF) in the sign-off run
+       of section 3.4, against 18.3 degrees before. open for the ring: the
+       0 A to 5 uA step decays in 4.93 us at ss_hot_min, 100 pF, against
+       2 us (``settling_ring_no_load``).
    * - 20
      - A net pull of 20 nA on the gate of Mo at no load moves VOUT by
        2.6 mV at ss_cold_min, where load regulation is 4.95 mV.
@@ -474,3 +479,168 @@ and 6.
      - startup testbench at every corner.
      - open: worse with CIB, 1.99 V at ff_cold_max, 100 pF. Carried by
        ``ldo:spec:startup*``.
+
+3.3 No-load balance and the inner loop
+--------------------------------------
+
+The second revision repairs the balance of the current feedback at no load,
+the margin of the inner loop at the gate of Mo and the margin at no load.
+Its proposal was reviewed before it was drawn by a review that had no part
+in it and was given only the locked specification, the project rows, the
+plan, the testbenches, the proposal and its netlist, with the schematic of
+the first revision as reference. That review ran its cases on scratch decks
+of the plan's testbenches and gave findings 32 to 40 below.
+
+At no load the first revision fed the fixed part of the tail and the fixed
+sinks of both buffers, about 2.5 Ib1 a side, through the mirror load MA3/MA4,
+whose VSG then stood 0.38 V above that of Mo at ff_hot_max. MA4, whose drain
+is the gate of Mo, sat at the 0.12 V VSG of Mo and carried 12 % less than
+MA3, and the pair had to cancel the difference. The proposal has five parts,
+listed in the table below.
+
+==================  ==========================================================
+Part                Proposal as reviewed
+==================  ==========================================================
+Load sources        MF3 and MF4, PMOS 95.6/5 on the bias gate PB, feed 0.9 of
+                    the fixed share of each side into DIODE and GATE, so that
+                    MA3 and MA4 carry only the share that follows the load.
+                    Every PB device moves to L 5 um at four times its W/L.
+Minimum load        MBL, NMOS 160/1 on NB, sinks 8 Ib1 from VOUT, which lifts
+                    the VSG of Mo at no load and its transconductance for the
+                    output pole.
+Light fixed tail    MT0 falls from Ib1 to 0.25 Ib1 and the tail's share of
+                    the sensed current rises from 10/8 to 24/8, so that at no
+                    load the pair follows the minimum load. The mirror load
+                    grows from 9 to 28 fingers to stay at the density of Mo
+                    at 10 mA.
+Flatter Ib1         RB and RX become ``rppd`` (121 um and 436.7 um, 0.5 um
+                    wide). Ib1 spans 0.66 uA to 1.55 uA over the corners in
+                    Welt's model instead of 0.51 uA to 2.60 uA.
+Inner loop          The buffers' share of the sensed current rises from 4/8
+                    to 16/8, and CX, MIM of 30 um a side, joins GATE to BUF.
+==================  ==========================================================
+
+Three changes were made after the review, each for a finding below. MF3 and
+MF4 no longer hang on PB. MCR and MQR, a quarter-size copy of MC and its
+fixed sink, feed the diode MFD, and MF3 and MF4 (90/5) copy MFD so that each
+carries 0.9 of the buffer's fixed sink, less than what the buffer draws at
+every corner, and nothing while the buffer gate is still low at start-up.
+The PB devices return to the sizes of the first revision. The loop,
+loop_gate, psrr, ring and step testbenches let ngspice's transient operating
+point run for 200 us instead of its default 10 us. The part of the review's
+fix for finding 32 that keeps the fixed tail at Ib1 was not taken, because
+the margin at no load needs the light tail (welt_method.rst, section 5.7).
+
+3.4 Findings of the second revision
+-----------------------------------
+
+The findings are listed in the table below. The runs named in the status
+column are the whole sign-off run of the drawn schematic on 25 December 2026
+(ldo.rst, section 5.2) and the scratch runs of welt_method.rst, section 5.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 21 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+     - Status
+   * - 32
+     - The start-up peak of the proposal reached 3.09 V at ff_cold_max with
+       no load and 0 pF (1.28 V on the first revision). PB lagged VIN while
+       it ramped, so MF4, MC and MC2 stayed off and only MA4 lifted the
+       gate.
+     - major
+     - MF3 and MF4 copy a replica of the buffer's fixed sink instead of
+       hanging on PB, so they carry nothing until the buffer gate is up,
+       and the PB devices return to their first sizes. A capacitor of about
+       10 pF from PB to ground, which the review of the start-up attempts
+       also tried, was not taken because it lets VIN ripple through every
+       PB copy (PSRR at 50 uA fell to 8.6 dB to 11.8 dB in scratch runs).
+     - startup testbench at every corner.
+     - open: the peak is 1.90 V at tt_nom with no load and 0 pF, 14 of 20
+       runs over 1.32 V. Carried by ``ldo:spec:startup*``.
+   * - 33
+     - The proposal did not start at ss_cold_min with no load within 80 us,
+       because the gate area on PB grew from about 770 um2 to 5780 um2
+       while the start-up branch was unchanged.
+     - major
+     - Fixed with finding 32: the PB devices are back to their first
+       sizes.
+     - startup testbench at ss_cold_min.
+     - covered: every start settles, 41.7 us worst (ss_cold_min, no load,
+       0 pF) and 24.9 us after a late VREF.
+   * - 34
+     - At ss_cold_min Newton, gmin and source stepping all fail, and the
+       transient operating point that ngspice falls back to stops after
+       10 us with the buffer gate IB still near 0.37 V instead of 0.85 V.
+       The loop_gate bench read 13.0 degrees at 1 mA, 100 pF from that
+       state, and the ring bench 7.5 us at 50 uA, 33 pF.
+     - major
+     - The loop, loop_gate, psrr, ring and step benches run the transient
+       operating point for 200 us. With more gmin and source steps instead,
+       Newton converged on a state with VOUT at -0.16 V under the ideal
+       current load, which the benches reject.
+     - the whole sign-off run of the drawn schematic.
+     - covered: the same points read 44.0 degrees and 1.23 us is the worst
+       ring decay of the grid. Newton still fails at ss_cold_min, so those
+       points start from the settled transient.
+   * - 35
+     - The gate margin at ss_cold_min, 1 mA, 100 pF is 44.0 degrees, the
+       one point of 120 under 45, and CX of 20 um to 35 um moves it by under
+       a degree.
+     - major
+     - No change found inside the budgets of this revision; the scratch
+       attempts are in welt_method.rst, section 5.7.
+     - loop_gate testbench over the grid.
+     - open: 44.0 degrees. Carried by ``ldo:spec:phase_margin_gate*``.
+   * - 36
+     - The no-load balance rests on the sources matching the fixed sinks.
+       On the proposal MQ02 gave 1.76 Ib1 at 0.16 V of drain voltage at
+       ss_cold_min, and MF3 6 % wider raised load regulation to 21.6 mV,
+       about 3.5 mV per percent.
+     - major
+     - The sources now copy a replica of MC and its fixed sink at the same
+       buffer gate, so the drain voltage of the sink is copied too, and they
+       feed 0.9 of the buffer's fixed sink only, leaving MA3 the tail's
+       share and a tenth of the buffer's. Mismatch at no load is not run.
+     - dcload at every corner.
+     - open for mismatch: no testbench runs dcload over mismatch samples.
+       Nominal load regulation 3.35 mV worst (ff_hot_max).
+   * - 37
+     - MA2 reaches 3.60 V from gate to drain in the late start at
+       ff_cold_max (3.20 V on the first revision), and MDC 3.35 V to 3.40 V.
+     - major
+     - A cascode on the drain of MA2 is the fix; it is not drawn in this
+       revision.
+     - soa testbench at both 3.6 V corners.
+     - open: 3.59 V (MA2, ff_cold_max, 100 pF). Carried by
+       ``ldo:spec:soa_gate*``.
+   * - 38
+     - The quiescent current at ff_hot_max and 3.6 V was 27.40 uA, which
+       leaves 2.6 uA, and a load-step path resting at 2 uA would leave
+       0.6 uA.
+     - minor
+     - Noted for the third revision. A trim of the minimum load was not
+       run.
+     - iq testbench.
+     - open: 27.78 uA on the drawn schematic, 2.2 uA left.
+   * - 39
+     - PSRR at 100 kHz, 50 uA, ss_hot_min falls to 30.5 dB (33.1 dB on the
+       first revision), because the light fixed tail lowers the pair's
+       transconductance at light load.
+     - minor
+     - The tail's share of the sensed current was raised from 10/8 to 24/8
+       for it.
+     - psrr testbench.
+     - covered, thinly: 30.04 dB at ss_hot_min, 50 uA, 100 pF.
+   * - 40
+     - The ground current at 10 mA doubles to 520 uA at ff_hot_max, from
+       the 24/8 tail and 16/8 buffer shares.
+     - minor
+     - No row limits it.
+     - operating point at 10 mA.
+     - not judged

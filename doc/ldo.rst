@@ -59,10 +59,12 @@ ldo_core       the cells below, joined at GATE, DIODE, SG, NB, IB, PB, TAIL and 
 ldo_pass       Mo (M1) and MS (M2)
 ldo_amp        pair MA1/MA2, mirror load MA3/MA4, tail MT and MT0, sense
                mirror MN1/MN2, voltage mirror MV1/MV2
-ldo_buffer     Cc (CC), buffers MC and MC2, their sinks MQ, MQ2, MQ0 and MQ02,
+ldo_buffer     Cc (CC), CX, buffers MC and MC2, their sinks MQ, MQ2, MQ0 and MQ02,
                gate bias MCB on RX
 ldo_dip        dip detector adding to the tail: CD, MDS, MDC, MDL, MDD, MDO,
                MDM, MDK, MDP, MDB, MDR, MDW, MDT, and CIB on the buffer gate
+ldo_idle       load sources MF3 and MF4 with their replica MFD, MCR and MQR, and
+               the minimum load MBL
 ldo_clamp      four PMOS diodes MK1 to MK4 from VIN to GATE
 ldo_bias       Ib1 reference MB1 to MB5 with RB, start-up MSU1 to MSU3
 ldo_divider    RT and RBOT with CFF across RT
@@ -85,8 +87,10 @@ dropout at the bottom of the input range.
 The error amplifier is an ``sg13_hv_nmos`` pair MA1/MA2 with an
 ``sg13_hv_pmos`` mirror load MA3/MA4, and its input common mode is VREF. The
 sense mirror copies the sensed current with ratio 2P into the tail MS5, which
-sinks Ib1 + (2P/N)·Io. MA3 is drawn from the Mo finger and carries (P/N)·Io at
-balance at the current density of Mo. The amplifier output then rests at the
+sinks 0.25 Ib1 + (2P/N)·Io, with 2P/N = 24/8 of the sensed current. MA3 is
+drawn from the Mo finger, 28 fingers against the 1400 of Mo, and carries
+(P/N)·Io at balance at the current density of Mo, together with its share of
+the buffer current (section 3.3). The amplifier output then rests at the
 gate voltage Mo needs for the present load, which is the source of the load
 regulation of the DCF loop. Welt chooses Mo, the pair and VREF together, with
 one VREF for every corner, because the headroom must hold at both ss corners
@@ -96,8 +100,10 @@ at the bottom of the input range.
 -------------------------------
 
 A MIM capacitor Cc feeds VOUT into a common-gate buffer at the high-impedance
-node of the amplifier. The buffer is biased by a fixed current plus a share of
-the sensed current, so its transconductance follows the load. The sense
+node of the amplifier. The buffer is biased by a fixed current of 2 Ib1 plus
+16/8 of the sensed current, so its transconductance follows the load. CX, a
+MIM capacitor of 30 um a side from GATE to the buffer source BUF, adds phase
+to the inner loop through Cc, the buffer and the gate of Mo. The sense
 mirror ratio therefore sets both the amplifier bias and the strength of the
 compensation. A second buffer MC2 draws the same current from the diode side
 of the mirror load, so the pair stays balanced. The gates of both buffers are
@@ -158,12 +164,16 @@ Ib1 is a small bias current made inside the block from VIN. It keeps the
 amplifier running when the load, and with it the sensed current, is zero. It
 comes from a beta multiplier: the diode MB1 and eight units of it in MB2,
 with RB in the source of MB2, so Ib1 = (VGS(MB1) - VGS(MB2))/R(RB), about
-1.1 uA at tt_nom. A reference of VGS over R, with its follower stacked on the
+1.1 uA at tt_nom. RB is ``rppd`` of 121 um, whose sheet varies by about 10 %
+over the corners and little with temperature, where ``rhigh`` varies by about
+25 % and falls by a fifth at 125 C. RX under the buffer replica is ``rppd``
+too, so that Ib1 times RX stays near 0.24 V. A reference of VGS over R, with its follower stacked on the
 diode, needs two gate voltages plus a drain margin and starves at 1.5 V at ss,
 -40 C, where the tail then carried a tenth of its current (ngspice operating
 point of the first drawing, 24 December 2026). The beta multiplier
-needs one gate voltage. Its current rises with temperature, from 0.5 uA at
-ss_cold_min to 2.6 uA at ff_hot_max, which the quiescent budget holds.
+needs one gate voltage. Its current rises with temperature, from 0.66 uA at
+ss_cold_min to 1.55 uA at ff_hot_max in Welt's model (0.51 uA to 2.60 uA with
+``rhigh``), which leaves room in the quiescent budget for the minimum load.
 
 Because the circuit can rest with every current at zero, a start-up branch
 starts the bias and releases itself once the loop runs. MSU1, a long PMOS on
@@ -193,6 +203,37 @@ specification, and no design can meet them, because the drain of Mo sits
 VIN - VOUT from its well, more than the 1.6 V the cards allow to bulk at the
 top of the input range.
 
+3.8 No-load balance
+-------------------
+
+At no load the fixed currents of the tail and of the buffer sinks would flow
+through the mirror load at a far higher current density than Mo carries, and
+MA4, whose drain is the gate of Mo, would sit at the small VSG of Mo. The
+cell ``ldo_idle`` keeps most of the fixed current out of the mirror load and
+holds a minimum current in Mo. Its devices are listed in the table below.
+
+======  ==========================  ======================================================
+Device  Size                        Function
+======  ==========================  ======================================================
+MCR     NMOS 25/1, gate IB          quarter-size copy of MC
+MQR     NMOS 10/1, gate NB          quarter-size copy of the fixed sink MQ0
+MFD     PMOS 25/5, diode            carries the replica current, 0.5 Ib1
+MF3     PMOS 90/5, gate of MFD      feeds 0.9 of the buffer's fixed sink into DIODE
+MF4     PMOS 90/5, gate of MFD      feeds the same into GATE
+MBL     NMOS 160/1, gate NB         minimum load of 8 Ib1 on VOUT
+======  ==========================  ======================================================
+
+MF3 and MF4 sit at the same drain voltage when DIODE meets GATE, so they
+match each other at every load, and the replica copies the buffer sink at the
+buffer's own gate and drain voltages. They carry nothing while the buffer
+gate is still low at start-up. The mirror load then carries the tail's share
+and a tenth of the buffer's at no load, about 0.55 uA at tt_nom in Welt's
+model against 1.8 uA in each source. The minimum load keeps Mo at about
+10 uA at no load (13.7 uA at ff_hot_max), which lifts its VSG and with it
+the drain voltage of MA4, and raises the transconductance of Mo at no load. The light
+fixed tail of section 3.2 lets the pair's transconductance at no load follow
+the minimum load through the sense mirror instead of Ib1.
+
 4. Rules of the second review
 =============================
 
@@ -219,16 +260,20 @@ of that grid, and a run fails when the ringing of VOUT does not decay. The
 steps also reach local loops that do not pass through the gate, such as the
 one inside the voltage mirror.
 
-The ring testbench steps the load up by 10 % at 1 us and back at 6 us, each
-edge in 10 ns, and stops at 11 us. Its figure ``decay_us`` is the longer of
-the two times from an edge until VOUT stays within 2 % of its largest
-deviation after that edge, taken from the value of VOUT at the end of the
-window, 5 us after the edge. A ring that does not decay fills the window and
-reads about 5 us, and a step that moves VOUT by less than 20 uV gives no
-figure. The project row ``settling_ring`` holds the figure to at most 2 us at
+The ring testbench steps the load up by 10 % at 1 us and back at 11 us,
+each edge in 10 ns, and stops at 21 us. At no load the step is 0 A to 5 uA.
+Its figure ``decay_us`` is the longer of the two times from an edge until
+VOUT stays within 2 % of its largest deviation after that edge, taken from
+the value of VOUT at the end of the window, 10 us after the edge. A ring that
+does not decay fills the window and reads about 10 us, and a step that moves
+VOUT by less than 20 uV gives no figure. The windows were 5 us long before
+the second revision; a loop of 20 degrees at no load still decays within
+about 8 us, which the longer window reads. The project row
+``settling_ring_no_load`` holds the step at no load to the same 2 us at 0,
+10, 33 and 100 pF. The project row ``settling_ring`` holds the figure to at most 2 us at
 every point of the grid. This is twice the time the settling row allows after
-the large step and under half the window, so ringing that lasts through half
-of the window fails, while the slowest decay of a stable loop on the grid,
+the large step and a fifth of the window, so ringing that lasts through a
+fifth of the window fails, while the slowest decay of a stable loop on the grid,
 that of the main loop at 50 uA with 100 pF, is 1.17 us (section 5.2). The
 figure is a decay time, not a damping ratio. A loop with little margin that
 still decays within 2 us passes it, and the margin rows judge that loop.
@@ -329,9 +374,10 @@ accuracy   DC path of VIN from 3.6 V to 1.5 V in 40     in_window, vout_v       
 step       transient to 10 us, largest step 1 ns: 0.1   undershoot_mv, settle_ns,          4.3 s to 7.5 s
            mA to 2 us, ramp to 10 mA in 100 ns, hold    overshoot_mv, release_peak_v,
            to 6 us, ramp back in 100 ns                 rise_swings, fall_swings
-ring       transient to 11 us, largest step 2 ns: the   decay_us                           2.4 s to 3.6 s
-           load of the grid point up by 10 % at 1 us
-           and back at 6 us, each in 10 ns
+ring       transient to 21 us, largest step 2 ns: the   decay_us                           2.4 s to 3.6 s
+           load of the grid point up by 10 % at 1 us    (before the 21 us window)
+           and back at 11 us, each in 10 ns, or 5 uA
+           at no load
 startup    transient to 80 us, largest step 10 ns:      settle_us, late_settle_us,         6.0 s to 11.7 s
            VIN ramped from 0 in 10 us, two regulators   peak_v
            (VREF present, VREF from 20 us), load
@@ -432,71 +478,70 @@ is the whole spread of VOUT over the sweep divided by 2.1 V.
 5.2 Results
 -----------
 
-The whole ``signoff run signoff/ldo.toml`` of 25 December 2026, on six cores
-(``taskset -c 2-7``) with the working tree that became the commit of the dip
-detector, judged the schematic of ``ldo`` and ``ldo_open`` together with the
-layout of ``ldo_pass``. The worst figure of every row it measured is given in
-the table below, beside that of the starting design with the boost (the run
-of .ci/run at commit 5e61af5). Each row was judged at every corner of the
-specification, and the ``where`` column names the corner and grid point of
-the worst figure. The undershoot, settling, release-peak and overshoot rows
-are given from the later run of section 5.5, at 0, 10, 33 and 100 pF, and
-the figures before were judged at 0 and 100 pF only.
+The whole ``signoff run signoff/ldo.toml`` of 25 December 2026 on the working
+tree of the second revision (the no-load balance of section 3.8 and the inner
+loop of section 3.3), run on the machine's eight cores beside other work,
+judged the schematic of ``ldo`` and ``ldo_open`` together with the layout of
+``ldo_pass``. The worst figure of every row it measured is given in the table
+below, beside that of the first revision (the run of 25 December at 6dd0661
+with the step at four load capacitances). Each row was judged at every
+corner of the specification, and the ``where`` column names the corner and
+grid point of the worst figure. The soa figures are from runs of the soa
+testbench with the same decks outside signoff, because that sign-off run
+still held the terminal list of the first revision.
 
-=================  ==========  ==========  =============  ==================================  ==========
-Row                Limit       Before      Worst          Where                               Status
-=================  ==========  ==========  =============  ==================================  ==========
-phase_margin       >= 45 deg   48.4 deg    51.9 deg       ff_hot_max, 50 uA, 100 pF           met
-phase_margin_gate  >= 45 deg   34.2 deg    35.3 deg       ss_cold_min, 1 mA, 100 pF           missed,
-                                                                                              25 of 100
-quiescent_current  <= 30 uA    23.4 uA     25.1 uA        ff_hot_max, 3.6 V                   met
-load_regulation    <= 5 mV     40.3 mV     38.6 mV        ff_hot_max                          missed,
-                                                                                              4 of 5
-psrr_100k          >= 30 dB    25.9 dB     31.8 dB        ss_cold_min, 50 uA, 100 pF          met
-accuracy_yield     >= 0.95     1.0         1.0            every corner, 40 samples            met
-undershoot         <= 80 mV    466.6 mV    269.8 mV       ss_hot_min, 10 pF                   missed,
-                                                                                              20 of 20
-settling           <= 1000 ns  229 ns      194 ns         ss_cold_min, 0 pF                   met
-release_peak       <= 1.32 V   --          1.79 V         ff_hot_max, 0 pF                    missed,
-                                                                                              20 of 20
-startup            <= 50 us    56.9 us     38.7 us        ss_cold_min, no load, 100 pF        missed,
-                                                                                              2 unsettled
-settling_ring      <= 2 us     1.17 us     0.94 us        ss_cold_min, 50 uA, 33 pF           met
-startup_peak       <= 1.32 V   2.04 V      1.99 V         ff_cold_max, 10 mA, 100 pF          missed,
-                                                                                              11 of 20
-startup_vref_late  <= 50 us    28.1 us     18.8 us        ss_cold_min, no load, 0 pF          missed,
-                                                                                              2 unsettled
-soa_gate           <= 3.3 V    3.62 V      3.57 V         ff_hot_max, 0 pF                    missed,
-                                                                                              2 of 4
-soa_drain          <= 3.6 V    3.94 V      3.59 V         ff_hot_max, 0 pF                    met
-overshoot          <= 80 mV    595.6 mV    587.7 mV       ff_hot_max, 0 pF                    stretch,
-                                                                                              missed
-psrr_10m           >= 30 dB    3.0 dB      3.3 dB         ss_cold_min, 50 uA, 0 pF            stretch,
-                                                                                              missed
-line_regulation    <= 1 mV/V   0.33 mV/V   0.32 mV/V      ss_hot_min                          stretch,
-                                                                                              met
-=================  ==========  ==========  =============  ==================================  ==========
+=========================  ==========  ==========  ===========  ==================================  ==========
+Row                        Limit       Before      Worst        Where                               Status
+=========================  ==========  ==========  ===========  ==================================  ==========
+phase_margin               >= 45 deg   51.9 deg    49.3 deg     ss_cold_min, 10 mA, 100 pF          met
+phase_margin_gate          >= 45 deg   35.3 deg    44.0 deg     ss_cold_min, 1 mA, 100 pF           missed,
+                                                                                                    1 of 100
+phase_margin_no_load       >= 45 deg   18.3 deg    52.9 deg     ff_cold_max, 100 pF                 met
+phase_margin_gate_no_load  >= 45 deg   18.2 deg    55.1 deg     ff_cold_max, 100 pF                 met
+quiescent_current          <= 30 uA    25.1 uA     27.8 uA      ff_hot_max, 3.6 V                   met
+load_regulation            <= 5 mV     38.6 mV     3.35 mV      ff_hot_max                          met
+psrr_100k                  >= 30 dB    31.8 dB     30.04 dB     ss_hot_min, 50 uA, 100 pF           met
+accuracy_yield             >= 0.95     1.0         1.0          every corner, 40 samples            met
+undershoot                 <= 80 mV    269.8 mV    285.6 mV     ss_hot_min, 10 pF                   missed,
+                                                                                                    20 of 20
+settling                   <= 1000 ns  194 ns      211 ns       ss_cold_min, 33 pF                  met
+release_peak               <= 1.32 V   1.79 V      1.44 V       ff_hot_max, 0 pF                    missed,
+                                                                                                    15 of 20
+startup                    <= 50 us    38.7 us     41.7 us      ss_cold_min, no load, 0 pF          met
+settling_ring              <= 2 us     0.94 us     1.23 us      ff_hot_max, 50 uA, 100 pF           met
+settling_ring_no_load      <= 2 us     --          4.93 us      ss_hot_min, 100 pF                  missed,
+                                                                                                    11 of 20
+startup_peak               <= 1.32 V   1.99 V      1.90 V       tt_nom, no load, 0 pF               missed,
+                                                                                                    14 of 20
+startup_vref_late          <= 50 us    18.8 us     24.9 us      ss_cold_min, no load, 0 pF          met
+soa_gate                   <= 3.3 V    3.57 V      3.59 V       ff_cold_max, 100 pF                 missed,
+                                                                                                    3 of 4
+soa_drain                  <= 3.6 V    3.59 V      3.595 V      ff_hot_max, 0 pF                    met
+overshoot                  <= 80 mV    --          236.1 mV     ff_hot_max, 0 pF                    stretch,
+                                                                                                    missed
+psrr_10m                   >= 30 dB    3.3 dB      -0.1 dB      ss_cold_min, 50 uA, 0 pF            stretch,
+                                                                                                    missed
+line_regulation            <= 1 mV/V   0.32 mV/V   0.65 mV/V    ss_cold_min                         stretch,
+                                                                                                    met
+=========================  ==========  ==========  ===========  ==================================  ==========
 
-The dip detector removes the PSRR misses, which came from the boost's
-mirrors, and halves the undershoot, which still misses 80 mV at every point
-(section 5.5). The load regulation misses at no load as before. At ff_hot_max
-Mo carries only the divider current with 0.12 V of VSG, so MA4, whose drain
-is the gate of Mo, leaves saturation and the current feedback no longer
-balances the pair. The figure is 4.904 mV at ss_cold_min (4.945 mV before),
-5.004 mV at ff_cold_max (4.990 mV before), 7.1 mV at tt_nom and 15.0 mV at
-ss_hot_min. The boost had drawn a net current from the gate at no load, and
-removing it moved ff_cold_max over the limit by 4 uV. The dip detector itself
-moves that figure by less than 1 uV (a scratch run of the same testbench with
-and without it). Against the run before, the margin at the gates of Mo and MS
-fell at 10 of the 100 points, by 2.5 degrees at most (ff_cold_max, 50 uA,
-100 pF, 52.5 to 50.0 degrees), and rose at the other 90. No point fell under
-45 degrees, and six rose over it. The quiescent current rose by 1.6 uA at
-ff_hot_max and 3.6 V, the rest current of the path. The transient and
-voltage rows are described in sections 5.5 to 5.7. The two unsettled starts
-are those at ff_hot_max with no load, where VOUT rests outside the 2 % band.
+The "before" figures of the first revision were met or missed as the
+pending list of that run records, and the rows at no load were not judged
+then; their figures are from scratch runs of the same loop and loop_gate
+testbenches at 0 A. Before the first revision's startup and startup_vref_late
+rows were missed at ff_hot_max with no load, where VOUT rested outside its
+2 % band. The second revision meets load regulation, both margins at no load
+and both start-up times, and brings the gate margin to one point under
+45 degrees. The undershoot is 16 mV worse at ss_hot_min, 10 pF, because the
+light fixed tail leaves less tail current at the start of the ramp, and the
+PSRR at 100 kHz keeps 0.04 dB over its limit at ss_hot_min. The 0 A to 5 uA
+step decays within 4.93 us, since the loop crosses near 100 kHz to 200 kHz
+at no load with 100 pF, and the row stays open. MA2 still sees 3.59 V from
+gate to drain while VREF is low in the late start (design_review.rst,
+finding 37).
 
-The spec check of this run took 243 s on six cores for about 600 ngspice
-runs. The runs of .ci/run on a clean clone (``taskset -c 0,1``, empty HOME)
+The spec check of this run took 518 s, shared with other runs on the
+machine's eight cores. The runs of .ci/run on a clean clone (``taskset -c 0,1``, empty HOME)
 are listed in the table below.
 
 ==========  ===========  ===========  ======================================

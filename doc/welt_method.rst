@@ -530,6 +530,144 @@ threshold's worth takes longer than that, so none of the attempts acts in
 time at 0 pF. The undershoot row stays open with its best figure, 232.8 mV
 at ss_hot_min with 0 pF.
 
+5.7 No-load remedies
+--------------------
+
+The first revision missed load regulation at no load and held only 18 to
+33 degrees at no load with 100 pF. ``welt study`` scores the remedies in the
+table below on the whole grid, each set against the first revision, the last
+being the drawn schematic of design/ldo/welt.toml. The figures are Welt's,
+printed by ``welt study`` on the tables of ``make tables``, and are pinned by
+tests/test_study.py. Load regulation is the worst over the corners, the
+margins are the least from 50 uA and at no load over both load capacitances,
+the quiescent current is at ff_hot_max and 3.6 V, PSRR the least at 100 kHz
+from 50 uA, and the undershoot the worst of the ramp estimate at 0 and
+100 pF.
+
+=================================  ==========  ========  ========  ========  ========  ========  ========  ==========
+Remedy                             Load reg.   Margin    Gate      At 0 A    Gate      Iq        PSRR      Undershoot
+                                                         margin              at 0 A
+=================================  ==========  ========  ========  ========  ========  ========  ========  ==========
+first revision                     39.94 mV    45.8 deg  31.5 deg  16.9 deg  16.6 deg  24.31 uA  36.6 dB   172.9 mV
+load sources                       21.95 mV    54.0 deg  31.1 deg  15.0 deg  14.7 deg  16.20 uA  34.7 dB   181.2 mV
+minimum load                       9.55 mV     59.6 deg  31.5 deg  37.4 deg  34.9 deg  29.48 uA  35.4 dB   174.6 mV
+sources, minimum load, light tail  4.06 mV     40.3 deg  21.0 deg  54.5 deg  53.1 deg  29.23 uA  33.6 dB   176.3 mV
+the same with the inner loop       2.75 mV     48.7 deg  40.0 deg  54.4 deg  51.6 deg  29.51 uA  33.2 dB   214.9 mV
+=================================  ==========  ========  ========  ========  ========  ========  ========  ==========
+
+The load sources alone (0.9 of the buffer's fixed sink, with Ib1 from
+``rppd``) halve the offset but leave the margin at no load, and the minimum
+load of 8 Ib1 alone lifts the margin to about 37 degrees and leaves 9.6 mV.
+Only the two together with the light fixed tail meet both, and the tail's
+larger share of the sensed current and the stronger buffer then restore the
+margins over the grid. The inner loop of the last row costs 39 mV of the
+estimated undershoot, which the third revision takes up.
+
+Welt's figures of the drawn schematic are set beside the testbenches in the
+table below. The bench figures are from the sign-off run of ldo.rst,
+section 5.2 (load regulation, from the dcload testbench), and from runs of
+the loop and loop_gate testbenches of the same tree at 0 A.
+
+============  =================  ==========================  ==========================
+Corner        Load regulation    Margin at 0 A, 100 pF,      Margin at 0 A, 100 pF,
+              Welt / bench       SENSE, Welt / bench         gate, Welt / bench
+============  =================  ==========================  ==========================
+tt_nom        1.15 / 1.47 mV     58.7 / 56.3 deg             54.8 / 57.4 deg
+ss_cold_min   1.95 / 2.32 mV     63.6 / 60.9 deg             56.7 / 56.8 deg
+ss_hot_min    2.75 / 3.01 mV     61.0 / 59.5 deg             56.5 / 58.8 deg
+ff_hot_max    2.19 / 3.35 mV     54.4 / 53.9 deg             52.0 / 55.3 deg
+ff_cold_max   0.91 / 1.23 mV     55.5 / 52.9 deg             51.6 / 55.1 deg
+============  =================  ==========================  ==========================
+
+The margins at no load agree within 7 %, and with 0 pF within 3 % (about
+85 degrees at both probes). Welt gives 22 % to 35 % less load regulation than
+the dcload testbench, so its figure is optimistic, and the test that holds it
+to the testbench within 25 % at ff_hot_max is a listed miss
+(tests/test_ldo.py). The load regulation figures of the bench at tt_nom,
+ss_cold_min, ss_hot_min and ff_cold_max are from a run of the dcload
+testbench on the same netlist before the operating-point change of the
+loop testbenches, which dcload does not use.
+
+The candidates that were run on scratch netlists of the schematic are listed
+in the table below with their testbench figures, in the order they were
+tried. "Sources" feed 0.9 of the fixed share of each side; each row keeps the
+changes of the rows above it unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 44 22
+
+   * - Candidate
+     - Testbench figures
+     - Outcome
+   * - load sources on PB (PB devices at eight times their W/L) and a
+       minimum load of 1.2 Ib1
+     - load regulation 4.85 mV at ff_hot_max and 4.36 mV at ss_cold_min;
+       quiescent current 29.3 uA at ff_hot_max and 3.6 V; with sources of
+       0.9 of the share alone, 17.9 mV at ff_hot_max
+     - the sources exceed the sinks at ss_cold_min, where MA3 turns off at
+       0.9 of the share
+   * - ``rppd`` for RB, sources, minimum load of 2 Ib1
+     - load regulation 4.09 mV worst (ff_hot_max), 3.1 mV at the crossings;
+       quiescent current 19.3 uA; margin at 0 A, 100 pF 15.5 to 27.5 deg
+     - the margin at no load stays
+   * - fixed tail 0.25 Ib1, minimum load of 8 Ib1
+     - margin at 0 A, 100 pF 56 to 64 deg at SENSE and 61 to 66 deg at the
+       gate; load regulation 4.21 mV; quiescent current 26.8 uA; PSRR at
+       100 kHz, 50 uA fell to 24.9 dB to 29.6 dB
+     - PSRR missed
+   * - tail share 24/8 of the sensed current, mirror load 16 fingers
+     - PSRR 30.7 dB at ss_hot_min, 50 uA, 100 pF; margin at 0 A 52 to
+       56 deg; load regulation 2.86 mV
+     - taken
+   * - buffer share 16/8, mirror load 28 fingers, CX of 20 um to 30 um from
+       GATE to BUF (the reviewed proposal)
+     - gate margin 44.0 deg worst at the sampled points with CX of 30 um,
+       6 deg at ss_cold_min, 1 mA, 100 pF without CX (a run before the
+       operating-point change of finding 34); load regulation 2.47 mV;
+       quiescent current 27.4 uA; start-up peak 3.09 V (design_review.rst,
+       finding 32)
+     - start-up failed
+   * - a capacitor of 82 um a side from PB to ground, with and without a
+       comparator brake on GATE
+     - no-load start-up peaks 1.20 V to 1.26 V; peaks at 10 mA 1.41 V to
+       1.85 V, and 1.32 V to 1.46 V with the brake; PSRR at 100 kHz, 50 uA,
+       ss_hot_min 8.6 dB to 11.8 dB in three runs with the capacitor and
+       other tail and Cc sizes
+     - rejected for PSRR, because every PB copy then follows the ripple
+   * - Cc of 55 um to 60 um with the fixed tail at 0.5 Ib1 to Ib1
+     - margin at 0 A, 100 pF 49 to 64 deg; gate margin under 45 deg at 26
+       of 100 points with Cc of 60 um
+     - the inner loop fails
+   * - sources copied from a replica of MC and its fixed sink, PB devices
+       at their first sizes, Cc of 45 um (the drawn schematic)
+     - every figure of ldo.rst, section 5.2
+     - drawn
+   * - on the first revision alone: buffer share 8/8, mirror load 12
+       fingers, CX of 20 um
+     - gate margin 46.0 deg worst, none of 100 points under 45 deg; margin
+       at 0 A, 100 pF 17.9 to 31.4 deg, and about 80 deg at ff_hot_max;
+       load regulation 34.7 mV
+     - not combined with the no-load remedy in this revision
+
+The start-up attempts on the first revision, before the no-load remedy,
+gave the peaks in the table below at the 20 points of the startup
+testbench. None was drawn: the brake leaks 0.85 nA into GATE at
+ff_hot_max, and the capacitor on PB that the best of them needs breaks PSRR
+on the drawn schematic, as the table above shows.
+
+=========================================  ======================  ======================
+Attempt                                    Peak at no load         Peak at 10 mA
+=========================================  ======================  ======================
+first revision                             1.21 V to 1.64 V        1.28 V to 1.99 V
+comparator brake on GATE                   1.21 V to 1.52 V        1.22 V to 1.43 V
+capacitor of 3 pF from VIN to GATE         1.21 V to 1.35 V        1.35 V to 1.63 V
+kick of PB at start-up                     1.25 V to 1.37 V        1.22 V to 1.43 V
+dip detector held off while the bias       1.21 V to 1.64 V        1.28 V to 1.96 V
+starts
+brake and capacitor on PB                  1.21 V to 1.28 V        1.20 V to 1.28 V
+=========================================  ======================  ======================
+
 6. Agreement
 ============
 
@@ -554,7 +692,9 @@ test_transient.py          Undershoot against an ngspice transient of the same r
                            deficit of the ramp, within 2 %
 test_ldo.py                Undershoot of the dip detector against the step testbench on
                            the schematic at ff_cold_max with 100 pF, within 25 %
-                           (143.7 mV against 134.3 mV)
+                           (143.7 mV against 134.3 mV); the margin at 0 A with 100 pF
+                           against the loop testbench at tt_nom and ff_cold_max, within
+                           20 %
 test_paths.py              Rest current of the dip detector at ff_hot_max and 3.6 V
                            against the hand figure 0.69 Ib1, within 25 % (1.51 uA against
                            1.79 uA); the net gate current of a path without its bleeder
@@ -572,7 +712,8 @@ test_loop.py               Tian's loop gain of hand-solved one-pole, bilateral a
                            networks, margins of an analytic two-pole loop, damping of a
                            known pole pair, the paper's formulas, the feedback-node pole
                            and zero, Ib1, the quiescent current by KCL and the headroom of
-                           two devices, each recomputed in the test
+                           two devices, the minimum load, the replica of the load sources
+                           and the balance of the mirror nodes, each recomputed in the test
 test_predict.py            Every check just past and just inside its limit, the worst point
                            in both orders, missing tables, garbled descriptions, points
                            outside the tables marked and not raised

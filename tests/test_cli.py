@@ -157,6 +157,7 @@ def test_passives_of_another_kit_are_refused(nokit_tables, tmp_path):
     (r"^step_ramp\s*=.*$", "step_ramp = [100e-9]\nstep_rmap = [100e-9]", "unknown grid step_rmap"),
     (r"^\[sizes\]$", "[sizing]\nmo_fingers = 1400\n\n[sizes]", "unknown table or key sizing"),
     (r"^\[fixed\]$", "[fixed]\nvout_target = 1.2", "unknown fixed vout_target"),
+    (r"^bias_resistor\s*=.*$", 'bias_resistor = "rsil"', "fixed.bias_resistor is 'rsil', not one of rhigh, rppd"),
 ])
 def test_apply_and_predict_refuse_a_description_alike(tmp_path, pattern, replacement, words):
     """welt apply, predict and study stop on the same fault of welt.toml with the same line."""

@@ -66,8 +66,8 @@ def at(value, l):
     return float(np.asarray(value)[0, l])
 
 
-def rhigh(values, length):
-    return values["rhigh_ohm_per_m"] * length + values["rhigh_fixed_ohm"]
+def rhigh(values, length, kind="rhigh"):
+    return values[f"{kind}_ohm_per_m"] * length + values[f"{kind}_fixed_ohm"]
 
 
 def rhigh_cap(values, length):
@@ -491,7 +491,7 @@ def test_divider_sets_the_output(description, op, values, point):
 def test_reference_current_is_delta_vgs_over_r(description, model, corner, op, values, point):
     """Ib1 R_bias equals the VGS of the unit diode less that of the wide side, looked up in the NMOS table."""
     sizes = description.sizes
-    r_bias = rhigh(values, sizes["bias_r_length"])
+    r_bias = rhigh(values, sizes["bias_r_length"], description.fixed["bias_resistor"])
     ib1 = at(op["ib1"], point)
     table = model[corner.name][loop.NMOS]
     # Unit diode: VDS follows VGS
@@ -515,20 +515,65 @@ def test_quiescent_current_returns_to_ground(description, op):
     # the sense device its own branch. The mirror load feeds the pair tail, two
     # buffer followers and the boost sink on each side. The boost chain draws
     # its idle and middle currents, the dip detector its sink and its copy,
-    # and the reference its branches. The tail already holds the dip's share.
+    # the load sources their replica, and the reference its branches. The
+    # tail already holds the dip's share.
     sizes, fixed = description.sizes, description.fixed
     idle = op["boost_idle"]
     middle = op["boost_middle"]
     branches = ((op["mo_total"] - op["load"]) + op["sensed"] + op["tail_current"]
                 + 2 * op["buffer_current"] + op["boost_out"] + op["boost_held"] + middle + idle
                 + op["dip_i0"] + op["dip_copied"] + op["dip_keeper"] + op["dip_gate"]
-                + fixed["reference_branches"] * op["ib1"] + fixed["startup_rest"])
+                + op["source_replica"] + fixed["reference_branches"] * op["ib1"] + fixed["startup_rest"])
     np.testing.assert_allclose(op["iq"], branches, rtol=1e-6)
 
-    # Pass current splits into load, divider and the sensed copy
-    np.testing.assert_allclose(op["mo_total"], op["load"] + op["divider"] + op["sensed"], rtol=1e-12)
+    # Pass current splits into load, divider, minimum load and the sensed copy
+    np.testing.assert_allclose(op["mo_total"], op["load"] + op["divider"] + op["bleed"] + op["sensed"], rtol=1e-12)
     ratio = sizes["mo_fingers"] / sizes["ms_fingers"]
     np.testing.assert_allclose(op["sensed"], op["mo_total"] / ratio, rtol=1e-12)
+
+
+def bias_gate(table, sizes, ib1):
+    """Ib1 and the VGS of the diode MB1 that carries it, found along VGS in the NMOS table."""
+    nb = 0.6
+    for _ in range(6):
+        nb = table.lookup(sizes["bias_l"], nb, 0.0, id_w=ib1 / sizes["bias_w"])["vgs"]
+    return ib1, nb
+
+
+def test_minimum_load_is_a_copy_of_the_bias_unit(description, model, corner, op):
+    """MBL carries bleed_ratio units of MB1 at the gate voltage of MB1, with VOUT on its drain."""
+    sizes = description.sizes
+    table = model[corner.name][loop.NMOS]
+    ib1, nb = bias_gate(table, sizes, at(op["ib1"], 0))
+    drain = at(op["vout"], 0)
+    expected = table.lookup(sizes["bias_l"], drain, 0.0, vgs=nb)["id_w"] * sizes["bleed_ratio"] * sizes["bias_w"]
+    assert at(op["bleed"], 0) == pytest.approx(expected, rel=COPY_TOLERANCE)
+    # about a tenth over bleed_ratio Ib1, since its drain sits at VOUT, above the diode
+    assert sizes["bleed_ratio"] * ib1 < at(op["bleed"], 0) < 1.2 * sizes["bleed_ratio"] * ib1
+
+
+def test_load_sources_balance_the_mirror_nodes(description, op):
+    """At DIODE the mirror and MF3 feed the pair side, MC2 and the boost sink; at GATE MA4 and MF4 feed MA2 and MC."""
+    devices = op["devices"]
+    fed = devices["ma3"]["i"] + devices["mf3"]["i"]
+    drawn = op["left"] + op["buffer_current"] + op["boost_held"]
+    np.testing.assert_allclose(fed, drawn, rtol=1e-6)
+    # the sources carry most of the fixed share at no load, so the mirror carries under half of it there
+    assert at(devices["mf3"]["i"], 0) > at(devices["ma3"]["i"], 0)
+    # and at 10 mA almost all of the mirror's current is its share of the load
+    assert at(devices["mf3"]["i"], -1) < 0.05 * at(devices["ma3"]["i"], -1)
+
+
+def test_load_sources_copy_the_buffer_sink(description, model, corner, op):
+    """MQR copies MQ0 at the buffer source, and MF4 copies MFD at the gate, so MF4 feeds about 0.9 of MQ0."""
+    sizes = description.sizes
+    table = model[corner.name][loop.NMOS]
+    ib1, nb = bias_gate(table, sizes, at(op["ib1"], 0))
+    source = at(op["buffer_source"], 0)
+    sink = table.lookup(sizes["bias_l"], source, 0.0, vgs=nb)["id_w"] * sizes["buffer_bias_ratio"] * sizes["bias_w"]
+    assert at(op["source_replica"], 0) == pytest.approx(sizes["source_replica_ratio"] * sink, rel=COPY_TOLERANCE)
+    fed = at(op["devices"]["mf4"]["i"], 0) / at(op["devices"]["mq0"]["i"], 0)
+    assert fed == pytest.approx(sizes["load_source_ratio"], rel=0.05)
 
 
 def test_headroom_in_weak_inversion(description, op, corner, point):
@@ -575,12 +620,12 @@ def test_pass_device_in_triode_at_full_load(hot_low):
 
 
 def test_pass_device_below_threshold_is_not_in_triode(hot_low):
-    """With no load the pass device is 0.38 V below threshold, so 0.30 V of VDS is no triode."""
+    """With only the minimum load the pass device is 0.26 V below threshold, so 0.30 V of VDS is no triode."""
     # A negative overdrive must count as zero, not by its magnitude
     mo = hot_low["devices"]["mo"]
     overdrive = at(mo["vth"], 0) - at(mo["vgs"], 0)
     thermal = 4 * BOLTZMANN / CHARGE * (hot_low["temp"] + 273.15)
-    assert overdrive == pytest.approx(-0.38, abs=0.01)
+    assert overdrive == pytest.approx(-0.26, abs=0.01)
     assert abs(at(mo["vds"], 0)) > thermal
     assert not bool(hot_low["mo_triode"][0, 0])
 
@@ -611,7 +656,7 @@ def test_replica_resistor_is_the_schematic_one(description, op, values, point):
     entry = apply.mapping(ROOT / "design/ldo/instances.toml")["ldo_buffer"]["RX"]
     length = apply.evaluate(entry["l"], apply.sizes(ROOT / "design/ldo/welt.toml", LIMITS))
     assert length == pytest.approx(replica_length(description.sizes, description.fixed), rel=1e-12)
-    assert at(op["r_replica"], point) == pytest.approx(rhigh(values, length), rel=1e-12)
+    assert at(op["r_replica"], point) == pytest.approx(rhigh(values, length, description.fixed["bias_resistor"]), rel=1e-12)
 
 
 def test_buffer_gate_is_the_replica_diode_on_rx(description, model, corner, op, values, point):
@@ -619,7 +664,7 @@ def test_buffer_gate_is_the_replica_diode_on_rx(description, model, corner, op, 
     sizes, fixed = description.sizes, description.fixed
     table = model[corner.name][loop.NMOS]
     ib1 = at(op["ib1"], point)
-    drop = ib1 * rhigh(values, replica_length(sizes, fixed))
+    drop = ib1 * rhigh(values, replica_length(sizes, fixed), fixed["bias_resistor"])
     width = sizes["buffer_w"] / sizes["buffer_bias_ratio"]
     vgs = 0.7
     for _ in range(6):
@@ -684,7 +729,7 @@ def test_buffer_gates_sit_on_the_replica_node(op):
 @pytest.mark.parametrize("compensation, valid", [("buffer", False), ("miller", True), ("none", True)])
 def test_replica_without_width_is_marked(description, model, corner, compensation, valid):
     """A buffer bias ratio of zero leaves MCB without width; only the buffer compensation needs it."""
-    sizes = description.batch(buffer_bias_ratio=[0.0, 0.5])
+    sizes = description.batch(buffer_bias_ratio=[0.0, 0.5], load_source_ratio=0.0)
     fixed = dict(description.fixed, compensation=compensation)
     state = loop.operating_point(sizes, fixed, corner, model[corner.name], description.grid.loads)
     assert bool(state["valid"][0].all()) is valid

@@ -92,6 +92,26 @@ def test_rhigh_capacitance_to_body(values):
 
 
 # ----------------------------------------------------------------------------
+# rppd
+# ----------------------------------------------------------------------------
+
+# The subckt rppd hands W = w + 0.006 um to the model; the model card widens it
+# a little more, so the hand figure is held within 2 %.
+RPPD_SHEET_TYP = 260.0
+RPPD_EFFECTIVE_WIDTH = passives.RHIGH_WIDTH + 0.006e-6
+
+
+def test_rppd_per_length_is_sheet_over_effective_width(values):
+    assert values["tt_nom"]["rppd_ohm_per_m"] == pytest.approx(RPPD_SHEET_TYP / RPPD_EFFECTIVE_WIDTH, rel=0.02)
+
+
+def test_rppd_spreads_less_than_rhigh_from_cold_worst_case_to_typical(values):
+    rppd = values["ss_cold_min"]["rppd_ohm_per_m"] / values["tt_nom"]["rppd_ohm_per_m"]
+    rhigh = values["ss_cold_min"]["rhigh_ohm_per_m"] / values["tt_nom"]["rhigh_ohm_per_m"]
+    assert 1.0 < rppd < 1.2 < rhigh
+
+
+# ----------------------------------------------------------------------------
 # MIM
 # ----------------------------------------------------------------------------
 

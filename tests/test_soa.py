@@ -110,7 +110,7 @@ def test_committed_list_is_what_the_script_writes(regulator_netlist, tmp_path):
     assert committed[1:] == fresh.read_text().splitlines()[1:]
     listed = soa.read_terminals(TERMINALS)
     assert soa.differences(listed, soa.devices(regulator_netlist.read_text())) == []
-    assert len(listed) == 51
+    assert len(listed) == 58
 
 
 @pytest.mark.parametrize("device", [PASS, "xcore.xdivider.XCFF"])

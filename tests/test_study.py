@@ -10,8 +10,9 @@ from welt import cli, design, loop, study
 
 
 # Every number below was printed by `welt study` on the starting design of
-# design/ldo/welt.toml with the tables of `make tables`. The bounds are a
-# tenth of a degree, a tenth of a decibel or a percent wide.
+# design/ldo/welt.toml with the tables of `make tables`; the earlier studies
+# run on the first revision's bias and mirror load, as they were made. The
+# bounds are a tenth of a degree, a tenth of a decibel or a percent wide.
 DEGREES = 0.1
 DECIBELS = 0.1
 RELATIVE = 0.01
@@ -22,18 +23,23 @@ RELATIVE = 0.01
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def comparison(description, model):
-    return study.miller_versus_buffer(description, model)
+def earlier(description):
+    return study.first_revision(description)
 
 
 @pytest.fixture(scope="module")
-def feedforward(description, model):
-    return study.feedforward(description, model)
+def comparison(earlier, model):
+    return study.miller_versus_buffer(earlier, model)
 
 
 @pytest.fixture(scope="module")
-def one_point(description, model):
-    return study.one_point(description, model)
+def feedforward(earlier, model):
+    return study.feedforward(earlier, model)
+
+
+@pytest.fixture(scope="module")
+def one_point(earlier, model):
+    return study.one_point(earlier, model)
 
 
 def row_of(rows, compensation, cc_pf):
@@ -116,8 +122,8 @@ FEEDFORWARD = {
 
 
 @pytest.mark.parametrize("corner", sorted(FEEDFORWARD))
-def test_feedforward_figures(description, feedforward, corner):
-    c = [item.name for item in description.grid.corners].index(corner)
+def test_feedforward_figures(earlier, feedforward, corner):
+    c = [item.name for item in earlier.grid.corners].index(corner)
     pole, pole_with, zero, without, with_cff = FEEDFORWARD[corner]
     assert feedforward["fb_pole_hz"][0, c] == pytest.approx(pole * 1e6, rel=RELATIVE)
     assert feedforward["fb_pole_hz"][1, c] == pytest.approx(pole_with * 1e6, rel=RELATIVE)
@@ -147,35 +153,35 @@ def test_one_point_design(one_point):
 
 # Listed miss: at ss_cold_min the one-point design keeps 48.2 degrees at 50 uA.
 @pytest.mark.xfail(strict=True, reason="the one-point design keeps 48.2 degrees at ss_cold_min, 50 uA, 100 pF")
-def test_one_point_design_fails_at_light_load(one_point, description, rows):
+def test_one_point_design_fails_at_light_load(one_point, earlier, rows):
     """It meets the margin at its own point and misses it at 50 uA in every corner."""
     margin = rows["phase_margin"].low
-    light = list(description.grid.loads).index(50e-6)
-    heavy = list(description.grid.cloads).index(100e-12)
+    light = list(earlier.grid.loads).index(50e-6)
+    heavy = list(earlier.grid.cloads).index(100e-12)
     assert np.all(one_point["pm_deg"][:, light, heavy] < margin)
 
 
-def test_one_point_design_misses_at_light_load(one_point, description, rows):
+def test_one_point_design_misses_at_light_load(one_point, earlier, rows):
     """It meets the margin at its own point and misses it at 50 uA and 100 pF in four corners of five."""
     margin = rows["phase_margin"].low
-    light = list(description.grid.loads).index(50e-6)
-    heavy = list(description.grid.cloads).index(100e-12)
-    tt = [corner.name for corner in description.grid.corners].index("tt_nom")
+    light = list(earlier.grid.loads).index(50e-6)
+    heavy = list(earlier.grid.cloads).index(100e-12)
+    tt = [corner.name for corner in earlier.grid.corners].index("tt_nom")
     assert one_point["pm_point"] >= margin
     assert np.sum(one_point["pm_deg"][:, light, heavy] < margin) == 4
     assert one_point["pm_deg"][tt, light, heavy] < margin
 
 
-def test_one_point_study_needs_a_meeting_capacitor(description, model):
+def test_one_point_study_needs_a_meeting_capacitor(earlier, model):
     with pytest.raises(loop.LoopError, match="no Cc in the range"):
-        study.one_point(description, model, sides=np.array([10e-6, 12e-6]))
+        study.one_point(earlier, model, sides=np.array([10e-6, 12e-6]))
 
 
-def test_study_point_must_lie_on_the_grid(description, model):
+def test_study_point_must_lie_on_the_grid(earlier, model):
     with pytest.raises(loop.LoopError, match="no point at 7e-05"):
-        study.miller_versus_buffer(description, model, load=70e-6)
+        study.miller_versus_buffer(earlier, model, load=70e-6)
     with pytest.raises(loop.LoopError, match="no corner zz_nom"):
-        study.one_point(description, model, corner="zz_nom")
+        study.one_point(earlier, model, corner="zz_nom")
 
 
 # ----------------------------------------------------------------------------
@@ -237,8 +243,8 @@ BOOST = {
 
 
 @pytest.fixture(scope="module")
-def boost(description, model):
-    return study.boost_idle(description, model, ratios=np.array(sorted(BOOST)))
+def boost(earlier, model):
+    return study.boost_idle(earlier, model, ratios=np.array(sorted(BOOST)))
 
 
 @pytest.mark.parametrize("j, ratio", list(enumerate(sorted(BOOST))))
@@ -272,8 +278,8 @@ PATHS = {
 
 
 @pytest.fixture(scope="module")
-def paths(description, model):
-    return {row["name"]: row for row in study.load_step_paths(description, model)}
+def paths(earlier, model):
+    return {row["name"]: row for row in study.load_step_paths(earlier, model)}
 
 
 @pytest.mark.parametrize("name", PATHS)
@@ -294,11 +300,65 @@ def test_only_the_dip_paths_keep_rejection_and_the_gate_current(paths, rows):
         assert kept is name.startswith("dip"), name
 
 
-def test_largest_boost_rest_is_the_last_that_balances(description, model):
+def test_largest_boost_rest_is_the_last_that_balances(earlier, model):
     """The next idle ratio up leaves no operating point at some corner."""
-    ratio = study.spent_boost(description, model)
+    ratio = study.spent_boost(earlier, model)
     k = int(np.flatnonzero(np.isclose(study.SPENT_RATIOS, ratio))[0])
-    result = loop.evaluate(description, sizes=description.batch(boost_idle_ratio=study.SPENT_RATIOS[k:k + 2]),
+    result = loop.evaluate(earlier, sizes=earlier.batch(boost_idle_ratio=study.SPENT_RATIOS[k:k + 2]),
                            model=model, load_step="boost")
     balanced = np.all(result["valid"], axis=(1, 2))
     assert balanced.tolist() == [True, False]
+
+
+# ----------------------------------------------------------------------------
+# No-load remedies
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def remedies(description, model):
+    return {row["name"]: row for row in study.no_load_remedies(description, model)}
+
+
+# name: worst load regulation (mV) and its corner, least margin at no load at SENSE (degrees)
+REMEDIES = {
+    "first revision": (39.94, "ff_hot_max", 16.9),
+    "load sources": (21.95, "ff_hot_max", 15.0),
+    "minimum load": (9.55, "ff_hot_max", 37.4),
+    "sources, minimum load, light tail": (4.06, None, 54.5),
+    "the same with the inner loop": (2.75, None, 54.4),
+}
+
+
+@pytest.mark.parametrize("name", sorted(REMEDIES))
+def test_remedy_figures(remedies, name):
+    regulation, corner, margin = REMEDIES[name]
+    row = remedies[name]
+    assert row["balanced"]
+    assert row["load_reg_mv"] == pytest.approx(regulation, rel=RELATIVE)
+    if corner:
+        assert row["load_reg_corner"] == corner
+    assert row["pm_no_load_deg"] == pytest.approx(margin, abs=DEGREES)
+
+
+def test_no_remedy_alone_meets_both_rows(remedies):
+    """Sources alone leave the margin at no load, and the minimum load alone leaves the offset."""
+    for name in ("load sources", "minimum load"):
+        row = remedies[name]
+        assert row["load_reg_mv"] > 5 and row["pm_no_load_deg"] < 45, name
+    chosen = remedies["the same with the inner loop"]
+    assert chosen["load_reg_mv"] < 5 and chosen["pm_no_load_deg"] > 45 and chosen["pm_gate_no_load_deg"] > 45
+
+
+def test_last_remedy_is_the_description(description, model, remedies):
+    result = loop.evaluate(description, model=model)
+    row = remedies["the same with the inner loop"]
+    assert row["load_reg_mv"] == pytest.approx(float(np.max(result["load_reg_mv"][0])), rel=1e-9)
+    idle = list(description.grid.loads).index(0.0)
+    assert row["pm_gate_no_load_deg"] == pytest.approx(float(np.nanmin(result["pm_deg_gate"][0][:, idle])), rel=1e-9)
+
+
+def test_first_revision_is_the_earlier_design(description, earlier):
+    for name, value in study.FIRST_REVISION[0].items():
+        assert earlier.sizes[name] == value
+        assert description.sizes[name] != value
+    assert earlier.fixed["bias_resistor"] == "rhigh" and description.fixed["bias_resistor"] == "rppd"

@@ -304,7 +304,24 @@ def test_ringing_that_does_not_decay_lasts_the_window():
     after = time >= up
     vout[after] += 0.005 * np.sin(2 * np.pi * 20e6 * (time[after] - up))
     figures = waveform.ring_figures(time, vout)
-    assert figures["decay_us"] > 4.9
+    assert figures["decay_us"] > 9.9
+
+
+def test_each_edge_has_ten_microseconds():
+    up, down = waveform.RING_EDGES
+    assert down - up == pytest.approx(10e-6)
+    assert waveform.RING_STOP - down == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("first, second", [(8.0 / math.log(50), 0.1), (0.1, 8.0 / math.log(50))])
+def test_slow_decay_at_no_load_is_seen_on_either_edge(first, second):
+    """A ringing of about 20 degrees that decays within 8 us fails on either edge.
+
+    The value at the end of the 10 us window is the reference, and the tail
+    still holds 0.75 % of the step there, so the figure reads about 7.4 us.
+    """
+    figures = waveform.ring_figures(*ring_waveform(first * 1e-6, second * 1e-6))
+    assert 7.0 < figures["decay_us"] < 8.05
 
 
 def test_step_that_moves_nothing_fails():

@@ -132,13 +132,17 @@ def studies(args):
     try:
         description = design.read(args.design, args.limits)
         model = loop.models(description.grid.corners, args.tables)
-        comparison = study.miller_versus_buffer(description, model)
-        feedforward = study.feedforward(description, model)
-        point = study.one_point(description, model)
-        boost = study.boost_idle(description, model)
-        paths = study.load_step_paths(description, model)
+        earlier = study.first_revision(description)
+        comparison = study.miller_versus_buffer(earlier, model)
+        feedforward = study.feedforward(earlier, model)
+        point = study.one_point(earlier, model)
+        boost = study.boost_idle(earlier, model)
+        paths = study.load_step_paths(earlier, model)
+        remedies = study.no_load_remedies(description, model)
     except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
+
+    print("The studies up to the load-step paths are of the first revision's bias, mirror load and inner loop.\n")
 
     print("Compensation at tt_nom, 50 uA, 100 pF")
     print(f"{'compensation':<13s} {'Cc_pF':>6s} {'pm_deg':>7s} {'psrr100k_db':>12s} {'pm_gate_deg':>12s}")
@@ -172,6 +176,17 @@ def studies(args):
         peak = "/".join(f"{value:.1f}" for value in row["peak_ua"])
         print(f"{row['name']:<26s} {fall:>14s} {row['psrr_100k_db']:12.1f} {row['pm_gate_deg']:12.1f}"
               f" {row['iq_ua']:7.2f} {row['path_rest_ua']:8.3f} {row['gate_current_na']:9.3f} {peak:>13s}")
+
+    print("\nNo-load remedies: worst load regulation, least margin from 50 uA and at no load at SENSE and at the"
+          " gate, quiescent current at ff_hot_max and 3.6 V, least PSRR at 100 kHz from 50 uA, worst undershoot")
+    print(f"{'remedy':<34s} {'load_reg_mV':>11s} {'pm_deg':>7s} {'pm_gate':>8s} {'pm_0A':>6s} {'gate_0A':>8s}"
+          f" {'iq_uA':>6s} {'psrr_dB':>8s} {'under_mV':>9s}")
+    for row in remedies:
+        regulation = f"{row['load_reg_mv']:.2f}" + ("" if row["balanced"] else "*")
+        print(f"{row['name']:<34s} {regulation:>11s} {row['pm_sense_deg']:7.1f} {row['pm_gate_deg']:8.1f}"
+              f" {row['pm_no_load_deg']:6.1f} {row['pm_gate_no_load_deg']:8.1f} {row['iq_ua']:6.2f}"
+              f" {row['psrr_100k_db']:8.1f} {row['undershoot_mv']:9.1f}")
+    print("* some corner finds no balance of the mirror load")
 
     corner, load, cload = point["where"]
     print(f"\nOne-point sizing: the least Cc meeting {study.MARGIN:g} degrees at tt_nom, 10 mA, 100 pF is "

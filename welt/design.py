@@ -42,12 +42,18 @@ SIZES = {
     "bias_l":              ("m",  0.45e-6, 5e-6,  False),
     "bias_r_length":       ("m",  5e-6,   5000e-6, False),
     "bias_ratio":          ("",   2,      64,     True),
+    "source_w":            ("m",  1e-6,   400e-6, False),
+    "source_l":            ("m",  0.5e-6, 5e-6,   False),
+    "load_source_ratio":   ("",   0,      1,      False),
+    "source_replica_ratio": ("",  0.05,   1,      False),
+    "bleed_ratio":         ("",   0,      32,     False),
     "tail_bias_ratio":     ("",   0,      16,     False),
     "buffer_bias_ratio":   ("",   0,      16,     False),
     "divider_top_length":  ("m",  10e-6,  5000e-6, False),
     "divider_bottom_length": ("m", 10e-6, 5000e-6, False),
     "vref":                ("V",  0.5,    1.2,    False),
     "cc_side":             ("m",  0,      80e-6,  False),
+    "cx_side":             ("m",  0,      60e-6,  False),
     "cff_side":            ("m",  0,      40e-6,  False),
     "cb_side":             ("m",  0,      60e-6,  False),
     "boost_in_w":          ("m",  1e-6,   100e-6, False),
@@ -98,7 +104,8 @@ GRID_KEYS = ("loads", "cloads", "corners", "quiescent_vdd", "step_from", "step_t
 
 COMPENSATIONS = ("buffer", "miller", "none")
 LOAD_STEPS = ("boost", "dip_tail", "dip_gate")
-CHOICES = ("compensation", "load_step")
+BIAS_RESISTORS = ("rhigh", "rppd")
+CHOICES = ("compensation", "load_step", "bias_resistor")
 
 
 @dataclass
@@ -168,7 +175,10 @@ def read(path=DESCRIPTION, limits=spec.LIMITS):
     load_step = data["fixed"].get("load_step", "boost")
     if load_step not in LOAD_STEPS:
         raise DesignError(f"{path}: fixed.load_step is {load_step!r}, not one of {', '.join(LOAD_STEPS)}")
-    fixed.update(compensation=compensation, load_step=load_step)
+    bias_resistor = data["fixed"].get("bias_resistor", "rhigh")
+    if bias_resistor not in BIAS_RESISTORS:
+        raise DesignError(f"{path}: fixed.bias_resistor is {bias_resistor!r}, not one of {', '.join(BIAS_RESISTORS)}")
+    fixed.update(compensation=compensation, load_step=load_step, bias_resistor=bias_resistor)
     return Description(grid, fixed, sizes, compensation, path, load_step)
 
 

@@ -17,7 +17,7 @@ GMIN = 1e-12
 TAIL_ROUNDS = 16
 BIAS_ROUNDS = 40
 BUFFER_ROUNDS = 6
-COPY_ROUNDS = 3
+COPY_ROUNDS = 5
 MIRROR_VSG = 0.8
 
 # Small-signal nodes; bias gates and ground are AC ground (None).
@@ -65,6 +65,9 @@ TERMINALS = {
     "mdw":  (NMOS, ("dipm", "dipm", None, None)),
     "mdt":  (NMOS, ("tail", "dipm", None, None)),
     "mdg":  (NMOS, ("gate", "dipm", None, None)),
+    "mf3":  (PMOS, ("diode", "vin", "vin", "vin")),
+    "mf4":  (PMOS, ("gate", "vin", "vin", "vin")),
+    "mbl":  (NMOS, ("out", None, None, None)),
 }
 
 
@@ -98,12 +101,12 @@ def models(corners, folder=tables.FOLDER):
 # Passives
 # ----------------------------------------------------------------------------
 
-def _resistor(values, length):
-    return values["rhigh_ohm_per_m"] * length + values["rhigh_fixed_ohm"]
+def _resistor(values, length, kind="rhigh"):
+    return values[f"{kind}_ohm_per_m"] * length + values[f"{kind}_fixed_ohm"]
 
 
-def _resistor_cap(values, length):
-    return values["rhigh_cap_f_per_m"] * length + values["rhigh_cap_fixed_f"]
+def _resistor_cap(values, length, kind="rhigh"):
+    return values[f"{kind}_cap_f_per_m"] * length + values[f"{kind}_cap_fixed_f"]
 
 
 def _mim(values, side):
@@ -142,6 +145,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op["c_top"] = full(_resistor_cap(values, s["divider_top_length"]))
     op["c_bottom"] = full(_resistor_cap(values, s["divider_bottom_length"]))
     op["cc"] = full(_mim(values, s["cc_side"]))
+    op["cx"] = full(_mim(values, s["cx_side"]))
     op["cff"] = full(_mim(values, s["cff_side"]))
     op["cb"] = full(_mim(values, s["cb_side"]))
     op["cd"] = full(_mim(values, s["dip_cap_side"] * paths.uses_dip(kind)))
@@ -149,7 +153,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     divider = vout / (r_top + r_bottom)
 
     # Minimum bias: beta multiplier, a unit diode against bias_ratio units over R
-    r_bias = _resistor(values, s["bias_r_length"])
+    r_bias = _resistor(values, s["bias_r_length"], fixed.get("bias_resistor", "rhigh"))
     wide = s["bias_ratio"] * s["bias_w"]
     # the wide side's drain sits one PMOS diode below VIN
     drain = np.maximum(vin - MIRROR_VSG, 0.3)
@@ -166,11 +170,16 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op["ib1"] = ib1
     nb = _diode(nmos, s["bias_w"], s["bias_l"], ib1)["vgs"]
 
+    # Minimum load: MBL sinks bleed_ratio Ib1 from VOUT, so Mo never runs below it
+    mbl = _mos(nmos, s["bleed_ratio"] * s["bias_w"], s["bias_l"], vout, 0.0, vgs=nb)
+    bleed = np.maximum(mbl["i"], 0.0)
+    op["bleed"] = full(bleed)
+
     # Pass device and sense device
     finger = fixed["pass_finger_w"]
     w_mo = s["mo_fingers"] * finger
     ratio = s["mo_fingers"] / s["ms_fingers"]
-    total = (load + divider) * ratio / (ratio - 1)
+    total = (load + divider + bleed) * ratio / (ratio - 1)
     mo = _mos(pmos, w_mo, fixed["pass_l"], vout - vin, 0.0, current=total)
     channel = total - np.maximum(mo["leak"], 0.0)
     bad["leakage"] = full(channel <= 0)
@@ -240,12 +249,13 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     w_replica = np.where(used & (ratio_buffer > 0),
                          s["buffer_w"] / np.where(ratio_buffer > 0, ratio_buffer, 1.0), 0.0)
     x_length = s["bias_r_length"] * fixed["buffer_source_v"] / fixed["replica_drop"]
-    r_replica = _resistor(values, x_length)
+    kind_bias = fixed.get("bias_resistor", "rhigh")
+    r_replica = _resistor(values, x_length, kind_bias)
     drop = ib1 * r_replica
     mcb = _diode(nmos, w_replica, s["buffer_l"], ib1, vsb=drop)
     buffergate = drop + mcb["vgs"]
     bad["replica"] = full(used & ~(ratio_buffer > 0))
-    op.update(r_replica=full(r_replica), c_replica=full(_resistor_cap(values, x_length)),
+    op.update(r_replica=full(r_replica), c_replica=full(_resistor_cap(values, x_length, kind_bias)),
               buffergate=full(buffergate))
 
     # Dip detector at rest; its tail or gate device carries leakage only
@@ -266,6 +276,19 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     x = np.full(shape, fixed["buffer_source_v"])
     left = tail / 2
     start = -mo["vgs"]
+    # Load sources: MCR and MQR copy MC and its fixed sink at source_replica_ratio into the diode MFD,
+    # and MF3 and MF4 copy MFD so that each feeds load_source_ratio of the buffer's fixed share
+    on = s["load_source_ratio"] > 0
+    w_source = np.where(on, s["source_w"], 0.0)
+    w_replica_diode = np.where(on, s["source_w"] * s["source_replica_ratio"]
+                               / np.where(on, s["load_source_ratio"], 1.0), 0.0)
+    w_replica_sink = np.where(on, s["source_replica_ratio"], 0.0) * w_sink_fixed
+    mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
+    replica = np.maximum(mqr["i"], 0.0)
+    mfd = _diode(pmos, w_replica_diode, s["source_l"], np.where(on, replica, 1e-9))
+    mf4 = _mos(pmos, w_source, s["source_l"], gate - vin, 0.0, vgs=mfd["vgs"])
+    outer = np.maximum(mf4["i"], 0.0)
+    inner = outer
     for step in range(COPY_ROUNDS):
         if step:
             mt = _mos(nmos, w_tail, s["unit_l"], np.maximum(node, 0.03), 0.0, vgs=sensegate)
@@ -274,18 +297,28 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
             mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
             tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"] + dip["tail"], tail)
             buffer = np.where(mq["valid"] & mq0["valid"], mq["i"] + mq0["i"], buffer)
+            mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
+            replica = np.maximum(mqr["i"], 0.0)
+            mfd = _diode(pmos, w_replica_diode, s["source_l"], np.where(on, replica, 1e-9))
+            mf4 = _mos(pmos, w_source, s["source_l"], gate - vin, 0.0, vgs=mfd["vgs"])
+            outer = np.maximum(mf4["i"], 0.0)
 
-        # Mirror load balance
+        # Mirror load balance. MF3 and MF4 feed the fixed share into DIODE and GATE, so the
+        # mirror carries only what they leave; MF3 sits at the diode's drain voltage.
         for _ in range(4):
-            ma3 = _diode(pmos, w_load, fixed["pass_l"], left + buffer + held, start=start, rounds=2)
+            carried = np.maximum(left + buffer + held - inner, 1e-3 * (left + buffer + held))
+            ma3 = _diode(pmos, w_load, fixed["pass_l"], carried, start=start, rounds=2)
             start = np.where(ma3["valid"], -ma3["vgs"], start)
             ma4 = _mos(pmos, w_load, fixed["pass_l"], gate - vin, 0.0, vgs=ma3["vgs"])
             copy = ma4["i"] / np.where(ma3["i"] > 0, ma3["i"], 1.0)
-            left = (tail - copy * (buffer + held) - clamp_current + buffer + boost_out + dip["gate"]) / (1 + copy)
+            mf3 = _mos(pmos, w_source, s["source_l"], np.minimum(ma3["vgs"], -0.03), 0.0, vgs=mfd["vgs"])
+            inner = np.where(mf3["valid"], np.maximum(mf3["i"], 0.0), inner)
+            left = (tail - copy * (buffer + held - inner) - outer - clamp_current + buffer + boost_out
+                    + dip["gate"]) / (1 + copy)
             mwd = _mos(nmos, w_held, s["bias_l"], np.maximum(vin + ma3["vgs"], 0.03), 0.0, vgs=nb)
             held = np.where(mwd["valid"], mwd["i"], held)
         right = tail - left
-        balanced = (left > 0) & (right > 0)
+        balanced = (left > 0) & (right > 0) & (left + buffer + held > inner)
         left = np.clip(left, 1e-3 * tail, tail)
         right = np.clip(right, 1e-3 * tail, tail)
         diode = vin + ma3["vgs"]
@@ -301,6 +334,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
             x = np.where(mc["valid"] & used, np.clip(buffergate - mc["vgs"], 0.03, 1.2), x)
 
     bad["balance"] = full(~balanced)
+    op["source_replica"] = full(replica)
     op.update(tail_current=full(tail), buffer_current=full(buffer), left=full(left), right=full(right),
               diode=full(diode), boost_idle=full(idle), boost_middle=full(boost_mid),
               boost_out=full(boost_out), boost_held=full(held), clamp_current=full(clamp_current),
@@ -329,7 +363,8 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     devices = {"mo": mo, "ms": ms, "mv1": mv1, "mv2": mv2, "mn1": mn1, "mn2": mn2, "mt": mt, "mt0": mt0,
                "ma1": ma1, "ma2": ma2, "ma3": ma3, "ma4": ma4, "mc": mc, "mc2": mc2, "mq": mq,
                "mq2": mq, "mq0": mq0, "mq02": mq0, "mp1": mp1, "mp2": mp2, "my0": my0, "mw1": mw1,
-               "mw2": mw2, "mwd": mwd, "mcb": mcb, **dip["devices"]}
+               "mw2": mw2, "mwd": mwd, "mcb": mcb, "mf3": mf3, "mf4": mf4, "mfd": mfd, "mqr": mqr,
+               "mbl": mbl, **dip["devices"]}
     op["devices"] = {name: {key: (full(value) if isinstance(value, np.ndarray) else value)
                             for key, value in device.items()} for name, device in devices.items()}
     op["clamp"] = {"g": full(clamp["gm"] / s["clamp_stack"]),
@@ -360,7 +395,8 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     # Current drawn from VIN
     branches = fixed["reference_branches"] * ib1
     path = idle + boost_mid + dip["supply"]
-    supply = (total + sensed + ma3["i"] + ma4["i"] + branches + path + clamp_current + fixed["startup_rest"])
+    supply = (total + sensed + ma3["i"] + ma4["i"] + inner + outer + replica + branches + path + clamp_current
+              + fixed["startup_rest"])
     op["path_supply"] = full(path)
     op["supply"] = full(supply)
     op["iq"] = full(supply - load)
@@ -411,6 +447,7 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
             ("c", "cb", ("out", "boostin"), op["cb"]),
             ("c", "cd", ("out", "dips"), op["cd"]),
             ("c", "cib", ("buffergate", None), op["cib"]),
+            ("c", "cx", ("gate", "buffer"), op["cx"]),
             ("g", "r_replica", ("replica", None), 1 / op["r_replica"]),
             ("c", "c_replica", ("replica", None), op["c_replica"] / 2),
             ("c", "cload", ("out", None), np.broadcast_to(cload, np.shape(op["vin"])))]
@@ -655,7 +692,7 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
 def _expanded(op, expand):
     devices = {name: {key: (expand(value) if isinstance(value, np.ndarray) else value)
                       for key, value in device.items()} for name, device in op["devices"].items()}
-    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cff", "cb", "cd", "cib",
+    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cx", "cff", "cb", "cd", "cib",
                                               "r_replica", "c_replica")}
     return {"devices": devices, "clamp": {key: expand(value) for key, value in op["clamp"].items()}, **plain}
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# passives.py  rhigh and MIM values per corner
+# passives.py  rhigh, rppd and MIM values per corner
 # ============================================================================
 
 import functools
@@ -13,18 +13,19 @@ from pathlib import Path
 from . import ngspice
 from .tables import FOLDER, TableError, kit_digest, workers
 
-FORMAT = 1
+FORMAT = 2
 RHIGH_WIDTH = 0.5e-6
 RHIGH_LENGTHS = (20e-6, 100e-6)
+RESISTORS = ("rhigh", "rppd")
 MIM_SIDES = (10e-6, 30e-6)
 BIAS = 0.1
 FREQUENCY = 1e6
 
 MODEL_FILES = ("cornerRES.lib", "resistors_mod.lib", "cornerCAP.lib", "capacitors_mod.lib")
 SECTIONS = {"": "typ", "wcs": "wcs", "bcs": "bcs"}
-VALUES = ("rhigh_ohm_per_m", "rhigh_fixed_ohm", "rhigh_cap_f_per_m", "rhigh_cap_fixed_f",
-          "mim_f_per_m2", "mim_f_per_m")
-FIGURES = ("rhigh_r1", "rhigh_r2", "rhigh_c1", "rhigh_c2", "mim_c1", "mim_c2")
+VALUES = tuple(f"{kind}_{value}" for kind in RESISTORS
+               for value in ("ohm_per_m", "fixed_ohm", "cap_f_per_m", "cap_fixed_f")) + ("mim_f_per_m2", "mim_f_per_m")
+FIGURES = tuple(f"{kind}_{value}{k}" for kind in RESISTORS for value in ("r", "c") for k in (1, 2)) + ("mim_c1", "mim_c2")
 
 
 @functools.cache
@@ -57,12 +58,13 @@ def deck(corner):
     lines += [f".lib {library}" for library in libraries(corner)]
     lines.append(f".temp {corner.temp:.6g}")
 
-    # rhigh for DC, then both ends tied for the capacitance to bn
-    for k, length in enumerate(RHIGH_LENGTHS, 1):
-        lines += [f"vdc{k} dc{k} 0 dc {BIAS:.6g}",
-                  f"xdc{k} dc{k} 0 0 rhigh w={width} l={_micro(length)}",
-                  f"vac{k} ac{k} 0 dc 0 ac 1",
-                  f"xac{k} ac{k} ac{k} 0 rhigh w={width} l={_micro(length)}"]
+    # Each resistor for DC, then both ends tied for the capacitance to bn
+    for kind in RESISTORS:
+        for k, length in enumerate(RHIGH_LENGTHS, 1):
+            lines += [f"vdc{kind}{k} dc{kind}{k} 0 dc {BIAS:.6g}",
+                      f"xdc{kind}{k} dc{kind}{k} 0 0 {kind} w={width} l={_micro(length)}",
+                      f"vac{kind}{k} ac{kind}{k} 0 dc 0 ac 1",
+                      f"xac{kind}{k} ac{kind}{k} ac{kind}{k} 0 {kind} w={width} l={_micro(length)}"]
 
     # MIM squares
     for k, side in enumerate(MIM_SIDES, 1):
@@ -73,12 +75,13 @@ def deck(corner):
     squares = range(1, len(MIM_SIDES) + 1)
     omega = f"(2*pi*{FREQUENCY:.6g})"
     lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
-    lines += [f"let rhigh_r{k} = -{BIAS:.6g}/i(vdc{k})" for k in pairs]
-    lines.append("print " + " ".join(f"rhigh_r{k}" for k in pairs))
+    lines += [f"let {kind}_r{k} = -{BIAS:.6g}/i(vdc{kind}{k})" for kind in RESISTORS for k in pairs]
+    lines.append("print " + " ".join(f"{kind}_r{k}" for kind in RESISTORS for k in pairs))
     lines.append(f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}")
-    lines += [f"let rhigh_c{k} = -imag(i(vac{k}))/{omega}" for k in pairs]
+    lines += [f"let {kind}_c{k} = -imag(i(vac{kind}{k}))/{omega}" for kind in RESISTORS for k in pairs]
     lines += [f"let mim_c{k} = -imag(i(vmim{k}))/{omega}" for k in squares]
-    lines.append("print " + " ".join([f"rhigh_c{k}" for k in pairs] + [f"mim_c{k}" for k in squares]))
+    lines.append("print " + " ".join([f"{kind}_c{k}" for kind in RESISTORS for k in pairs]
+                                     + [f"mim_c{k}" for k in squares]))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -100,17 +103,19 @@ def _line(x, y):
 
 
 def measure(corner, folder):
-    """rhigh and MIM values of one corner, in SI units."""
+    """rhigh, rppd and MIM values of one corner, in SI units."""
     try:
         found = figures(ngspice.run(deck(corner), folder, timeout=600), FIGURES)
     except (TableError, ngspice.NgspiceError) as error:
         raise TableError(f"passives at {corner.name}, run folder {folder}: {error}")
-    resistance = _line(RHIGH_LENGTHS, [found["rhigh_r1"], found["rhigh_r2"]])
-    capacitance = _line(RHIGH_LENGTHS, [found["rhigh_c1"], found["rhigh_c2"]])
+    fitted = []
+    for kind in RESISTORS:
+        fitted += _line(RHIGH_LENGTHS, [found[f"{kind}_r1"], found[f"{kind}_r2"]])
+        fitted += _line(RHIGH_LENGTHS, [found[f"{kind}_c1"], found[f"{kind}_c2"]])
 
     # A square of side s gives C / s = area term * s + 4 * edge term
     area, edge = _line(MIM_SIDES, [found[f"mim_c{k}"] / side for k, side in enumerate(MIM_SIDES, 1)])
-    values = dict(zip(VALUES, (*resistance, *capacitance, area, edge / 4)))
+    values = dict(zip(VALUES, (*fitted, area, edge / 4)))
     bad = [name for name, value in values.items() if not value > 0]
     if bad:
         raise TableError(f"passives at {corner.name}, run folder {folder}: not positive:"
@@ -162,6 +167,7 @@ def build(corner_list, folder=FOLDER, progress=print):
         os.replace(partial, path)
         written.append(path)
         progress(f"passives: {corner.name:<12s} rhigh {values['rhigh_ohm_per_m'] * 1e-6:7.1f} ohm/um"
+                 f"  rppd {values['rppd_ohm_per_m'] * 1e-6:6.1f} ohm/um"
                  f"  MIM {values['mim_f_per_m2'] * 1e3:6.4f} fF/um2")
     progress(f"passives: {len(written)} files in {folder}, {time.monotonic() - started:.1f} s")
     return written

@@ -2,6 +2,7 @@
 # study.py  Compensation and grid studies of the loop model
 # ============================================================================
 
+import dataclasses
 import time
 
 import numpy as np
@@ -156,6 +157,71 @@ def load_step_paths(description, model, candidates=None, corner="ff_hot_max", lo
                      "gate_current_na": float(np.max(result["gate_current_na"][0])),
                      "peak_ua": [float(np.max(result["path_peak_ua"][0][:, k]))
                                  for k in range(len(grid.step_cloads))]})
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# No-load remedies
+# ----------------------------------------------------------------------------
+
+# The first revision's bias, mirror load and inner loop, against which the remedies are set
+FIRST_REVISION = ({"tail_bias_ratio": 1.0, "tail_units": 10, "load_fingers": 9, "buffer_units": 4,
+                   "load_source_ratio": 0.0, "bleed_ratio": 0.0, "bias_r_length": 18e-6, "cx_side": 0.0},
+                  {"bias_resistor": "rhigh", "replica_drop": 0.066})
+
+
+def first_revision(description):
+    """The description with the first revision's sizes and choices, the design of the earlier studies."""
+    sizes, fixed = FIRST_REVISION
+    return dataclasses.replace(description, sizes={**description.sizes, **sizes},
+                               fixed={**description.fixed, **fixed})
+
+
+def no_load_candidates(description):
+    """The no-load remedies of the study, each a name, its sizes changed from the description and its fixed choices.
+
+    Each remedy but the last is set against the first revision; the last is the description itself.
+    """
+    first, first_fixed = FIRST_REVISION
+    flat = {"bias_r_length": description.sizes["bias_r_length"]}
+    bias = {key: description.fixed[key] for key in ("bias_resistor", "replica_drop")}
+    sources = {"load_source_ratio": description.sizes["load_source_ratio"]}
+    light = {key: description.sizes[key] for key in ("tail_bias_ratio", "tail_units", "load_fingers",
+                                                     "load_source_ratio", "bleed_ratio")}
+    return [("first revision", first, first_fixed),
+            ("load sources", {**first, **flat, **sources}, bias),
+            ("minimum load", {**first, **flat, "bleed_ratio": description.sizes["bleed_ratio"]}, bias),
+            ("sources, minimum load, light tail", {**first, **flat, **light}, bias),
+            ("the same with the inner loop", {}, {})]
+
+
+def no_load_remedies(description, model, candidates=None, corner="ff_hot_max", least=50e-6):
+    """Load regulation, margins at no load and over the grid, quiescent current, PSRR and undershoot of each remedy."""
+    candidates = candidates or no_load_candidates(description)
+    grid = description.grid
+    c = _corner(description, corner)
+    top = int(np.argmax(grid.quiescent_vdd))
+    idle = _index(grid.loads, 0.0)
+    loaded = grid.loads >= least
+    names = [item.name for item in grid.corners]
+    rows = []
+    for name, changes, fixed in candidates:
+        variant = dataclasses.replace(description, fixed=dict(description.fixed, **fixed))
+        result = transient.evaluate(variant, sizes=variant.batch(**changes), model=model)
+        regulation = result["load_reg_mv"][0]
+        worst = lambda figure: float(np.nanmin(figure)) if np.any(np.isfinite(figure)) else float("nan")
+        rows.append({
+            "name": name, "changes": changes, "fixed": fixed,
+            "load_reg_mv": float(np.max(regulation)), "load_reg_corner": names[int(np.argmax(regulation))],
+            "pm_gate_deg": worst(result["pm_deg_gate"][0][:, loaded]),
+            "pm_sense_deg": worst(result["pm_deg"][0][:, loaded]),
+            "pm_no_load_deg": worst(result["pm_deg"][0][:, idle]),
+            "pm_gate_no_load_deg": worst(result["pm_deg_gate"][0][:, idle]),
+            "iq_ua": float(result["iq_ua"][0, c, top]),
+            "psrr_100k_db": worst(result["psrr_100k_db"][0][:, loaded]),
+            "undershoot_mv": float(np.max(result["undershoot_mv"][0])),
+            "balanced": bool(np.all(result["valid"][0])),
+        })
     return rows
 
 

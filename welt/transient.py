@@ -140,6 +140,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
     vout0 = widen(collect("vout"))
     gate0 = widen(collect("gate"))
     rdiv = widen(collect("rdiv"))
+    # the minimum load is a saturated copy of the bias unit, taken as constant over the ramp
+    bleed = widen(collect("bleed"))
     beta = widen(collect("beta"))
     slope_pair = widen(collect("gm") / collect("left"))
     thermal = widen(np.stack([np.full(designs, loop.BOLTZMANN_OVER_Q * (corner.temp + 273.15))
@@ -209,7 +211,7 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         if column is not None:
             jacobian[:, 1, column] += slope_out * swing if path.onto_tail else -slope_out
 
-        forces[:, 0] = current * (1 - sense_share) - load - vo / rdiv
+        forces[:, 0] = current * (1 - sense_share) - load - bleed - vo / rdiv
         forces[:, 1] = (tail + added_tail) * swing + (clamp - clamp_start) - pulled
         jacobian[:, 0, 0] = -gds * (1 - sense_share) - 1 / rdiv
         jacobian[:, 0, 1] = -gm * (1 - sense_share)
@@ -240,7 +242,7 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
 # Load-step paths in the ramp
 # ----------------------------------------------------------------------------
 
-START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "clamp_current", "buffergate",
+START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "clamp_current", "buffergate", "bleed",
               "dip_source", "dip_drain", "dip_out", "dip_load", "dip_limit", "dip_bleed")
 
 

@@ -20,9 +20,9 @@ STEP_STOP = 10.0e-6
 STEP_BAND = 0.01
 SWING_BAND = 0.01
 
-# ring bench: up at 1 us, down at 6 us, stop at 11 us
-RING_EDGES = (1.0e-6, 6.0e-6)
-RING_STOP = 11.0e-6
+# ring bench: up at 1 us, down at 11 us, stop at 21 us
+RING_EDGES = (1.0e-6, 11.0e-6)
+RING_STOP = 21.0e-6
 RING_SHARE = 0.02
 RING_FLOOR = 20e-6
 

@@ -34,6 +34,10 @@ xdut vin vout sense vref 0 ldo
 * within 0.1 V of 1.2 V, so that a run on any other solution fails.
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail (ss_cold_min), ngspice falls
+* back to a transient operating point. Its default of 10 us leaves the buffer
+* gate still charging there, so it runs for 200 us.
+optran 1 1 1 100n 200u 0
 op
 ac dec 40 1 1g
 let voltage_gain = -v(vout)/v(sense)

@@ -12,8 +12,11 @@ vin   vin  0 {vdd}
 vref  vref 0 {vref}
 cload vout 0 {cload}
 
-* 10 % up at 1 us and back at 6 us, each in 10 ns
-iload vout 0 pwl(0 {iload} 1u {iload} 1.01u {1.1*iload} 6u {1.1*iload} 6.01u {iload})
+* 10 % up at 1 us and back at 11 us, each in 10 ns. At no load the step is
+* 5 uA. Each edge has 10 us to decay, so that a loop of 20 degrees at no load,
+* which still decays within about 8 us, is judged and fails.
+.param istep = {iload > 0 ? 0.1 * iload : 5u}
+iload vout 0 pwl(0 {iload} 1u {iload} 1.01u {iload+istep} 11u {iload+istep} 11.01u {iload})
 
 xdut vin vout vout vref 0 ldo
 
@@ -34,9 +37,13 @@ xdut vin vout vout vref 0 ldo
 * figure is computed from that file by the bench's post script.
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail (ss_cold_min), ngspice falls
+* back to a transient operating point. Its default of 10 us leaves the buffer
+* gate still charging there, so it runs for 200 us.
+optran 1 1 1 100n 200u 0
 set wr_singlescale
 set wr_vecnames
-tran 1n 11u 0 2n
+tran 1n 21u 0 2n
 wrdata ring.txt v(vout)
 .endc
 

@@ -47,7 +47,8 @@ set terminals = ( v(vin) v(vout) v(vref) v(xdut.gate) v(xdut.vsns)
 + v(xdut.xcore.xbuffer.buf) v(xdut.xcore.xbuffer.buf2) v(xdut.xcore.xbuffer.xb)
 + v(xdut.xcore.xclamp.k1) v(xdut.xcore.xclamp.k2) v(xdut.xcore.xclamp.k3)
 + v(xdut.xcore.xdip.dipd) v(xdut.xcore.xdip.dipl) v(xdut.xcore.xdip.dipm)
-+ v(xdut.xcore.xdip.dipp) v(xdut.xcore.xdip.dips) )
++ v(xdut.xcore.xdip.dipp) v(xdut.xcore.xdip.dips)
++ v(xdut.xcore.xidle.pf) v(xdut.xcore.xidle.bufr) )
 
 * DC load sweep
 dc iload 0 10m 0.1m

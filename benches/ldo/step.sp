@@ -32,6 +32,10 @@ xdut vin vout vout vref 0 ldo
 * computed from that file by the bench's post script.
 .control
 set num_threads=1
+* Where Newton, gmin and source stepping all fail (ss_cold_min), ngspice falls
+* back to a transient operating point. Its default of 10 us leaves the buffer
+* gate still charging there, so it runs for 200 us.
+optran 1 1 1 100n 200u 0
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 10u 0 1n

@@ -23,8 +23,8 @@ C {devices/iopin.sym} -600 -230 0 1 {name=p10 lab=VSS}
 C {devices/iopin.sym} -600 -200 0 1 {name=p11 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -400 0 1 {name=MA3
 l=0.5u
-w=19.8u
-ng=9
+w=61.6u
+ng=28
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -35,8 +35,8 @@ C {devices/lab_pin.sym} -220 -370 0 0 {name=l3 lab=DIODE}
 C {devices/lab_pin.sym} -220 -400 0 0 {name=l4 lab=VIN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MA4
 l=0.5u
-w=19.8u
-ng=9
+w=61.6u
+ng=28
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 20 -170 0 1 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l16 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 0 0 1 {name=MT0
 l=1u
-w=20u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -85,7 +85,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MT
 l=1u
 w=20u
 ng=1
-m=10
+m=24
 model=sg13_hv_nmos
 spiceprefix=X
 }

@@ -75,10 +75,10 @@ C {devices/lab_pin.sym} 20 -130 0 1 {name=l17 lab=NB}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 lab=NB}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/rhigh.sym} -300 -100 0 0 {name=RB
+C {sg13g2_pr/rppd.sym} -300 -100 0 0 {name=RB
 w=0.5u
-l=18u
-model=rhigh
+l=121u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0

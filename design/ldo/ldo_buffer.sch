@@ -9,7 +9,7 @@ K {}
 V {}
 S {}
 E {}
-T {MC2 draws the same bias from DIODE as MC from GATE, so the pair stays balanced. Ib1 into MCB on RX sets the buffer sources near 0.24 V.} -400 -620 0 0 0.3 0.3 {}
+T {MC2 draws the same bias from DIODE as MC from GATE, so the pair stays balanced. Ib1 into MCB on RX sets the buffer sources near 0.24 V. CX from GATE to BUF adds phase to the inner loop.} -400 -620 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -500 0 1 {name=p1 lab=VOUT}
 C {devices/iopin.sym} -600 -470 0 1 {name=p2 lab=GATE}
 C {devices/iopin.sym} -600 -440 0 1 {name=p3 lab=DIODE}
@@ -26,6 +26,15 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l1 lab=VOUT}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l2 lab=BUF}
+C {sg13g2_pr/cap_cmim.sym} 200 -500 0 0 {name=CX
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 200 -530 0 0 {name=l34 lab=GATE}
+C {devices/lab_pin.sym} 200 -470 0 0 {name=l35 lab=BUF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -300 0 0 {name=MC
 l=1u
 w=100u
@@ -42,7 +51,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=MQ
 l=1u
 w=20u
 ng=1
-m=4
+m=16
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -78,7 +87,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=MQ2
 l=1u
 w=20u
 ng=1
-m=4
+m=16
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -110,10 +119,10 @@ C {devices/lab_pin.sym} -320 -300 0 0 {name=l28 lab=IB}
 C {devices/lab_pin.sym} -280 -270 0 1 {name=l29 lab=XB}
 C {devices/lab_pin.sym} -280 -300 0 1 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} -280 -330 0 1 {name=l31 lab=IB}
-C {sg13g2_pr/rhigh.sym} -280 -100 0 0 {name=RX
+C {sg13g2_pr/rppd.sym} -280 -100 0 0 {name=RX
 w=0.5u
-l=65.455u
-model=rhigh
+l=436.69u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0

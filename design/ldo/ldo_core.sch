@@ -58,3 +58,11 @@ C {ldo_divider.sym} 800 -50 0 0 {name=xdivider}
 C {devices/lab_pin.sym} 740 -70 0 0 {name=l30 lab=SENSE}
 C {devices/lab_pin.sym} 860 -50 0 1 {name=l31 lab=FB}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l32 lab=VSS}
+C {ldo_idle.sym} 1200 -300 0 0 {name=xidle}
+C {devices/lab_pin.sym} 1140 -340 0 0 {name=l40 lab=VIN}
+C {devices/lab_pin.sym} 1260 -340 0 1 {name=l41 lab=VOUT}
+C {devices/lab_pin.sym} 1260 -320 0 1 {name=l42 lab=GATE}
+C {devices/lab_pin.sym} 1140 -320 0 0 {name=l43 lab=DIODE}
+C {devices/lab_pin.sym} 1140 -300 0 0 {name=l44 lab=IB}
+C {devices/lab_pin.sym} 1140 -280 0 0 {name=l45 lab=NB}
+C {devices/lab_pin.sym} 1140 -260 0 0 {name=l46 lab=VSS}

@@ -52,10 +52,16 @@ bias_r_length         = 12.3441e-6
 bias_ratio            = 8
 tail_bias_ratio       = 1.0
 buffer_bias_ratio     = 2.0
+source_w              = 90e-6
+source_l              = 5e-6
+load_source_ratio     = 0
+source_replica_ratio  = 0.25
+bleed_ratio           = 0
 divider_top_length    = 58.7e-6
 divider_bottom_length = 261.3e-6
 vref                  = 0.98
 cc_side               = 45e-6
+cx_side               = 0
 cff_side              = 15e-6
 dip_cap_side          = 30e-6
 dip_bias_cap_side     = 25e-6
