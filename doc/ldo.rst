@@ -479,16 +479,15 @@ is the whole spread of VOUT over the sweep divided by 2.1 V.
 -----------
 
 The whole ``signoff run signoff/ldo.toml`` of 25 December 2026 on the working
-tree of the second revision (the no-load balance of section 3.8 and the inner
-loop of section 3.3), run on the machine's eight cores beside other work,
-judged the schematic of ``ldo`` and ``ldo_open`` together with the layout of
-``ldo_pass``. The worst figure of every row it measured is given in the table
+tree that became commit 359c44e, the second revision (the no-load balance of
+section 3.8 and the inner loop of section 3.3), run on the machine's eight
+cores beside other work, gave SIGNOFF OPEN. It judged the schematic of
+``ldo`` and ``ldo_open`` together with the layout of ``ldo_pass``. The worst
+figure of every row it measured is given in the table
 below, beside that of the first revision (the run of 25 December at 6dd0661
 with the step at four load capacitances). Each row was judged at every
 corner of the specification, and the ``where`` column names the corner and
-grid point of the worst figure. The soa figures are from runs of the soa
-testbench with the same decks outside signoff, because that sign-off run
-still held the terminal list of the first revision.
+grid point of the worst figure.
 
 =========================  ==========  ==========  ===========  ==================================  ==========
 Row                        Limit       Before      Worst        Where                               Status
@@ -540,7 +539,7 @@ at no load with 100 pF, and the row stays open. MA2 still sees 3.59 V from
 gate to drain while VREF is low in the late start (design_review.rst,
 finding 37).
 
-The spec check of this run took 518 s, shared with other runs on the
+The spec check of this run took 536 s, shared with other runs on the
 machine's eight cores. The runs of .ci/run on a clean clone (``taskset -c 0,1``, empty HOME)
 are listed in the table below.
 

@@ -118,11 +118,16 @@ def test_quiescent_current_is_the_sum_of_the_branches(description, model, netlis
     assert figures["iq_ua"] == pytest.approx(predicted, rel=0.15)
 
 
+@pytest.fixture(scope="module")
+def grid_figures(description, model):
+    return loop.evaluate(description, model=model)
+
+
 @pytest.mark.parametrize("name", ["tt_nom", "ff_cold_max"])
-def test_margin_at_no_load_follows_the_loop_bench(description, model, netlist, tmp_path, name):
+def test_margin_at_no_load_follows_the_loop_bench(description, grid_figures, netlist, tmp_path, name):
     """Welt's phase margin at 0 A with 100 pF against the loop bench, within 20 %, which 20 degrees against 45 fails."""
     corner = corner_of(description, name)
-    result = loop.evaluate(description, model=model)
+    result = grid_figures
     c = [item.name for item in description.grid.corners].index(name)
     idle = list(description.grid.loads).index(0.0)
     heavy = list(description.grid.cloads).index(100e-12)

@@ -195,8 +195,11 @@ def no_load_candidates(description):
             ("the same with the inner loop", {}, {})]
 
 
-def no_load_remedies(description, model, candidates=None, corner="ff_hot_max", least=50e-6):
-    """Load regulation, margins at no load and over the grid, quiescent current, PSRR and undershoot of each remedy."""
+def no_load_remedies(description, model, candidates=None, corner="ff_hot_max", least=50e-6, step=True):
+    """Load regulation, margins at no load and over the grid, quiescent current, PSRR and undershoot of each remedy.
+
+    Without step the load ramp is not run and the undershoot is NaN.
+    """
     candidates = candidates or no_load_candidates(description)
     grid = description.grid
     c = _corner(description, corner)
@@ -207,7 +210,7 @@ def no_load_remedies(description, model, candidates=None, corner="ff_hot_max", l
     rows = []
     for name, changes, fixed in candidates:
         variant = dataclasses.replace(description, fixed=dict(description.fixed, **fixed))
-        result = transient.evaluate(variant, sizes=variant.batch(**changes), model=model)
+        result = transient.evaluate(variant, sizes=variant.batch(**changes), model=model, step=step)
         regulation = result["load_reg_mv"][0]
         worst = lambda figure: float(np.nanmin(figure)) if np.any(np.isfinite(figure)) else float("nan")
         rows.append({
@@ -219,7 +222,7 @@ def no_load_remedies(description, model, candidates=None, corner="ff_hot_max", l
             "pm_gate_no_load_deg": worst(result["pm_deg_gate"][0][:, idle]),
             "iq_ua": float(result["iq_ua"][0, c, top]),
             "psrr_100k_db": worst(result["psrr_100k_db"][0][:, loaded]),
-            "undershoot_mv": float(np.max(result["undershoot_mv"][0])),
+            "undershoot_mv": float(np.nanmax(result["undershoot_mv"][0])) if step else float("nan"),
             "balanced": bool(np.all(result["valid"][0])),
         })
     return rows
