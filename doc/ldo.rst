@@ -554,15 +554,24 @@ a13cad3     17 min 56 s  540 s        transient testbenches
                                       pending row of its own, since removed
 6dd0661     37 min 16 s  967 s        step rows at four load capacitances,
                                       ``release_peak``, checks of bad input
+359c44e     58 min 55 s  1821 s       second revision: no-load balance, inner
+                                      loop, rows at no load, ring windows of
+                                      10 us
 ==========  ===========  ===========  ======================================
 
 The run at 6dd0661 adds ten step runs, about 60 s of CPU time, and 64 tests,
 which take about 22 s on two cores. The machine itself ran slower
 during it: the device tables, whose code did not change, took 291.7 s
 against the 163.8 s of welt_tables.rst on the same two cores. The CI budget
-is 60 minutes. The runs on the extracted netlist of the whole regulator are
-still to come. If the spec check took twice as long there, .ci/run would take
-about 53 minutes at the speed of this run.
+is 60 minutes. The run at 359c44e took 58 min 55 s, one minute under it:
+the tests took 22 min 22 s (793 passed, 10 listed misses), the device tables
+265.6 s and the spec check 1821 s. Against the run at 6dd0661 the ring runs
+are twice as long, 40 runs at no load are new, the operating points that
+Newton misses at ss_cold_min run a transient of 200 us, and the model solves
+its copies in five rounds instead of three; the share of each in the increase was not
+measured. The runs on the extracted netlist of the whole regulator are still
+to come, and the CI budget must be won back before them (Welt and the DCF
+regulator: design plan, section 13.3).
 
 5.3 Loop gain
 -------------
