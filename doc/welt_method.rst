@@ -620,8 +620,8 @@ changes of the rows above it unless it says otherwise.
      - PSRR 30.7 dB at ss_hot_min, 50 uA, 100 pF; margin at 0 A 52 to
        56 deg; load regulation 2.86 mV
      - taken
-   * - buffer share 16/8, mirror load 28 fingers, CX of 20 um to 30 um from
-       GATE to BUF (the reviewed proposal)
+   * - buffer share 16/8, mirror load 28 fingers, CX from GATE to BUF of
+       30 um (the reviewed proposal), 20 um and 25 um
      - gate margin 44.0 deg worst at the sampled points with CX of 30 um,
        6 deg at ss_cold_min, 1 mA, 100 pF without CX (a run before the
        operating-point change of finding 34); load regulation 2.47 mV;

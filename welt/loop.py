@@ -283,12 +283,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     w_replica_diode = np.where(on, s["source_w"] * s["source_replica_ratio"]
                                / np.where(on, s["load_source_ratio"], 1.0), 0.0)
     w_replica_sink = np.where(on, s["source_replica_ratio"], 0.0) * w_sink_fixed
-    mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
-    replica = np.maximum(mqr["i"], 0.0)
-    mfd = _diode(pmos, w_replica_diode, s["source_l"], np.where(on, replica, 1e-9))
-    mf4 = _mos(pmos, w_source, s["source_l"], gate - vin, 0.0, vgs=mfd["vgs"])
-    outer = np.maximum(mf4["i"], 0.0)
-    inner = outer
+    inner = None
     for step in range(COPY_ROUNDS):
         if step:
             mt = _mos(nmos, w_tail, s["unit_l"], np.maximum(node, 0.03), 0.0, vgs=sensegate)
@@ -297,11 +292,12 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
             mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
             tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"] + dip["tail"], tail)
             buffer = np.where(mq["valid"] & mq0["valid"], mq["i"] + mq0["i"], buffer)
-            mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
-            replica = np.maximum(mqr["i"], 0.0)
-            mfd = _diode(pmos, w_replica_diode, s["source_l"], np.where(on, replica, 1e-9))
-            mf4 = _mos(pmos, w_source, s["source_l"], gate - vin, 0.0, vgs=mfd["vgs"])
-            outer = np.maximum(mf4["i"], 0.0)
+        mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
+        replica = np.maximum(mqr["i"], 0.0)
+        mfd = _diode(pmos, w_replica_diode, s["source_l"], np.where(on, replica, 1e-9))
+        mf4 = _mos(pmos, w_source, s["source_l"], gate - vin, 0.0, vgs=mfd["vgs"])
+        outer = np.maximum(mf4["i"], 0.0)
+        inner = outer if inner is None else inner
 
         # Mirror load balance. MF3 and MF4 feed the fixed share into DIODE and GATE, so the
         # mirror carries only what they leave; MF3 sits at the diode's drain voltage.
