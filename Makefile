@@ -33,7 +33,7 @@ KIT_FILES := $(SPICEINIT) \
              $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi \
              $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 
-.PHONY: all test install kit tables views signoff pending yardstick clean
+.PHONY: all test pytest-first pytest-second install kit tables views signoff pending yardstick clean
 
 # A recipe that fails must not leave a target behind that a later make takes as built.
 .DELETE_ON_ERROR:
@@ -119,8 +119,10 @@ CLOADS    := 0p 100p
 yardstick: build/netlist/ldo.spice $(VENV)/installed | kit
 	rm -rf $(YARDSTICK).partial
 	mkdir -p $(YARDSTICK).partial
-	printf '%-12s %-6s %14s %10s %13s\n' case cload undershoot_mv settle_ns overshoot_mv \
+	printf '# Written by make yardstick: benches/ldo/yardstick.sp at tt_nom on build/netlist/ldo.spice\n' \
 	    > $(YARDSTICK).partial/table.txt
+	printf '%-12s %-6s %14s %10s %13s\n' case cload undershoot_mv settle_ns overshoot_mv \
+	    >> $(YARDSTICK).partial/table.txt
 	set -e; export PDK=ihp-sg13g2; \
 	for law in $(LAWS); do \
 	    set -- $$(echo $$law | tr : ' '); \
@@ -149,10 +151,15 @@ yardstick: build/netlist/ldo.spice $(VENV)/installed | kit
 # Tests
 # ----------------------------------------------------------------------------
 
+# The suite runs as two halves side by side, one a core, each of about half
+# of the time; the first half is the studies with two shorter files.
+FIRST_HALF  := tests/test_study.py tests/test_bode.py tests/test_soa.py
+SECOND_HALF := $(filter-out $(FIRST_HALF),$(sort $(wildcard tests/test_*.py)))
+
 # Views are removed first so that sign-off judges what the sources make now.
 # The schematic comparison reads the sign-off run, so it follows it.
 test: install tables
-	$(BIN)/python -m pytest
+	$(MAKE) --no-print-directory -j2 -Otarget pytest-first pytest-second
 	$(BIN)/welt tables --check
 	$(BIN)/welt predict
 	$(BIN)/welt apply --check
@@ -161,6 +168,12 @@ test: install tables
 	signoff run $(CONFIG) -v
 	$(BIN)/welt compare --schematic
 	@$(MAKE) --no-print-directory pending
+
+pytest-first: install tables
+	$(BIN)/python -m pytest -p no:cacheprovider $(FIRST_HALF)
+
+pytest-second: install tables
+	$(BIN)/python -m pytest -p no:cacheprovider $(SECOND_HALF)
 
 clean:
 	rm -rf build

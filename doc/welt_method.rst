@@ -229,6 +229,25 @@ comparison on the proposed netlist at tt_nom with 100 pF, the testbench's
 path reached 90 uA about 4 ns after Welt's. The estimate also does not model
 MA2 leaving saturation when the gate falls low at the ss corners.
 
+The same integration runs the release, from the operating point at 10 mA
+back to 0.1 mA, and reports the highest VOUT (``transient.release``). With
+the gate held still it rises by the excess charge over the output
+capacitance, which tests/test_bound.py holds to the hand figure within 2 %
+(0.9498 mV against 0.9405 mV for a fall from 0.2 mA onto 100 nF).
+
+The undershoot bound (``transient.bound``) adds to the ramp an ideal pull of
+a given peak current out of the gate of Mo, switched on after a given delay
+from the start of the ramp (or from a given fall of VOUT), and held. The
+charge that the output node and the gate of Mo must exchange is the same as
+in the estimate, and no path of that peak and delay can take more charge off
+the gate before the lowest point of VOUT, so the result bounds from below
+the undershoot of every such path on this design. ``welt study`` prints the
+worst bound over the corners and load capacitances for peaks of 10 uA to
+1 mA and delays of 0 ns to 5 ns, and the least peak that meets the
+undershoot row at each delay. With a fall of 2 mV as the switch-on point it
+is the yardstick deck's fixed law, and tests/test_bound.py holds Welt to
+the table of ``make yardstick`` for the 35 uA law at tt_nom within 15 %.
+
 The estimate sits above the small-signal model in the package.
 ``transient.evaluate`` adds its figures to those of ``loop.evaluate``, whose
 module does not import the ramp, and leaves them undecided (NaN) when the
@@ -269,6 +288,31 @@ every corner. In the ramp, DIPS, DIPD and DIPM are states beside VOUT and the
 gate, each with its table curve (MDC against its gate voltage, MDD and MDW
 as diodes, MDO at the drain voltage of its cascode), and the added tail
 enters the pair's hyperbolic tangent.
+
+Two candidates of a second load-step path have no devices of their own in
+the model. ``gate_cap_side`` is a MIM capacitor from VOUT to the gate of
+Mo, which enters the network and the ramp as every other capacitor. The law
+path stands for an output device driven by the fall of VOUT through a stage
+of voltage gain ``law_gain`` and lag ``law_lag``. Its output rests on the
+tail at a load-following current (``loop.law_rest``: a reference of
+``law_ref_units`` sense units, held under ``law_clip_ratio`` Ib1, less an
+offset and a fade, copied ``law_copy`` times, plus a fixed
+``law_tail_ratio`` Ib1), or on the gate at ``law_gate_ratio`` Ib1 that a
+matched source returns. In the ramp its current is the rest times
+exp(law_gain · fall / nUT) with n = 1.3, up to ``law_limit``. In the network
+it is a transconductance of rest · law_gain / nUT from VOUT to the tail or
+the gate through a node of time constant ``law_lag``. The rest adds to the
+tail in the operating point, and its reference, fade and a share
+``law_supply_share`` of the rest add to the current from VIN.
+
+The net gate current of a path is held at every load of the grid as well as
+at no load (design review finding 27). ``gate_shift_mv`` is the largest
+move of VOUT that it causes, the net current times the closed-loop
+transimpedance from the gate to VOUT at DC, solved from the sense-break
+network. The ``gate_shift`` check holds it to ``gate_shift_limit`` (1 mV, a
+fifth of the load regulation row) at every corner. tests/test_paths.py holds
+the transimpedance to 1/(gm·beta) of the pair at tt_nom with no load
+(1.797e5 ohm against 1.773e5 ohm).
 
 4. Starting design
 ==================

@@ -136,8 +136,8 @@ def test_margin_at_no_load_follows_the_loop_bench(description, grid_figures, net
     assert figures["pm_deg"] == pytest.approx(predicted, rel=0.2)
 
 
-# Seen in this test's run: Welt 143.8 mV against the step bench's 150.4 mV at
-# ff_cold_max with 100 pF. The other corners lie 21 % to 36 % low (doc/ldo.rst).
+# Seen in this test's run: Welt 158.8 mV against the step bench's 140.3 mV at
+# ff_cold_max with 100 pF. The other points lie 22 % low to 6 % high (doc/ldo.rst).
 UNDERSHOOT_RTOL = 0.25
 UNDERSHOOT_CORNER = "ff_cold_max"
 
@@ -151,8 +151,7 @@ def test_undershoot_estimate_follows_the_step_bench(description, model, netlist,
 
     result = transient.undershoot(description, description.batch(), model, loop.fixed_inputs(description))
     position = [c.name for c in description.grid.corners].index(UNDERSHOOT_CORNER)
-    assert description.grid.step_cloads[1] == 100e-12
-    predicted = result["undershoot_mv"][0, position, 1]
+    predicted = result["undershoot_mv"][0, position, list(description.grid.step_cloads).index(100e-12)]
     assert predicted == pytest.approx(bench, rel=UNDERSHOOT_RTOL)
 
 

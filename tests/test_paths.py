@@ -105,6 +105,48 @@ def test_gate_current_check_catches_a_path_left_on(description, model, rows, cha
     assert bool(not found <= 1.0) is misses
 
 
+# Closed-loop VOUT per ampere into the gate at DC: the pair must carry the
+# injected current, so with its full gm on a mirror load the feedback node
+# moves by I / gm and VOUT by I / (gm beta).
+# Seen in this test's run at tt_nom, no load: 1.797e5 ohm in Welt, 1.773e5 ohm by hand.
+GATE_OHM_RTOL = 0.25
+
+
+def test_gate_transimpedance_follows_the_pair(description, model):
+    single = at_corner(description, "tt_nom")
+    result = loop.evaluate(single, sizes=single.batch(), model=model)
+    op = result["ops"][0][0]
+    hand = 1 / (op["devices"]["ma1"]["gm"][0, 0] * op["beta"][0, 0])
+    assert result["gate_ohm"][0, 0, 0] == pytest.approx(hand, rel=GATE_OHM_RTOL)
+
+
+@pytest.mark.parametrize("shifts, misses", [((1.001, 0.0), True), ((0.0, 1.001), True), ((0.999, 0.2), False),
+                                            ((0.2, 0.999), False)],
+                         ids=["first_past", "second_past", "first_inside", "second_inside"])
+def test_gate_shift_check_holds_a_fifth_of_the_row(description, model, rows, shifts, misses):
+    """A shift of VOUT 1 uV past 1 mV at either corner misses; 1 uV inside passes."""
+    grid = replace(description.grid, corners=[corner_of(description, "tt_nom"), corner_of(description, "ff_hot_max")])
+    pair = replace(description, grid=grid)
+    result = {"gate_current_na": np.zeros((1, 2))}
+    figures = predict_figures(pair, rows, result)
+    figures["gate_shift_mv"] = np.array([shifts])
+    outcome = next(outcome for outcome in predict.judge(figures, pair, rows) if outcome.check.name == "gate_shift")
+    assert outcome.check.limit == pytest.approx(1.0)
+    assert bool(outcome.miss.any()) is misses
+
+
+@pytest.mark.parametrize("kind", ["dip_tail", "dip_gate"])
+def test_gate_path_left_on_fails_the_shift_check(description, model, kind):
+    """Without its bleeder the gate path pulls at every load and misses; with it, both paths move VOUT by under 1 uV."""
+    single = at_corner(description, "tt_nom")
+    kept = loop.evaluate(single, sizes=single.batch(), model=model, load_step=kind)
+    assert kept["gate_shift_mv"][0, 0] < 1e-3
+    if kind == "dip_gate":
+        # a path that unbalances the amplifier leaves no operating point, which counts as a miss
+        left = loop.evaluate(single, sizes=single.batch(**NO_BLEED), model=model, load_step=kind)
+        assert not left["gate_shift_mv"][0, 0] <= 1.0
+
+
 def predict_figures(description, rows, result):
     """Every checked figure a unit inside its limit, but the loop model's gate current."""
     grid = description.grid

@@ -28,8 +28,9 @@ SOURCE = {
 }
 HEADROOM_FLOOR_V = 0.0   # welt/predict.py: no stack may leave saturation
 GATE_LIMIT_KEY = "gate_limit"   # design/ldo/welt.toml [fixed]
-# The load-step path's own checks, in the figures' units (nA and uA), from [fixed] in amperes
-OWN = {"gate_current": ("gate_current_limit", 1e9), "path_rest": ("path_rest_limit", 1e6)}
+# The load-step path's own checks, in the figures' units (nA, mV and uA), from [fixed] in amperes and volts
+OWN = {"gate_current": ("gate_current_limit", 1e9), "gate_shift": ("gate_shift_limit", 1e3),
+       "path_rest": ("path_rest_limit", 1e6)}
 
 # Pass device fingers at the bottom of their range, too few to carry the top
 # load at the lowest VIN (see test_small_pass_device_leaves_the_table)

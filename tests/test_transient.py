@@ -184,8 +184,7 @@ def deck(point, cload, grid):
 @pytest.fixture(scope="module")
 def crosscheck(description, model, fixed, tmp_path_factory):
     """Welt's undershoot and ngspice's figures at every step load capacitance."""
-    single = at_corner(description)
-    assert single.grid.step_cloads == (0.0, 100e-12)
+    single = at_corner(description, step_cloads=(0.0, 100e-12))
     welt = transient.undershoot(single, single.batch(), model, fixed)
     point = reduced(single, model, fixed)
     spice = []

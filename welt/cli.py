@@ -4,6 +4,7 @@
 
 import argparse
 import importlib.util
+import math
 import os
 import sys
 import time
@@ -139,6 +140,13 @@ def studies(args):
         boost = study.boost_idle(earlier, model)
         paths = study.load_step_paths(earlier, model)
         remedies = study.no_load_remedies(description, model)
+        ceiling = study.undershoot_bound(description, model)
+        candidates = study.second_paths(description, model)
+        laws = study.yardstick_laws(description, model)
+        try:
+            measured = study.read_yardstick(args.yardstick)
+        except ValueError as error:
+            measured, missing = {}, str(error)
     except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
 
@@ -166,7 +174,7 @@ def studies(args):
         print(f"{ratio:10.4f} {boost['idle_a'][j] * 1e9:8.2f} {boost['pm_deg'][j]:7.1f} {boost['pm_deg_gate'][j]:12.1f}"
               f" {boost['psrr_100k_db'][j]:12.1f} {boost['undershoot_mv'][j]:14.1f}")
 
-    falls = "/".join(f"{value * 1e12:g}" for value in description.grid.step_cloads)
+    falls = "/".join(f"{value * 1e12:g}" for value in earlier.grid.step_cloads)
     print(f"\nLoad-step paths: worst undershoot at {falls} pF, PSRR at 100 kHz and 50 uA, least gate margin"
           f" from 50 uA, quiescent current and path rest at ff_hot_max and 3.6 V, net gate current at no load")
     print(f"{'path':<26s} {'undershoot_mV':>14s} {'psrr100k_db':>12s} {'pm_gate_deg':>12s} {'iq_uA':>7s}"
@@ -187,6 +195,44 @@ def studies(args):
               f" {row['pm_no_load_deg']:6.1f} {row['pm_gate_no_load_deg']:8.1f} {row['iq_ua']:6.2f}"
               f" {row['psrr_100k_db']:8.1f} {row['undershoot_mv']:9.1f}")
     print("* some corner finds no balance of the mirror load")
+
+    falls = "/".join(f"{value * 1e12:g}" for value in description.grid.step_cloads)
+    print(f"\nUndershoot bound: worst undershoot over the corners and {falls} pF with an ideal pull of the peak"
+          f" current on the gate of Mo from the given delay after the start of the ramp")
+    print(f"{'peak_uA':>8s} " + " ".join(f"{'delay ' + format(value * 1e9, 'g') + ' ns':>26s}"
+                                         for value in ceiling["delays"]))
+    for p, peak in enumerate(ceiling["peaks"]):
+        cells = []
+        for d in range(ceiling["delays"].size):
+            corner, cload = ceiling["where"][p][d]
+            cells.append(f"{ceiling['worst'][p, d]:7.1f} {corner:>12s} {cload * 1e12:3g}p")
+        print(f"{peak * 1e6:8g} " + " ".join(f"{cell:>26s}" for cell in cells))
+    least = ", ".join(f"{value * 1e6:g} uA" if math.isfinite(value) else "none" for value in ceiling["least_peak"])
+    print(f"least peak meeting {study.UNDERSHOOT:g} mV at each delay: {least}")
+
+    print(f"\nSecond load-step paths: worst undershoot and release peak at {falls} pF, least PSRR at 100 kHz and"
+          f" 50 uA, least margins from 50 uA at SENSE and at the gate at rest and with the path at"
+          f" {study.CONDUCTING:g} times its rest, slowest ring decay, quiescent current at ff_hot_max and 3.6 V,"
+          f" gain on a {study.DIP * 1e3:g} mV dip over the gain at rest, largest shift of VOUT by the path's"
+          f" gate current")
+    print(f"{'path':<26s} {'undershoot_mV':>22s} {'release_V':>22s} {'psrr_dB':>7s} {'pm':>5s} {'pm_gate':>7s}"
+          f" {'pm_on':>6s} {'ring_us':>7s} {'iq_uA':>6s} {'ratio':>6s} {'shift_mV':>8s}")
+    for row in candidates:
+        fall = "/".join(f"{value:.0f}" for value in row["undershoot_mv"])
+        peak = "/".join(f"{value:.3f}" for value in row["release_peak_v"])
+        print(f"{row['name']:<26s} {fall:>22s} {peak:>22s} {row['psrr_100k_db']:7.1f} {row['pm_deg']:5.1f}"
+              f" {row['pm_gate_deg']:7.1f} {row['pm_gate_conducting_deg']:6.1f} {row['ring_us']:7.2f}"
+              f" {row['iq_ua']:6.2f} {row['gain_ratio']:6.2f} {row['gate_shift_mv']:8.4f}")
+
+    print(f"\nYardstick laws at tt_nom: Welt's ramp beside the yardstick deck, undershoot in mV at 0/100 pF"
+          f" (fixed laws from a dip of {study.YARDSTICK_THRESHOLD * 1e3:g} mV)")
+    print(f"{'law':<12s} {'welt':>14s} {'yardstick':>14s}")
+    for name, values in laws.items():
+        bench = [measured.get((name, cload)) for cload in study.YARDSTICK_CLOADS]
+        shown = "/".join("-" if value is None else f"{value:.1f}" for value in bench)
+        print(f"{name:<12s} {'/'.join(f'{value:.1f}' for value in values):>14s} {shown:>14s}")
+    if not measured:
+        print(f"yardstick deck not read: {missing}")
 
     corner, load, cload = point["where"]
     print(f"\nOne-point sizing: the least Cc meeting {study.MARGIN:g} degrees at tt_nom, 10 mA, 100 pF is "
@@ -285,6 +331,8 @@ def main(argv=None):
     model.set_defaults(run=predict)
 
     research = commands.add_parser("study", help="compensation and one-point studies of the loop model")
+    research.add_argument("--yardstick", type=Path, default=Path("build/yardstick/table.txt"),
+                          help="table of make yardstick to print beside Welt's laws")
     _description_arguments(research)
     research.set_defaults(run=studies)
 

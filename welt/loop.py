@@ -19,11 +19,13 @@ BIAS_ROUNDS = 40
 BUFFER_ROUNDS = 6
 COPY_ROUNDS = 5
 MIRROR_VSG = 0.8
+# Subthreshold slope factor of the law path's output device
+LAW_SLOPE = 1.3
 
 # Small-signal nodes; bias gates and ground are AC ground (None).
 NODES = ("vin", "out", "probe", "fb", "tail", "diode", "gate", "buffer", "buffer2",
          "sense", "mirror", "sensegate", "boostin", "boostmid", "buffergate", "replica",
-         "dips", "dipd", "dipm")
+         "dips", "dipd", "dipm", "law")
 INDEX = {name: k for k, name in enumerate(NODES)}
 SOURCE_VIN = len(NODES)
 SOURCE_PROBE = len(NODES) + 1
@@ -146,6 +148,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op["c_bottom"] = full(_resistor_cap(values, s["divider_bottom_length"]))
     op["cc"] = full(_mim(values, s["cc_side"]))
     op["cx"] = full(_mim(values, s["cx_side"]))
+    op["cg"] = full(_mim(values, s["gate_cap_side"]))
     op["cff"] = full(_mim(values, s["cff_side"]))
     op["cb"] = full(_mim(values, s["cb_side"]))
     op["cd"] = full(_mim(values, s["dip_cap_side"] * paths.uses_dip(kind)))
@@ -284,13 +287,16 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
                                / np.where(on, s["load_source_ratio"], 1.0), 0.0)
     w_replica_sink = np.where(on, s["source_replica_ratio"], 0.0) * w_sink_fixed
     inner = None
+    unit = law_tail = np.zeros(shape)
     for step in range(COPY_ROUNDS):
         if step:
             mt = _mos(nmos, w_tail, s["unit_l"], np.maximum(node, 0.03), 0.0, vgs=sensegate)
             mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, vgs=nb)
             mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, vgs=sensegate)
             mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
-            tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"] + dip["tail"], tail)
+            unit = np.maximum(mt["i"] / s["tail_units"], 0.0)
+            law_tail = law_rest(s, unit, ib1)
+            tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"] + dip["tail"] + law_tail, tail)
             buffer = np.where(mq["valid"] & mq0["valid"], mq["i"] + mq0["i"], buffer)
         mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
         replica = np.maximum(mqr["i"], 0.0)
@@ -336,6 +342,16 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
               boost_out=full(boost_out), boost_held=full(held), clamp_current=full(clamp_current),
               buffer_source=full(x))
     op.update({f"dip_{key}": value for key, value in dip.items() if key not in ("devices", "valid")})
+    # Law path: its output rests on the tail as law_rest sets, or on the gate at a fixed share of
+    # Ib1 that a matched source returns
+    thermal = BOLTZMANN_OVER_Q * (temp + 273.15) * LAW_SLOPE
+    law_gate = s["law_gate_ratio"] * ib1
+    law_reference = np.minimum(s["law_ref_units"] * unit, s["law_clip_ratio"] * ib1)
+    law_supply = law_reference + s["law_fade_units"] * unit + s["law_supply_share"] * law_tail + law_gate
+    op.update(law_tail_rest=full(law_tail), law_gate_rest=full(law_gate), law_unit=full(unit),
+              law_lag=full(s["law_lag"]),
+              law_gm_tail=full(law_tail * s["law_gain"] / thermal),
+              law_gm_gate=full(law_gate * s["law_gain"] / thermal))
     # Net current the path puts into the gate: the mirror returns what it takes from DIODE, and a
     # tail current splits evenly, so only its share that MA4 does not return is left
     op["path_gate_net"] = full(copy * held - boost_out - dip["gate"] + dip["tail"] * (copy - 1) / 2)
@@ -390,7 +406,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
 
     # Current drawn from VIN
     branches = fixed["reference_branches"] * ib1
-    path = idle + boost_mid + dip["supply"]
+    path = idle + boost_mid + dip["supply"] + law_supply
     supply = (total + sensed + ma3["i"] + ma4["i"] + inner + outer + replica + branches + path + clamp_current
               + fixed["startup_rest"])
     op["path_supply"] = full(path)
@@ -444,6 +460,13 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
             ("c", "cd", ("out", "dips"), op["cd"]),
             ("c", "cib", ("buffergate", None), op["cib"]),
             ("c", "cx", ("gate", "buffer"), op["cx"]),
+            ("c", "cg", ("out", "gate"), op["cg"]),
+            # the law node follows the fall of VOUT with the path's lag, at one ampere a volt
+            ("t", "law.in", ("law", None, "out", None), np.ones(np.shape(op["vin"]))),
+            ("g", "law.g", ("law", None), np.ones(np.shape(op["vin"]))),
+            ("c", "law.c", ("law", None), op["law_lag"]),
+            ("t", "law.tail", ("tail", None, "law", None), op["law_gm_tail"]),
+            ("t", "law.gate", ("gate", None, "law", None), op["law_gm_gate"]),
             ("g", "r_replica", ("replica", None), 1 / op["r_replica"]),
             ("c", "c_replica", ("replica", None), op["c_replica"] / 2),
             ("c", "cload", ("out", None), np.broadcast_to(cload, np.shape(op["vin"])))]
@@ -458,6 +481,26 @@ def elements(op, cload, compensation="buffer", break_at="sense"):
         if compensation == "miller":
             out.append(("c", "cc", ("out", "gate"), op["cc"]))
     return out
+
+
+def law_rest(s, unit, ib1):
+    """Rest of the law path's output on the tail at a sense unit current and Ib1.
+
+    Its reference copies law_ref_units sense units, held under law_clip_ratio Ib1, less an offset of
+    law_offset_ratio Ib1 and a fade of law_fade_units sense units; the output copies law_copy times
+    what is left, which is nothing at no load and fades out as the load grows, and adds a fixed
+    law_tail_ratio Ib1.
+    """
+    reference = np.minimum(s["law_ref_units"] * unit, s["law_clip_ratio"] * ib1)
+    left = reference - s["law_offset_ratio"] * ib1 - s["law_fade_units"] * unit
+    return s["law_copy"] * np.maximum(left, 0.0) + s["law_tail_ratio"] * ib1
+
+
+def gate_transimpedance(conductance):
+    """Closed-loop VOUT per ampere put into the gate of Mo at DC, from the sense break's matrix."""
+    drive = np.zeros(conductance.shape[:-1] + (1,))
+    drive[..., INDEX["gate"], 0] = 1.0
+    return np.abs(np.linalg.solve(conductance, drive)[..., INDEX["out"], 0])
 
 
 def driver(break_at):
@@ -644,6 +687,7 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
             found[f"pm_deg{key}"], found[f"ugf_hz{key}"], found[f"crossings{key}"] = margins(loop, frequencies)
             if break_at == "sense":
                 found["damping"], found["ring_hz"] = damping(conductance, capacitance)
+                found["gate_ohm"] = gate_transimpedance(conductance[..., 0, :, :])
                 points, supply = responses(conductance, capacitance, (0.0,) + PSRR_FREQUENCIES)
                 with np.errstate(divide="ignore", invalid="ignore"):
                     found["gain_db"] = 20 * np.log10(np.abs(points[..., 0]))
@@ -670,6 +714,10 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
     result["path_rest_ua"] = result.pop("path_vdd") * 1e6
     # the grid starts at no load, which the loads' check in design.py holds
     result["gate_current_na"] = np.abs(result["path_gate_net"][:, :, 0]) * 1e9
+    # the path's net gate current moves VOUT by its closed-loop transimpedance at every load
+    result["gate_ohm"] = np.where(result["valid"], result["gate_ohm"], np.nan)
+    result["gate_shift_mv"] = np.max(np.abs(result["path_gate_net"]) * result["gate_ohm"], axis=2) * 1e3
+    result["gate_current_sweep_na"] = np.max(np.abs(result["path_gate_net"]), axis=2) * 1e9
     vout = result["vout_dc"]
     result["load_reg_mv"] = 1e3 * (vout.max(axis=2) - vout.min(axis=2))
     for key in [name for name in result if name.startswith(("pm_deg", "ugf_hz", "psrr", "gain_db", "damping",
@@ -688,8 +736,9 @@ def _evaluate(grid, sizes, fixed, model, frequencies, compensation):
 def _expanded(op, expand):
     devices = {name: {key: (expand(value) if isinstance(value, np.ndarray) else value)
                       for key, value in device.items()} for name, device in op["devices"].items()}
-    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cx", "cff", "cb", "cd", "cib",
-                                              "r_replica", "c_replica")}
+    plain = {key: expand(op[key]) for key in ("r_top", "r_bottom", "c_top", "c_bottom", "cc", "cx", "cg", "cff", "cb",
+                                              "cd", "cib", "r_replica", "c_replica", "law_gm_tail", "law_gm_gate",
+                                              "law_lag")}
     return {"devices": devices, "clamp": {key: expand(value) for key, value in op["clamp"].items()}, **plain}
 
 

@@ -64,6 +64,7 @@ def checks(description, rows):
         Check("headroom", "headroom_v", "min", 0.0, ("load",)),
         Check("gate_voltage", "gate_drive_v", "max", fixed["gate_limit"], ("step_cload",)),
         Check("gate_current", "gate_current_na", "max", fixed["gate_current_limit"] * 1e9, ()),
+        Check("gate_shift", "gate_shift_mv", "max", fixed["gate_shift_limit"] * 1e3, ()),
         Check("path_rest", "path_rest_ua", "max", fixed["path_rest_limit"] * 1e6, ("vdd",),
               supplies=(max(description.grid.quiescent_vdd),)),
     ]
@@ -204,7 +205,10 @@ def report(result, description, outcomes, design=0):
                           for v, vdd in enumerate(grid.quiescent_vdd))
         lines.append(f"  load-step path at rest {rests}; its net current into the gate at no load "
                      f"{_number(result['gate_current_na'][design, c], 0, 3).strip()} nA"
-                     + ("*" if missed["gate_current_na"][c] else ""))
+                     + ("*" if missed["gate_current_na"][c] else "")
+                     + f", over the load sweep up to {_number(result['gate_current_sweep_na'][design, c], 0, 3).strip()}"
+                     f" nA, moving VOUT by up to {_number(result['gate_shift_mv'][design, c], 0, 3).strip()} mV"
+                     + ("*" if missed["gate_shift_mv"][c] else ""))
         triode = [_si(load, "A") for load, flag in zip(grid.loads, result["mo_triode"][design, c]) if flag]
         lines.append(f"  Mo in triode at {', '.join(triode)}" if triode else "  Mo in saturation at every load")
         lines.append("")

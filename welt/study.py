@@ -4,6 +4,7 @@
 
 import dataclasses
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -170,10 +171,17 @@ FIRST_REVISION = ({"tail_bias_ratio": 1.0, "tail_units": 10, "load_fingers": 9, 
                   {"bias_resistor": "rhigh", "replica_drop": 0.066})
 
 
+FIRST_STEP_CLOADS = (0.0, 100e-12)
+
+
 def first_revision(description):
-    """The description with the first revision's sizes and choices, the design of the earlier studies."""
+    """The description with the first revision's sizes and choices, the design of the earlier studies.
+
+    Its ramp runs at the first revision's load capacitances, 0 and 100 pF, as its records do.
+    """
     sizes, fixed = FIRST_REVISION
-    return dataclasses.replace(description, sizes={**description.sizes, **sizes},
+    grid = dataclasses.replace(description.grid, step_cloads=FIRST_STEP_CLOADS)
+    return dataclasses.replace(description, grid=grid, sizes={**description.sizes, **sizes},
                                fixed={**description.fixed, **fixed})
 
 
@@ -226,6 +234,137 @@ def no_load_remedies(description, model, candidates=None, corner="ff_hot_max", l
             "balanced": bool(np.all(result["valid"][0])),
         })
     return rows
+
+
+# ----------------------------------------------------------------------------
+# Second load-step path
+# ----------------------------------------------------------------------------
+
+# The path held at this many times its rest stands for the path conducting
+CONDUCTING = 10.0
+# Dip at which the gain on a dip is taken against the gain at rest (V)
+DIP = 0.08
+
+
+def second_path_candidates(description):
+    """Name and size changes of each candidate path, after the design as described."""
+    tail = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3,
+            "law_copy": 128, "law_supply_share": 0.5, "law_gain": 0.8, "law_lag": 2e-9, "law_limit": 500e-6}
+    gate = {"law_gate_ratio": 2.0, "law_gain": 3.0, "law_lag": 0.5e-9, "law_limit": 500e-6}
+    return [("as described", {}),
+            ("MIM 30 um, VOUT to gate", {"gate_cap_side": 30e-6}),
+            ("MIM 60 um, VOUT to gate", {"gate_cap_side": 60e-6}),
+            ("law on the tail, faded", tail),
+            ("law on the gate, 2 Ib1", gate)]
+
+
+def dip_gain_ratio(description, changes, temp=None):
+    """Gain of the path on a dip of DIP over its small-signal gain at rest, at the hottest corner unless
+    temp is given; 1 for a plain capacitor, NaN without a path."""
+    sizes = {**description.sizes, **changes}
+    if sizes["law_copy"] <= 0 and sizes["law_gate_ratio"] <= 0:
+        return 1.0 if sizes["gate_cap_side"] > 0 else float("nan")
+    temp = max(corner.temp for corner in description.grid.corners) if temp is None else temp
+    thermal = loop.BOLTZMANN_OVER_Q * (temp + 273.15) * loop.LAW_SLOPE
+    argument = sizes["law_gain"] * DIP / thermal
+    return float(np.expm1(argument) / argument)
+
+
+def second_paths(description, model, candidates=None, corner="ff_hot_max", psrr_load=50e-6, least=50e-6):
+    """Undershoot and release peak per step cload, PSRR, margins at rest and conducting, ring decay,
+    quiescent current, dip-to-rest gain and the shift of VOUT by the gate current, per candidate."""
+    candidates = candidates if candidates is not None else second_path_candidates(description)
+    grid = description.grid
+    c = _corner(description, corner)
+    top = int(np.argmax(grid.quiescent_vdd))
+    l = _index(grid.loads, psrr_load)
+    loaded = grid.loads >= least
+    fixed = loop.fixed_inputs(description)
+    worst = lambda figure: float(np.nanmin(figure)) if np.any(np.isfinite(figure)) else float("nan")
+    rows = []
+    for name, changes in candidates:
+        sizes = description.batch(**changes)
+        result = transient.evaluate(description, sizes=sizes, model=model)
+        peaks = transient.release(description, sizes, model, fixed)["release_peak_v"][0]
+        held = {key: changes.get(key, description.sizes[key]) * CONDUCTING for key in ("law_copy", "law_gate_ratio")}
+        conducting = loop.evaluate(description, sizes=description.batch(**{**changes, **held}), model=model)
+        falls = result["undershoot_mv"][0]
+        decay = 1e6 / (2 * np.pi * result["damping"][0] * result["ring_hz"][0])
+        rows.append({
+            "name": name, "changes": changes,
+            "undershoot_mv": [float(np.nanmax(falls[:, k])) for k in range(len(grid.step_cloads))],
+            "release_peak_v": [float(np.nanmax(peaks[:, k])) for k in range(len(grid.step_cloads))],
+            "psrr_100k_db": worst(result["psrr_100k_db"][0][:, l]),
+            "pm_deg": worst(result["pm_deg"][0][:, loaded]),
+            "pm_gate_deg": worst(result["pm_deg_gate"][0][:, loaded]),
+            "pm_gate_conducting_deg": worst(conducting["pm_deg_gate"][0][:, loaded]),
+            "ring_us": float(np.nanmax(decay)),
+            "iq_ua": float(result["iq_ua"][0, c, top]),
+            "gain_ratio": dip_gain_ratio(description, changes),
+            "gate_shift_mv": float(np.nanmax(result["gate_shift_mv"][0])),
+            "law_peak_ua": float(np.nanmax(result["law_peak_ua"][0])),
+        })
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Undershoot bound
+# ----------------------------------------------------------------------------
+
+UNDERSHOOT = 80.0
+# Fixed laws of the yardstick deck: name, current and the dip at which it turns on
+YARDSTICK_LAWS = (("none", 0.0), ("fixed_35u", 35e-6), ("fixed_100u", 100e-6))
+YARDSTICK_THRESHOLD = 2e-3
+YARDSTICK_CLOADS = (0.0, 100e-12)
+
+
+def undershoot_bound(description, model, peaks=transient.BOUND_PEAKS, delays=transient.BOUND_DELAYS,
+                     limit=UNDERSHOOT):
+    """Worst bound over the corners and step cloads per peak and delay, where it lies, and the least peak."""
+    falls = transient.bound(description, model, peaks, delays)
+    grid = description.grid
+    worst = np.max(falls, axis=(2, 3))
+    where = []
+    for p in range(len(peaks)):
+        row = []
+        for d in range(len(delays)):
+            c, k = np.unravel_index(int(np.argmax(falls[p, d])), falls.shape[2:])
+            row.append((grid.corners[c].name, float(grid.step_cloads[k])))
+        where.append(row)
+    return {"peaks": np.asarray(peaks, dtype=float), "delays": np.asarray(delays, dtype=float), "falls": falls,
+            "worst": worst, "where": where, "least_peak": transient.least_peaks(falls, peaks, limit)}
+
+
+def yardstick_laws(description, model, laws=YARDSTICK_LAWS, corner="tt_nom", cloads=YARDSTICK_CLOADS):
+    """Undershoot of Welt's ramp with each fixed law of the yardstick deck, in mV by law and cload."""
+    grid = description.grid
+    c = _corner(description, corner)
+    picks = [_index(np.asarray(grid.step_cloads, dtype=float), cload) for cload in cloads]
+    falls = transient.bound(description, model, [current for _, current in laws], [0.0], YARDSTICK_THRESHOLD)
+    return {name: [float(falls[j, 0, c, k]) for k in picks] for j, (name, _) in enumerate(laws)}
+
+
+def read_yardstick(path):
+    """Undershoot by law and cload from the table that make yardstick writes; lines from # on are notes."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise ValueError(f"{path}: {error.strerror}")
+    if not lines or lines[0].split()[:3] != ["case", "cload", "undershoot_mv"]:
+        raise ValueError(f"{path}: not a yardstick table")
+    table = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            law, cload, fall = fields[0], float(fields[1].rstrip("p")) * 1e-12, float(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}: line {number} is not a yardstick row")
+        if not np.isfinite(fall) or fall < 0:
+            raise ValueError(f"{path}: line {number} has no undershoot")
+        table[(law, cload)] = fall
+    if not table:
+        raise ValueError(f"{path}: the yardstick table is empty")
+    return table
 
 
 # ----------------------------------------------------------------------------

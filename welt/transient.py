@@ -79,16 +79,27 @@ def evaluate(description, sizes=None, model=None, folder=tables.FOLDER, step=Tru
     else:
         designs = next(iter(sizes.values())).size
         blank = np.full((designs, len(description.grid.corners), len(description.grid.step_cloads)), np.nan)
-        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), path_peak_ua=blank.copy())
+        result.update(undershoot_mv=blank, gate_drive_v=blank.copy(), path_peak_ua=blank.copy(),
+                      law_peak_ua=blank.copy())
     return result
 
 
-def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=None):
+def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=None, pull=None):
     """Largest fall of VOUT over the load ramp; arrays (designs, corners, step cloads).
 
     A list given as trace collects, at every step, the time, VOUT, the gate and the path's current,
-    each flat over (corner, design, step cload).
+    each flat over (corner, design, step cload). A pull (see bound) adds an ideal current out
+    of the gate of Mo to the design's own paths.
     """
+    return _ramp(description, sizes, model, fixed, "rise", step, stop, trace, pull)
+
+
+def release(description, sizes, model, fixed, step=STEP, stop=STOP, trace=None):
+    """Highest VOUT after the load falls back from step_to to step_from; arrays in V as undershoot's."""
+    return _ramp(description, sizes, model, fixed, "fall", step, stop, trace, None)
+
+
+def _ramp(description, sizes, model, fixed, edge, step, stop, trace, pull):
     grid = description.grid
     corners = grid.corners
     designs = next(iter(sizes.values())).size
@@ -97,7 +108,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
     load_step = fixed["load_step"]
     Path = _DipPath if paths.uses_dip(load_step) else _BoostPath
 
-    # Operating points at both ends of the ramp
+    # Operating points at both ends of the ramp, the first at the load it starts from
+    first = {"rise": 0, "fall": 1}[edge]
     start, end, capacitance = [], [], []
     for corner in corners:
         op = loop.operating_point(sizes, fixed, corner, model[corner.name], [grid.step_from, grid.step_to])
@@ -107,15 +119,15 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         items = [(kind, name, tuple("out" if node == "probe" else node for node in nodes), value)
                  for kind, name, nodes, value in items]
         _, matrix = loop.matrices(items, shape)
-        start.append({key: op[key][:, 0] for key in START_KEYS}
-                     | {"left": op["left"][:, 0], "gm": op["devices"]["ma1"]["gm"][:, 0],
-                        "rdiv": (op["r_top"] + op["r_bottom"])[:, 0], "beta": op["beta"][:, 0],
-                        "ib1": op["ib1"][:, 0]})
-        end.append({"valid": op["valid"][:, 1]})
+        start.append({key: op[key][:, first] for key in START_KEYS}
+                     | {"left": op["left"][:, first], "gm": op["devices"]["ma1"]["gm"][:, first],
+                        "rdiv": (op["r_top"] + op["r_bottom"])[:, first], "beta": op["beta"][:, first],
+                        "ib1": op["ib1"][:, first]})
+        end.append({"valid": op["valid"][:, 1 - first]})
         pick = [loop.INDEX[name] for name in Path.NODES]
         capacitance.append(0.5 * (matrix[:, 0][:, pick][:, :, pick] + matrix[:, 1][:, pick][:, :, pick]))
         if fixed.get("compensation", "buffer") == "buffer":
-            capacitance[-1][:, 1, 0] -= op["cc"][:, 0]
+            capacitance[-1][:, 1, 0] -= op["cc"][:, first]
     collect = lambda key: np.stack([item[key] for item in start])
     shape = (len(corners), designs, cloads.size)
     widen = lambda value: np.broadcast_to(np.asarray(value)[..., None], shape).ravel()
@@ -161,10 +173,18 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
     flat = {"vin": vin, "widen": widen, "collect": collect, "row": curve_row, "designs": designs,
             "corners": corners, "model": model, "sizes": s, "matrix": matrix, "thermal": thermal}
     path = Path(flat, load_step)
+    if pull is not None:
+        pull_peak = widen(np.broadcast_to(np.asarray(pull["peak"], dtype=float), (len(corners), designs)))
+        pull_delay = widen(np.broadcast_to(np.asarray(pull["delay"], dtype=float), (len(corners), designs)))
+        pull_threshold = float(pull.get("threshold", 0.0))
+        detected = np.full(vin.size, np.inf)
+    law = _Law(flat, widen, collect)
     # VOUT, the gate and the path's own states are integrated together; the nodes after them are not
     size = 2 + Path.STATES
     states = matrix[:, :size, :size]
     load_from, load_to, ramp = grid.step_from, grid.step_to, grid.step_ramp
+    if edge == "fall":
+        load_from, load_to = load_to, load_from
 
     # Pass and mirror currents by table rows
     def pass_current(vg, vo):
@@ -189,6 +209,7 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
     vg = gate0.copy()
     clamp_start, _ = clamp_curve(curve_row, vin - vg)
     lowest = vo.copy()
+    highest = vo.copy()
     drive = vin - vg
     sensed, _, _ = pass_current(vg, vo)
     sensed = sensed * sense_share
@@ -202,6 +223,12 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         jacobian = np.zeros((vo.size, size, size))
         forces = np.zeros((vo.size, size))
         added_tail, pulled, column, slope_out = path.drive(forces, jacobian)
+        law_tail, law_gate = law.drive(vout0 - vo, sensed, step)
+        added_tail = added_tail + law_tail
+        pulled = pulled + law_gate
+        if pull is not None:
+            detected = np.where(np.isinf(detected) & (vout0 - vo >= pull_threshold), t - step, detected)
+            pulled = pulled + np.where(t >= detected + pull_delay, pull_peak, 0.0)
 
         # The pair leaves weak inversion as the tail grows, which widens its input range
         inversion = inversion_rest * (tail + added_tail) / np.maximum(tail_rest, 1e-12)
@@ -228,14 +255,18 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
         sensed = sense_target + (sensed - sense_target) * np.exp(-step / np.maximum(sense_time, 1e-15))
 
         lowest = np.minimum(lowest, vo)
+        highest = np.maximum(highest, vo)
         drive = np.maximum(drive, vin - vg)
         if trace is not None:
             trace.append((t, vo.copy(), vg.copy(), path.current.copy()))
 
-    fall = np.where(valid, 1e3 * (vout0 - lowest), np.nan)
     reshape = lambda value: np.moveaxis(value.reshape(shape), 0, 1)
+    if edge == "fall":
+        return {"release_peak_v": reshape(np.where(valid, highest, np.nan))}
+    fall = np.where(valid, 1e3 * (vout0 - lowest), np.nan)
     return {"undershoot_mv": reshape(fall), "gate_drive_v": reshape(np.where(valid, drive, np.nan)),
-            "path_peak_ua": reshape(np.where(valid, path.peak * 1e6, np.nan))}
+            "path_peak_ua": reshape(np.where(valid, path.peak * 1e6, np.nan)),
+            "law_peak_ua": reshape(np.where(valid, law.peak * 1e6, np.nan))}
 
 
 # ----------------------------------------------------------------------------
@@ -243,7 +274,8 @@ def undershoot(description, sizes, model, fixed, step=STEP, stop=STOP, trace=Non
 # ----------------------------------------------------------------------------
 
 START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "clamp_current", "buffergate", "bleed",
-              "dip_source", "dip_drain", "dip_out", "dip_load", "dip_limit", "dip_bleed")
+              "dip_source", "dip_drain", "dip_out", "dip_load", "dip_limit", "dip_bleed", "law_tail_rest",
+              "law_gate_rest")
 
 
 class _BoostPath:
@@ -376,6 +408,44 @@ class _DipPath:
         self.current = self.added
 
 
+class _Law:
+    """Law path: the fall of VOUT, amplified and lagged, drives an exponential output.
+
+    On the tail its rest follows the sensed current through loop.law_rest; on the gate it rests at a
+    fixed current that a matched source returns, so only the excess over the rest pulls.
+    """
+
+    def __init__(self, flat, widen, collect):
+        s, corners, designs = flat["sizes"], flat["corners"], flat["designs"]
+        spread = lambda name: widen(np.broadcast_to(s[name], (len(corners), designs)))
+        self.sizes = {name: spread(name) for name in ("law_ref_units", "law_clip_ratio", "law_offset_ratio",
+                                                       "law_fade_units", "law_copy", "law_tail_ratio")}
+        self.units = spread("sense_units")
+        self.ib1 = widen(collect("ib1"))
+        self.tail_rest = widen(collect("law_tail_rest"))
+        self.gate_rest = widen(collect("law_gate_rest"))
+        self.gain = spread("law_gain")
+        self.lag = spread("law_lag")
+        self.limit = spread("law_limit")
+        self.thermal = flat["thermal"] * loop.LAW_SLOPE
+        self.drive_v = np.zeros_like(self.tail_rest)
+        self.start = None
+        self.peak = np.zeros_like(self.tail_rest)
+
+    def drive(self, dip, sensed, step):
+        target = self.gain * dip
+        self.drive_v = target + (self.drive_v - target) * np.exp(-step / np.maximum(self.lag, 1e-15))
+        rise = np.exp(np.minimum(self.drive_v / self.thermal, 50.0))
+        rest = loop.law_rest(self.sizes, sensed / self.units, self.ib1)
+        if self.start is None:
+            # the ramp's sense mirror sits a little off the operating point, which holds the rest
+            self.start = np.where(rest > 0, self.tail_rest / np.where(rest > 0, rest, 1.0), 1.0)
+        tail = np.minimum(rest * self.start * rise, self.limit)
+        gate = np.minimum(self.gate_rest * rise, self.limit) - self.gate_rest
+        self.peak = np.maximum(self.peak, tail + gate)
+        return tail, gate
+
+
 def _boost_voltage(curve, row, current):
     """Stack voltage at which a diode curve carries current (bisection)."""
     low = np.zeros_like(current)
@@ -387,3 +457,45 @@ def _boost_voltage(curve, row, current):
         high = np.where(above, middle, high)
         low = np.where(above, low, middle)
     return 0.5 * (low + high)
+
+
+# ----------------------------------------------------------------------------
+# Undershoot bound
+# ----------------------------------------------------------------------------
+
+BOUND_PEAKS = (10e-6, 30e-6, 100e-6, 300e-6, 1e-3)
+BOUND_DELAYS = (0.0, 1e-9, 2e-9, 5e-9)
+
+
+def bound(description, model, peaks=BOUND_PEAKS, delays=BOUND_DELAYS, threshold=0.0, changes=None):
+    """Undershoot left by an ideal pull of each peak current on the gate of Mo, after each delay.
+
+    The pull starts once VOUT has fallen by threshold and the delay has passed, and then holds
+    its peak. No path of that peak and delay can take more charge off the gate before the lowest
+    point of VOUT, so the result bounds the undershoot of every such path from below. The design's
+    own paths stay in. Arrays (peaks, delays, corners, step cloads) in mV.
+    """
+    peaks = np.asarray(peaks, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if peaks.ndim != 1 or delays.ndim != 1 or not peaks.size or not delays.size:
+        raise ValueError("bound: peaks and delays must be non-empty lists")
+    if np.any(peaks < 0) or np.any(delays < 0) or threshold < 0:
+        raise ValueError("bound: peaks, delays and the threshold must not be negative")
+    count = peaks.size * delays.size
+    sizes = description.batch(**(changes or {}))
+    sizes = {name: np.repeat(np.asarray(value, dtype=float)[:1], count) for name, value in sizes.items()}
+    fixed = loop.fixed_inputs(description)
+    pull = {"peak": np.repeat(peaks, delays.size), "delay": np.tile(delays, peaks.size), "threshold": threshold}
+    falls = undershoot(description, sizes, model, fixed, pull=pull)["undershoot_mv"]
+    return falls.reshape((peaks.size, delays.size) + falls.shape[1:])
+
+
+def least_peaks(falls, peaks, limit):
+    """Least peak current of the bound whose worst undershoot meets limit, per delay; NaN where none does."""
+    worst = np.max(falls, axis=(2, 3))
+    met = worst <= limit
+    peaks = np.asarray(peaks, dtype=float)
+    if np.isnan(worst).any():
+        raise ValueError("least_peaks: the bound holds an invalid point")
+    return np.array([peaks[np.flatnonzero(met[:, d])[0]] if met[:, d].any() else np.nan
+                     for d in range(worst.shape[1])])

@@ -29,6 +29,7 @@ startup_rest       = 0.2e-6
 saturation_margin  = 0.05
 gate_limit         = 3.3
 gate_current_limit = 1e-9
+gate_shift_limit   = 1e-3
 path_rest_limit    = 2e-6
 
 [sizes]
@@ -62,6 +63,18 @@ divider_bottom_length = 261.3e-6
 vref                  = 0.98
 cc_side               = 45e-6
 cx_side               = 0
+gate_cap_side         = 0
+law_ref_units         = 0
+law_clip_ratio        = 0
+law_offset_ratio      = 0
+law_fade_units        = 0
+law_copy              = 0
+law_supply_share      = 0
+law_tail_ratio        = 0
+law_gate_ratio        = 0
+law_gain              = 1
+law_lag               = 1e-9
+law_limit             = 500e-6
 cff_side              = 15e-6
 dip_cap_side          = 30e-6
 dip_bias_cap_side     = 25e-6

@@ -31,7 +31,7 @@ The commands below are used from the repository's root.
 | `make kit` | Fails, naming `PDK_ROOT`, unless the kit's ngspice set-up is under `$PDK_ROOT/ihp-sg13g2`; `make tables` and `make yardstick` run it first |
 | `make tables` | Builds the MOS device tables in build/tables with ngspice, one run per core |
 | `make yardstick` | Runs the step testbench at tt_nom with ideal pull-down laws on the gate of Mo (benches/ldo/yardstick.sp), outside the sign-off, and writes build/yardstick/table.txt once every run has passed |
-| `make test` | Builds the device tables, runs the tests, holds the tables to direct ngspice operating points, prints the loop model's figures of the described design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
+| `make test` | Builds the device tables, runs the tests in two halves side by side, holds the tables to direct ngspice operating points, prints the loop model's figures of the described design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
 | `.venv/bin/welt predict --plot doc/figures` | Figures of the design in design/ldo/welt.toml over the load grid, per corner, with every miss marked, and plots of phase margin and unity-gain frequency against load |
 | `.venv/bin/welt study` | Compensation, feed-forward, one-point, boost and load-step path studies of doc/welt_method.rst, section 5 |
 | `.venv/bin/welt bench --workers N` | Run time of the loop model on one design and on 1,000 scattered designs |
