@@ -152,8 +152,8 @@ yardstick: build/netlist/ldo.spice $(VENV)/installed | kit
 # ----------------------------------------------------------------------------
 
 # The suite runs as two halves side by side, one a core, each of about half
-# of the time; the first half is the studies with two shorter files.
-FIRST_HALF  := tests/test_study.py tests/test_bode.py tests/test_soa.py
+# of the time; the first half is the studies, the load ramp and two shorter files.
+FIRST_HALF  := tests/test_study.py tests/test_transient.py tests/test_bode.py tests/test_soa.py
 SECOND_HALF := $(filter-out $(FIRST_HALF),$(sort $(wildcard tests/test_*.py)))
 
 # Views are removed first so that sign-off judges what the sources make now.

@@ -84,7 +84,7 @@ Load current               0, 50, 100, 200, 500 uA, 1, 2, 3, 5, 10 mA
 Load capacitance           0, 10, 33, 100 pF
 Corners                    tt_nom, ss_cold_min, ss_hot_min, ff_hot_max, ff_cold_max
 Quiescent supply           1.5 V and 3.6 V at no load
-Load ramp                  100 uA to 10 mA in 100 ns, at 0 pF and 100 pF
+Load ramp                  100 uA to 10 mA in 100 ns and back, at 0, 10, 33 and 100 pF
 =========================  =================================================================
 
 2.3 Starting design
@@ -220,10 +220,12 @@ low (200.2 mV against 302.1 mV at tt_nom with 0 pF, 184.4 mV against
 carries about 0.6 uA into some 2 pF and needs tens of nanoseconds to follow
 the ramp, while the gate of Mo must already move. With the lag of the sense
 mirror the estimate of the starting design read 6 % to 31 % low at the ten
-points of the step testbench (section 4). For the revised design with the
-dip detector it reads 6 % to 26 % low, and 7 % high at ff_cold_max with
-100 pF (ldo.rst, section 5.5). tests/test_ldo.py holds it to the testbench
-at ff_cold_max with 100 pF within 25 % (143.7 mV against 134.3 mV). The
+points of the step testbench (section 4). For the first revision with the
+dip detector it read 6 % to 26 % low, and 7 % high at ff_cold_max with
+100 pF. For the second revision it reads 22 % low to 13 % high at the 20
+points of the step testbench (ldo.rst, section 5.5), and tests/test_ldo.py
+holds it to the testbench at ff_cold_max with 100 pF within 25 % (158.8 mV
+against 140.3 mV). The
 estimate acts earlier and stronger than the testbench's path. In a scratch
 comparison on the proposed netlist at tt_nom with 100 pF, the testbench's
 path reached 90 uA about 4 ns after Welt's. The estimate also does not model
@@ -585,18 +587,18 @@ printed by ``welt study`` on the tables of ``make tables``, and are pinned by
 tests/test_study.py. Load regulation is the worst over the corners, the
 margins are the least from 50 uA and at no load over both load capacitances,
 the quiescent current is at ff_hot_max and 3.6 V, PSRR the least at 100 kHz
-from 50 uA, and the undershoot the worst of the ramp estimate at 0 and
-100 pF.
+from 50 uA, and the undershoot the worst of the ramp estimate at 0, 10, 33
+and 100 pF.
 
 =================================  ==========  ========  ========  ========  ========  ========  ========  ==========
 Remedy                             Load reg.   Margin    Gate      At 0 A    Gate      Iq        PSRR      Undershoot
                                                          margin              at 0 A
 =================================  ==========  ========  ========  ========  ========  ========  ========  ==========
-first revision                     39.94 mV    45.8 deg  31.5 deg  16.9 deg  16.6 deg  24.31 uA  36.6 dB   172.9 mV
-load sources                       21.95 mV    54.0 deg  31.1 deg  15.0 deg  14.7 deg  16.20 uA  34.7 dB   181.2 mV
-minimum load                       9.55 mV     59.6 deg  31.5 deg  37.4 deg  34.9 deg  29.48 uA  35.4 dB   174.6 mV
-sources, minimum load, light tail  4.06 mV     40.3 deg  21.0 deg  54.5 deg  53.1 deg  29.23 uA  33.6 dB   176.3 mV
-the same with the inner loop       2.75 mV     48.7 deg  40.0 deg  54.4 deg  51.6 deg  29.51 uA  33.2 dB   214.9 mV
+first revision                     39.94 mV    45.8 deg  31.5 deg  16.9 deg  16.6 deg  24.31 uA  36.6 dB   181.6 mV
+load sources                       21.95 mV    54.0 deg  31.1 deg  15.0 deg  14.7 deg  16.20 uA  34.7 dB   187.1 mV
+minimum load                       9.55 mV     59.6 deg  31.5 deg  37.4 deg  34.9 deg  29.48 uA  35.4 dB   183.2 mV
+sources, minimum load, light tail  4.06 mV     40.3 deg  21.0 deg  54.5 deg  53.1 deg  29.23 uA  33.6 dB   184.4 mV
+the same with the inner loop       2.75 mV     48.7 deg  40.0 deg  54.4 deg  51.6 deg  29.51 uA  33.2 dB   223.5 mV
 =================================  ==========  ========  ========  ========  ========  ========  ========  ==========
 
 The load sources alone (0.9 of the buffer's fixed sink, with Ib1 from
@@ -734,9 +736,15 @@ test_transient.py          Undershoot against an ngspice transient of the same r
                            against 257.6 mV at 0 pF, 288.8 mV against 289.1 mV at
                            100 pF), and the fall with a frozen gate against the charge
                            deficit of the ramp, within 2 %
+test_bound.py              The undershoot bound with the yardstick's 35 uA law against the
+                           table of ``make yardstick`` at tt_nom, within 15 % (113.6 mV
+                           against 111.9 mV at 0 pF, 91.4 mV against 85.1 mV at 100 pF);
+                           the release with a frozen gate against the excess charge,
+                           within 2 %; the MIM from VOUT to the gate trading PSRR for
+                           undershoot, as its scratch testbench runs did
 test_ldo.py                Undershoot of the dip detector against the step testbench on
                            the schematic at ff_cold_max with 100 pF, within 25 %
-                           (143.7 mV against 134.3 mV); the margin at 0 A with 100 pF
+                           (158.8 mV against 140.3 mV); the margin at 0 A with 100 pF
                            against the loop testbench at tt_nom and ff_cold_max, within
                            20 %
 test_paths.py              Rest current of the dip detector at ff_hot_max and 3.6 V

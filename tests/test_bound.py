@@ -202,3 +202,52 @@ def test_candidate_rows_hold_every_figure(capacitor):
         for key in ("psrr_100k_db", "pm_deg", "pm_gate_deg", "pm_gate_conducting_deg", "ring_us", "iq_ua",
                     "gate_shift_mv"):
             assert np.isfinite(row[key]), key
+
+
+# ----------------------------------------------------------------------------
+# Law path
+# ----------------------------------------------------------------------------
+
+LAW = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3, "law_copy": 128}
+
+
+@pytest.mark.parametrize("unit, ib1, rest", [(0.071e-6, 0.66e-6, 128 * (1.8 * 0.66 - 0.3 * 0.66 - 3 * 0.071) * 1e-6),
+                                             (0.02e-6, 0.66e-6, 128 * (28 * 0.02 - 0.3 * 0.66 - 3 * 0.02) * 1e-6),
+                                             (0.0, 0.66e-6, 0.0), (0.71e-6, 0.66e-6, 0.0)],
+                         ids=["clipped", "below_the_clip", "no_load", "faded"])
+def test_law_rest_follows_its_hand_figure(unit, ib1, rest):
+    """Clipped by Ib1 at 0.1 mA, set by the sense units below the clip, nothing at no load and at 1 mA."""
+    sizes = {key: np.asarray(float(value)) for key, value in {**LAW, "law_tail_ratio": 0}.items()}
+    assert float(loop.law_rest(sizes, unit, ib1)) == pytest.approx(rest, rel=1e-9, abs=1e-15)
+
+
+def test_law_rest_adds_to_the_tail(single, model):
+    """The operating point's tail grows by the law's rest at 0.1 mA and not at no load."""
+    corner = single.grid.corners[0]
+    fixed = loop.fixed_inputs(single)
+    plain = loop.operating_point(single.batch(), fixed, corner, model[corner.name], [0.0, 100e-6])
+    law = loop.operating_point(single.batch(**LAW), fixed, corner, model[corner.name], [0.0, 100e-6])
+    added = law["tail_current"][0] - plain["tail_current"][0]
+    assert law["law_tail_rest"][0, 1] > 10e-6
+    assert added[1] == pytest.approx(law["law_tail_rest"][0, 1], rel=0.05)
+    assert abs(added[0]) < 1e-9
+
+
+def test_gate_law_closes_a_loop_around_mo(single, model):
+    """A law on the gate pulls it down as VOUT falls, a loop of its own around Mo in the sense of the main one.
+
+    VIN ripple is then rejected better at every load, and the main loop measured at SENSE sees less
+    gain, because VOUT is already held. With the law's sign turned over, the rejection fell at
+    200 uA instead (30.2 dB against 58.4 dB at tt_nom), so the first check holds the sense.
+    """
+    result = loop.evaluate(single, sizes=single.batch(law_gate_ratio=[0.0, 0.5], law_gain=3.0), model=model)
+    assert np.all(result["psrr_100k_db"][1, 0] > result["psrr_100k_db"][0, 0])
+    assert np.all(result["gain_db"][1, 0] < result["gain_db"][0, 0])
+
+
+def test_stronger_law_falls_less(single, model):
+    fixed = loop.fixed_inputs(single)
+    sizes = single.batch(**{**LAW, "law_copy": [0.0, 32.0, 128.0]})
+    fall = transient.undershoot(single, sizes, model, fixed)["undershoot_mv"][:, 0]
+    assert np.all(np.isfinite(fall))
+    assert np.all(fall[0] > fall[1]) and np.all(fall[1] > fall[2])

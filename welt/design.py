@@ -116,7 +116,7 @@ TABLES = ("grid", "fixed", "sizes")
 GRID_KEYS = ("loads", "cloads", "corners", "quiescent_vdd", "step_from", "step_to", "step_ramp", "step_cloads")
 
 COMPENSATIONS = ("buffer", "miller", "none")
-LOAD_STEPS = ("boost", "dip_tail", "dip_gate")
+LOAD_STEPS = ("boost", "dip_tail", "dip_gate", "law")
 BIAS_RESISTORS = ("rhigh", "rppd")
 CHOICES = ("compensation", "load_step", "bias_resistor")
 

@@ -247,22 +247,24 @@ DIP = 0.08
 
 
 def second_path_candidates(description):
-    """Name and size changes of each candidate path, after the design as described."""
+    """Name, size changes and, where the path replaces the dip detector, fixed changes of each candidate."""
     tail = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3,
             "law_copy": 128, "law_supply_share": 0.5, "law_gain": 0.8, "law_lag": 2e-9, "law_limit": 500e-6}
     gate = {"law_gate_ratio": 2.0, "law_gain": 3.0, "law_lag": 0.5e-9, "law_limit": 500e-6}
+    coupled = {"law_tail_ratio": 0.3, "law_gain": 4.0, "law_lag": 1e-9, "law_limit": 500e-6}
     return [("as described", {}),
             ("MIM 30 um, VOUT to gate", {"gate_cap_side": 30e-6}),
             ("MIM 60 um, VOUT to gate", {"gate_cap_side": 60e-6}),
             ("law on the tail, faded", tail),
-            ("law on the gate, 2 Ib1", gate)]
+            ("law on the gate, 2 Ib1", gate),
+            ("law on the tail, coupled", coupled, {"load_step": "law"})]
 
 
 def dip_gain_ratio(description, changes, temp=None):
     """Gain of the path on a dip of DIP over its small-signal gain at rest, at the hottest corner unless
     temp is given; 1 for a plain capacitor, NaN without a path."""
     sizes = {**description.sizes, **changes}
-    if sizes["law_copy"] <= 0 and sizes["law_gate_ratio"] <= 0:
+    if sizes["law_copy"] <= 0 and sizes["law_tail_ratio"] <= 0 and sizes["law_gate_ratio"] <= 0:
         return 1.0 if sizes["gate_cap_side"] > 0 else float("nan")
     temp = max(corner.temp for corner in description.grid.corners) if temp is None else temp
     thermal = loop.BOLTZMANN_OVER_Q * (temp + 273.15) * loop.LAW_SLOPE
@@ -279,15 +281,19 @@ def second_paths(description, model, candidates=None, corner="ff_hot_max", psrr_
     top = int(np.argmax(grid.quiescent_vdd))
     l = _index(grid.loads, psrr_load)
     loaded = grid.loads >= least
-    fixed = loop.fixed_inputs(description)
     worst = lambda figure: float(np.nanmin(figure)) if np.any(np.isfinite(figure)) else float("nan")
     rows = []
-    for name, changes in candidates:
-        sizes = description.batch(**changes)
-        result = transient.evaluate(description, sizes=sizes, model=model)
-        peaks = transient.release(description, sizes, model, fixed)["release_peak_v"][0]
-        held = {key: changes.get(key, description.sizes[key]) * CONDUCTING for key in ("law_copy", "law_gate_ratio")}
-        conducting = loop.evaluate(description, sizes=description.batch(**{**changes, **held}), model=model)
+    for name, changes, *choice in candidates:
+        fixed = {**description.fixed, **(choice[0] if choice else {})}
+        variant = dataclasses.replace(description, fixed=fixed, load_step=fixed["load_step"])
+        fixed = loop.fixed_inputs(variant)
+        sizes = variant.batch(**changes)
+        result = transient.evaluate(variant, sizes=sizes, model=model, load_step=variant.load_step)
+        peaks = transient.release(variant, sizes, model, fixed)["release_peak_v"][0]
+        held = {key: changes.get(key, description.sizes[key]) * CONDUCTING
+                for key in ("law_copy", "law_tail_ratio", "law_gate_ratio")}
+        conducting = loop.evaluate(variant, sizes=variant.batch(**{**changes, **held}), model=model,
+                                   load_step=variant.load_step)
         falls = result["undershoot_mv"][0]
         decay = 1e6 / (2 * np.pi * result["damping"][0] * result["ring_hz"][0])
         rows.append({
@@ -300,7 +306,7 @@ def second_paths(description, model, candidates=None, corner="ff_hot_max", psrr_
             "pm_gate_conducting_deg": worst(conducting["pm_deg_gate"][0][:, loaded]),
             "ring_us": float(np.nanmax(decay)),
             "iq_ua": float(result["iq_ua"][0, c, top]),
-            "gain_ratio": dip_gain_ratio(description, changes),
+            "gain_ratio": dip_gain_ratio(variant, changes),
             "gate_shift_mv": float(np.nanmax(result["gate_shift_mv"][0])),
             "law_peak_ua": float(np.nanmax(result["law_peak_ua"][0])),
         })

@@ -106,7 +106,7 @@ def _ramp(description, sizes, model, fixed, edge, step, stop, trace, pull):
     cloads = np.asarray(grid.step_cloads, dtype=float)
     s = {name: np.asarray(value, dtype=float) for name, value in sizes.items()}
     load_step = fixed["load_step"]
-    Path = _DipPath if paths.uses_dip(load_step) else _BoostPath
+    Path = _DipPath if paths.uses_dip(load_step) else _BoostPath if load_step == "boost" else _NoPath
 
     # Operating points at both ends of the ramp, the first at the load it starts from
     first = {"rise": 0, "fall": 1}[edge]
@@ -276,6 +276,24 @@ def _ramp(description, sizes, model, fixed, edge, step, stop, trace, pull):
 START_KEYS = ("vin", "vout", "gate", "tail_current", "valid", "boost_idle", "clamp_current", "buffergate", "bleed",
               "dip_source", "dip_drain", "dip_out", "dip_load", "dip_limit", "dip_bleed", "law_tail_rest",
               "law_gate_rest")
+
+
+class _NoPath:
+    """No path of its own beside the law path: VOUT and the gate are the only states."""
+
+    NODES = ("out", "gate", "sensegate")
+    STATES = 0
+    onto_tail = False
+
+    def __init__(self, flat, kind):
+        self.peak = np.zeros(flat["vin"].size)
+        self.current = self.peak
+
+    def drive(self, forces, jacobian):
+        return 0.0, 0.0, None, 0.0
+
+    def advance(self, change, step):
+        pass
 
 
 class _BoostPath:
