@@ -461,7 +461,8 @@ and 6.
      - No binding row fails. The path reacts to the falling slope of VOUT
        while it is still above target.
      - step testbench, settling after the release.
-     - open: no row reads it.
+     - open: no row reads it; the step testbench prints the swings after
+       each edge (section 4.4).
    * - 25
      - Figures of the proposal did not hold: the time to act, the charge of
        the output node and the bare undershoot it was set against.
@@ -644,3 +645,303 @@ column are the whole sign-off run of the drawn schematic on 25 December 2026
      - No row limits it.
      - operating point at 10 mA.
      - not judged
+
+4. Fourth review
+================
+
+The second revision met load regulation and the margins at no load, but not
+the undershoot row, and the plan gained section 13 (Welt and the DCF
+regulator: design plan, section 13). Welt's undershoot bound and the
+candidates of welt_method.rst, section 5.8, came first. The proposal below,
+section 4.1, was then reviewed before it was drawn by a review that had no
+part in it and was given only the locked specification, the project rows,
+the plan, the testbench decks, the proposal and its netlist, with the
+netlist of the second revision as reference. That review ran its cases on
+scratch decks of the plan's testbenches and gave findings 41 onwards,
+section 4.2.
+
+4.1 Second load-step path
+-------------------------
+
+The dip detector is replaced by the cell ``ldo_fast`` (ldo.rst, section
+3.4). Its output MO adds current to the tail, so its rest returns through
+the pair and the mirror load, and it rests at a fixed fraction of a
+microampere at every load. Its gain stage MI rests at tens of microamperes
+at the start of the load step, from a reference that follows the sensed
+current, and at nanoamperes at no load. The rise of the gain stage's output
+X on a fall of VOUT reaches MO through the MIM capacitor CC, so the output's
+rest does not follow the load. The candidates before it were scored in
+Welt and run on scratch netlists (welt_method.rst, section 5.8). Those whose
+output rested at tens of microamperes on the tail at light load reached
+109 mV to 121 mV at ss_hot_min, but left 8 to 17 degrees of gate margin at
+50 uA to 200 uA with 100 pF, and this one keeps the output's rest small for
+that reason. The proposal gave the following figures on the scratch
+testbenches, against the second revision in parentheses.
+
+===============================  ====================================================
+Property                         Figure of the proposal, from scratch runs
+===============================  ====================================================
+Rest currents                    MO 0.16 uA (ss_hot_min) to 0.34 uA (ff_hot_max) at
+                                 0 A and 0.1 mA; MI 72 uA to 101 uA at 0.1 mA and
+                                 under 0.05 uA at 0 A; about 0.58 uA from VIN at no
+                                 load at ff_hot_max
+Quiescent current                27.50 uA at ff_hot_max and 3.6 V (27.78 uA)
+Undershoot, ss_hot_min           197.4 / 203.7 / 193.7 / 181.5 mV at 0 / 10 / 33 /
+                                 100 pF (263.4 / 285.6 / 274.9 / 244.4 mV)
+Undershoot, ff_hot_max           160.8 / 150.1 / 130.9 / 117.5 mV (236.8 / 252.8 /
+                                 228.1 / 193.6 mV)
+Both edges                       MO turns off as VOUT rises, so the path does not
+                                 act on the release; release peak 1.414 V at 0 pF
+                                 (1.431 V to 1.437 V); VOUT while the load is high
+                                 at most 1.294 V
+Ripple path                      MO's gate is held by a diode through RG and
+                                 referred to ground, and its rest is common to
+                                 both sides of the pair; PSRR 30.26 dB at
+                                 ss_hot_min, 50 uA, 100 pF (30.04 dB)
+Loop at rest                     gate margin 51.5 / 48.6 / 46.6 deg at 50 / 100 /
+                                 200 uA with 100 pF, ss_hot_min (50.8 / 48.1 /
+                                 46.8 deg); 43.3 deg at ss_cold_min, 1 mA, 100 pF
+                                 (44.0 deg)
+Gain on a dip                    29 times the gain at rest, from a probe of the
+                                 cell alone at ss_hot_min, 0.1 mA
+Device voltages at 3.6 V         within the limits through the step at ff_hot_max;
+                                 MI 3.263 V from gate to drain, MRC 3.550 V from
+                                 drain to source
+Start-up through it              not run for the proposal; MO rests on a diode set
+                                 by PB and cannot act until the bias has started
+===============================  ====================================================
+
+The proposal does not meet the undershoot row. Its output starts from a
+fraction of a microampere, so it acts about 5 ns into the ramp, when VOUT
+has already fallen by about 120 mV, while Welt's bound asks for 100 uA
+within 1 ns (welt_method.rst, section 5.8).
+
+4.2 Findings
+------------
+
+The review's findings are listed in the table below. Its runs are scratch
+runs of the plan's testbenches on the proposal's netlist and on the second
+revision's, at the points named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 22 21 14
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+     - Status
+   * - 41
+     - With MO held at 55 uA to 66 uA, as while the path fires, the gate
+       margin at 50 uA falls to 9.8 deg (ss_hot_min), -1.9 deg
+       (ss_cold_min) and 6.1 deg (ff_hot_max) at 0 pF, and to 21.0 deg to
+       31.9 deg with 100 pF. The step testbench rings while the path fires
+       (VOUT 1.040 V to 1.279 V at ff_hot_max, 0 pF, period about 12 ns),
+       and MO reaches about 270 uA, not the 90 uA stated.
+     - major
+     - Limit MO's current while it fires to what the gate loop tolerates,
+       and clamp the swing of MG and X.
+     - loop_gate with a scratch 60 uA and 100 uA held into MD, at
+       ss_hot_min, ss_cold_min and ff_hot_max; step at ff_hot_max.
+     - open: the path was not kept (section 4.3); a path that fires is
+       to be judged with the gate loop held on
+   * - 42
+     - The gate margin with 100 pF falls under 45 deg at three grid points
+       that the second revision meets: 44.78 deg at ss_cold_min, 200 uA,
+       44.62 deg at tt_nom, 1 mA and 44.41 deg at ff_cold_max, 1 mA, and
+       the pending point at ss_cold_min, 1 mA from 44.04 to 43.27 deg.
+     - major
+     - Lower the path's gain at rest where MI conducts, from 200 uA to
+       1 mA.
+     - loop_gate, 100 pF, at ss_cold_min, tt_nom and ff_cold_max.
+     - open: the path was not kept (section 4.3); the repair traced it to
+       the 31 sense units the cell adds on SG
+   * - 43
+     - In the late start at ff_hot_max CD lifts PI above VIN, and MI holds
+       3.659 V (0 pF) and 3.741 V (100 pF) from gate to drain for 10 us to
+       12 us.
+     - major
+     - Hold PI within a threshold of VIN, or cascode the drain of MI.
+     - soa testbench with the cell's nodes, ff_hot_max and ff_cold_max.
+     - open: the path was not kept; a clamp at one threshold above VIN
+       is not enough, a cascode on MI is
+   * - 44
+     - The DC testbenches that start at 3.6 V and 10 mA do not converge
+       reliably: dcload fails at tt_nom, and the accuracy testbench at
+       ff_cold_max without mismatch and at 3 of 10 mismatch seeds, with
+       ngspice reporting a singular matrix at PI.
+     - major
+     - Give PR and PI a defined DC state at every load, for example a
+       bleed that keeps MPR weakly on at 10 mA.
+     - dcload at every corner; accuracy at 1.5 V, 10 mA over ten seeds at
+       ff_cold_max and tt_nom.
+     - open: the path was not kept; a bleed of 1 Gohm from PR to VIN
+       made every failing run converge in the review (dcload 1.431 mV at
+       tt_nom)
+   * - 45
+     - The start-up peak at no load rises: 1.405 V and 1.461 V at
+       ss_cold_min (1.201 V and 1.202 V before), 2.068 V at tt_nom with
+       100 pF (1.625 V). MO fires during the start, up to about 430 uA at
+       tt_nom.
+     - major
+     - Hold MO off until the regulator is in regulation.
+     - startup testbench at every corner with no load.
+     - open: the path was not kept; with MO's gate tied low the review's
+       start-up peaks stayed at or under 1.244 V
+   * - 46
+     - The undershoot row is missed at every point but one (ff_cold_max,
+       100 pF): 197.4 to 203.7 mV at ss_hot_min, 117.5 to 160.8 mV at
+       ff_hot_max.
+     - major
+     - A path that acts in the first 2 ns to 3 ns of the ramp, or the row
+       named out of reach by the rule of the plan's section 13.2.
+     - step testbench at every corner and load capacitance.
+     - open: carried by ``ldo:spec:undershoot*`` (285.6 mV on the
+       committed schematic)
+   * - 47
+     - The release peak row is missed at every corner at 0 pF (1.333 V to
+       1.414 V), and the path does not act on the rising edge of VOUT.
+     - major
+     - A pull-up of the gate while VOUT rises.
+     - step testbench at every corner and load capacitance.
+     - open: carried by ``ldo:spec:release_peak*`` (1.44 V on the
+       committed schematic)
+   * - 48
+     - After a hold of 28 us at 10 mA, MG overshoots its rest when X
+       returns after the release, and MO carries 8 uA to 24 uA for tens of
+       microseconds, lifting VOUT by 0.6 mV to 1.7 mV.
+     - minor
+     - A diode from MG to MD, or a time constant of RG and CC short
+       against the shortest hold.
+     - step with the release at 30 us, at four corners.
+     - open: the path was not kept; no testbench holds 10 mA for 30 us
+   * - 49
+     - The ground current at light load rises to 135 uA to 216 uA at
+       100 uA to 500 uA at ff_hot_max (33 uA to 54 uA before), because MI
+       mirrors MPR 128 times.
+     - minor
+     - No row judges it; state it over the load sweep for the PLL's
+       supply budget.
+     - DC load sweep of the current from VIN at ss_hot_min and ff_hot_max.
+     - not judged: no row limits the ground current
+   * - 50
+     - The ring decay at no load, already missed, grows from 4.93 us to
+       5.55 us at ss_hot_min, 100 pF.
+     - minor
+     - Score the ring at no load with the path.
+     - ring testbench, ss_hot_min, 0 A, 100 pF.
+     - open: carried by ``ldo:spec:settling_ring*`` (4.93 us on the
+       committed schematic)
+   * - 51
+     - The soa testbench names the nodes of ``ldo_dip`` and stops on the
+       proposal.
+     - minor
+     - Its terminal list takes the nodes of ``ldo_fast`` in the same
+       change as the cell.
+     - soa testbench.
+     - covered in the drawn tree, whose soa testbench took the nodes of
+       ``ldo_fast``; the committed soa testbench names the dip detector
+       again
+
+The review found sound, at the points it ran: the settling, PSRR at 50 uA,
+1 mA and 10 mA, the gate margin at rest with 0 pF and at ss_hot_min and
+ff_hot_max with 100 pF, the quiescent current at every corner and at
+3.6 V and over 20 mismatch seeds at ff_hot_max (26.44 uA to 29.97 uA),
+MI resting under 0.05 uA at no load, load regulation where dcload
+converged, VOUT over the DC load sweep within 0.104 mV of the second
+revision, the start-up at 10 mA and the settling of every start.
+
+4.3 Outcome
+-----------
+
+The proposal was drawn as ``ldo_fast`` in place of ``ldo_dip``, sized by
+``welt apply``, and its schematic netlist matched the reviewed netlist
+device for device. A whole ``signoff run`` of that tree in a second clone
+(25 December 2026, five cores) gave the figures in the table below, beside
+those of the second revision from the run of .ci/run at commit 4a60805.
+
+===========================  =================  =====================================  ======================================
+Row                          Limit              Second revision                        ldo_fast drawn
+===========================  =================  =====================================  ======================================
+undershoot                   <= 80 mV           285.6 mV (ss_hot_min, 10 pF)           203.7 mV (ss_hot_min, 10 pF)
+release_peak                 <= 1.32 V          1.437 V (ff_hot_max, 0 pF)             1.414 V (ss_hot_min, 0 pF)
+phase_margin                 >= 45 deg          49.3 deg                               50.6 deg
+phase_margin_gate            >= 45 deg          44.0 deg, 1 point of 100 under         43.3 deg, 6 points under
+phase_margin_no_load         >= 45 deg          52.9 deg                               41.9 deg (ff_cold_max, 100 pF)
+phase_margin_gate_no_load    >= 45 deg          55.1 deg                               39.0 deg (ff_cold_max, 100 pF)
+load_regulation              <= 5 mV            3.35 mV                                no figure: dcload fails at tt_nom
+accuracy_yield               >= 0.95            1.0                                    no figure: 6 of 200 runs fail
+psrr_100k                    >= 30 dB           30.04 dB                               30.26 dB
+quiescent_current            <= 30 uA           27.78 uA                               27.50 uA
+settling_ring_no_load        <= 2 us            4.93 us                                5.55 us
+startup_peak                 <= 1.32 V          1.90 V                                 2.07 V (tt_nom, 100 pF)
+soa_gate                     <= 3.3 V           3.59 V (MA2)                           3.74 V (MI, ff_hot_max, 100 pF)
+===========================  =================  =====================================  ======================================
+
+The drawn path lowers the undershoot by 82 mV and the release peak by
+23 mV, but it loses four rows that the second revision meets: both margins
+at no load, load regulation and the accuracy yield, the last two because
+the DC testbenches no longer converge (finding 44). At no load MO's fixed
+rest of 0.1 uA to 0.34 uA is as large as the tail itself, and raises the
+pair's transconductance where the output pole with 100 pF is lowest. The
+start-up peak and the gate voltage of MI rise as well (findings 43 and 45).
+The path was therefore not kept, and the drawn schematic stays the second
+revision. Repairs were tried on scratch netlists after the review. A
+1000 um ``rhigh`` from PR to VIN made dcload converge at every corner and
+the accuracy testbench at every corner and over ten mismatch seeds
+(finding 44), and a clamp of PI with two diodes under MXL held MI under
+3.3 V (finding 43). The margins at no load came back only as MO's rest was
+cut, and with MO's bias removed the undershoot returned to the second
+revision's 284.7 mV, while the start-up peak at no load rose to 2.33 V at
+ff_cold_max with 100 pF and the gate margin lost 0.4 to 0.7 degrees at
+200 uA to 1 mA. That loss came from the 31 sense units that MRS and MFS
+add on SG: with their gates moved off SG the margin came back to within
+0.04 degrees (finding 42). The figures of the drawn path and of the repairs are
+recorded with the other candidates in welt_method.rst, section 5.8.
+
+4.4 Findings carried into this revision
+---------------------------------------
+
+Three findings of earlier reviews bear on the second load-step path. Each is
+listed in the table below with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Finding
+     - Case
+     - Run and status
+   * - 24 (section 3.2)
+     - The path fires while the overshoot of the load release decays and
+       VOUT dips under its final value.
+     - The step testbench prints the swings beyond 10 mV after each edge
+       (``rise_swings``, ``fall_swings``). In the sign-off run of the
+       drawn ``ldo_fast`` the fall gave 2 swings at every one of the 20
+       points, so that path did not fire after the release within the
+       testbench's 4 us. After a hold of 28 us it did (finding 48). The
+       schematic as committed keeps the dip detector, whose fall swings
+       are in ldo.rst, section 5.5. Open for the dip detector.
+   * - 27 (plan's fourth review)
+     - A path whose devices on the gate rest at a current that follows the
+       load puts an imbalance into the gate at every load.
+     - Welt prints the net gate current over the whole load sweep and the
+       move of VOUT it causes (``gate_shift_mv``), held to 1 mV at every
+       corner by the ``gate_shift`` check of ``welt predict``; 0.000 mV at
+       every corner for the committed design and for every candidate of
+       welt_method.rst, section 5.8. The candidates that rest on the tail
+       return their rest through the pair; the scratch runs of the review
+       held VOUT over the DC load sweep within 0.104 mV of the second
+       revision. dcload at every corner is in the sign-off run of
+       ldo.rst, section 5.2. Covered.
+   * - 28 (plan's fourth review)
+     - A path without a threshold has the same gain at rest as on a dip,
+       and its gain at rest slows the loop and the ring.
+     - ``welt study`` scores every candidate on the bound and the whole
+       loop grid together, with the gain on a dip over the gain at rest
+       (welt_method.rst, section 5.8). The ratio alone did not decide:
+       the drawn path had 29, and still lost the margins at no load
+       through its fixed rest. The loop, loop_gate and ring testbenches
+       ran on the drawn path in the sign-off run above. Covered.

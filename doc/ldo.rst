@@ -539,6 +539,14 @@ at no load with 100 pF, and the row stays open. MA2 still sees 3.59 V from
 gate to drain while VREF is low in the late start (design_review.rst,
 finding 37).
 
+The third revision's load-step path was drawn as ``ldo_fast`` and signed off
+whole in a second clone. It lowered the undershoot to 203.7 mV and the
+release peak to 1.414 V, but lost both margins at no load, load regulation
+and the accuracy yield, so the committed schematic is still the second
+revision, and the figures above are still its own. The run of .ci/run at
+4a60805, on the same schematic, gave the same figure at every row.
+design_review.rst, section 4.3, gives the drawn path's figures.
+
 The spec check of this run took 536 s, shared with other runs on the
 machine's eight cores. The runs of .ci/run on a clean clone (``taskset -c 0,1``, empty HOME)
 are listed in the table below.
@@ -557,6 +565,10 @@ a13cad3     17 min 56 s  540 s        transient testbenches
 359c44e     58 min 55 s  1821 s       second revision: no-load balance, inner
                                       loop, rows at no load, ring windows of
                                       10 us
+4a60805     44 min 57 s  1496 s       undershoot bound and second-path
+                                      candidates in Welt, ramp at four load
+                                      capacitances; the tests run in two
+                                      halves side by side
 ==========  ===========  ===========  ======================================
 
 The run at 6dd0661 adds ten step runs, about 60 s of CPU time, and 64 tests,
@@ -569,9 +581,12 @@ the tests took 22 min 22 s (793 passed, 10 listed misses), the device tables
 are twice as long, 40 runs at no load are new, the operating points that
 Newton misses at ss_cold_min run a transient of 200 us, and the model solves
 its copies in five rounds instead of three; the share of each in the increase was not
-measured. The runs on the extracted netlist of the whole regulator are still
-to come, and the CI budget must be won back before them (Welt and the DCF
-regulator: design plan, section 13.3).
+measured. The run at 4a60805 won 14 minutes back: the tests ran as two
+halves side by side, one a core, in 11 min 44 s and 13 min 56 s (97 and 732
+passed, 3 and 7 listed misses), where the single run of 359c44e left the
+second core idle for its 22 min 22 s. The runs on the extracted netlist of
+the whole regulator are still to come (Welt and the DCF regulator: design
+plan, section 13.3).
 
 5.3 Loop gain
 -------------
@@ -601,66 +616,69 @@ by point by ``welt compare --schematic`` (welt_agreement.rst).
 5.5 Load step
 -------------
 
-The step testbench gives the figures in the table below, from the whole
-``signoff run`` of 25 December 2026 on four cores (``taskset -c 4-7``) with
-the working tree that became the commit of the ``release_peak`` row. Since
-that run the undershoot, settling, overshoot and release-peak rows are judged
-at 0, 10, 33 and 100 pF, and every other figure of section 5.2 came out of it
-unchanged. Welt's undershoot estimate printed by ``welt predict`` on the
-working tree of the dip detector, and the testbench's undershoot of the
-starting design (the run of .ci/run at commit 5e61af5), are given where they
-exist, at 0 and 100 pF. The undershoot and overshoot are taken from VOUT just
-before each ramp, the settling time from the end of the rising ramp to the
-last exit from 1 % of VOUT at the end of the hold, and the release peak is the
+The step testbench gives the figures in the table below, from the sign-off
+run of .ci/run at commit 4a60805 on the second revision. Welt's undershoot
+and release peak are those of ``transient.undershoot`` and
+``transient.release`` for the same design (``welt predict`` prints the
+undershoot). The undershoot and overshoot are taken from VOUT just before
+each ramp, the settling time from the end of the rising ramp to the last
+exit from 1 % of VOUT at the end of the hold, and the release peak is the
 highest VOUT after the load falls. A swing is an excursion beyond 10 mV from
 VOUT at the end of the hold (rise) or of the run (fall), counted anew at each
 change of side.
 
-===========  =======  =====  ======  ======  ===  =======  =======  =======
-Corner       Cload    Under  Welt    Before  Set  Over     Release  Swings
-===========  =======  =====  ======  ======  ===  =======  =======  =======
-tt_nom       0 pF     179.6  136.8   302.1   119  529.6    1.730    6 / 2
-tt_nom       10 pF    208.1  --      --      117  421.3    1.622    8 / 2
-tt_nom       33 pF    191.4  --      --      115  325.9    1.526    8 / 2
-tt_nom       100 pF   162.6  127.5   375.0   115  236.5    1.437    6 / 2
-ss_cold_min  0 pF     183.8  154.0   275.5   194  288.2    1.488    2 / 1
-ss_cold_min  10 pF    215.4  --      --      194  286.9    1.487    6 / 1
-ss_cold_min  33 pF    219.5  --      --      194  278.6    1.478    6 / 1
-ss_cold_min  100 pF   199.9  171.1   340.4   193  229.1    1.429    4 / 1
-ss_hot_min   0 pF     232.8  172.9   382.4   157  289.0    1.489    2 / 2
-ss_hot_min   10 pF    269.8  --      --      158  288.4    1.488    6 / 2
-ss_hot_min   33 pF    256.3  --      --      158  285.7    1.485    6 / 2
-ss_hot_min   100 pF   224.3  168.8   466.6   154  271.5    1.471    4 / 2
-ff_hot_max   0 pF     202.5  170.3   363.7   75   587.7    1.789    6 / 2
-ff_hot_max   10 pF    223.9  --      --      74   454.7    1.656    8 / 2
-ff_hot_max   33 pF    205.8  --      --      71   353.0    1.554    8 / 2
-ff_hot_max   100 pF   166.1  139.5   452.9   69   265.2    1.466    6 / 2
-ff_cold_max  0 pF     151.0  142.4   260.2   89   442.8    1.643    8 / 2
-ff_cold_max  10 pF    175.9  --      --      87   352.9    1.553    8 / 2
-ff_cold_max  33 pF    163.5  --      --      84   272.9    1.473    8 / 2
-ff_cold_max  100 pF   134.3  143.7   327.0   84   197.0    1.397    6 / 2
-===========  =======  =====  ======  ======  ===  =======  =======  =======
+===========  =======  ======  ======  ======  ====  ======  =======  ======  =======
+Corner       Cload    Under   Welt    Error   Set   Over    Release  Welt    Swings
+===========  =======  ======  ======  ======  ====  ======  =======  ======  =======
+tt_nom       0 pF     195.8   165.1   -16 %   131   180.3   1.380    1.407   2 / 2
+tt_nom       10 pF    212.9   170.4   -20 %   131   151.5   1.352    1.386   4 / 2
+tt_nom       33 pF    197.7   162.0   -18 %   130   126.1   1.326    1.363   4 / 2
+tt_nom       100 pF   170.6   143.6   -16 %   130   98.5    1.299    1.334   4 / 2
+ss_cold_min  0 pF     196.4   178.8   -9 %    210   158.9   1.358    1.365   2 / 2
+ss_cold_min  10 pF    216.4   188.6   -13 %   211   134.9   1.334    1.351   2 / 2
+ss_cold_min  33 pF    215.6   195.3   -9 %    211   112.3   1.311    1.333   4 / 2
+ss_cold_min  100 pF   196.8   188.6   -4 %    209   87.3    1.286    1.311   4 / 2
+ss_hot_min   0 pF     263.4   214.9   -18 %   161   231.7   1.431    1.458   2 / 2
+ss_hot_min   10 pF    285.6   223.5   -22 %   161   204.6   1.403    1.446   2 / 2
+ss_hot_min   33 pF    274.9   218.2   -21 %   162   174.6   1.373    1.425   2 / 2
+ss_hot_min   100 pF   244.4   200.6   -18 %   161   139.6   1.338    1.391   4 / 2
+ff_hot_max   0 pF     236.8   208.2   -12 %   74    236.1   1.437    1.493   2 / 2
+ff_hot_max   10 pF    252.8   208.4   -18 %   74    198.5   1.399    1.461   6 / 2
+ff_hot_max   33 pF    228.1   192.2   -16 %   73    166.5   1.367    1.426   4 / 2
+ff_hot_max   100 pF   193.6   167.6   -13 %   72    132.2   1.333    1.384   4 / 2
+ff_cold_max  0 pF     162.9   166.4   +2 %    97    148.2   1.348    1.367   4 / 2
+ff_cold_max  10 pF    179.1   176.4   -2 %    96    123.0   1.323    1.349   6 / 2
+ff_cold_max  33 pF    165.3   174.5   +6 %    96    101.4   1.302    1.329   4 / 2
+ff_cold_max  100 pF   140.3   158.8   +13 %   95    77.9    1.278    1.305   4 / 2
+===========  =======  ======  ======  ======  ====  ======  =======  ======  =======
 
-Undershoot (Under), Welt's estimate and the undershoot before are in
-millivolts, settling (Set) in nanoseconds, overshoot (Over) in millivolts and
-the release peak in volts, and the swings are given for the rise and the fall.
-The undershoot misses 80 mV at every point, at 134 mV to 270 mV against
-260 mV to 467 mV before, and at every corner 10 pF or 33 pF is worse than
-both 0 and 100 pF. At 0.1 mA Mo has about 2.5 mS, so to follow a load that
-rises by 0.1 mA per nanosecond its gate must fall at about 40 mV/ns, which
-takes some 200 uA into its gate. The dip detector adds its first microampere
-to the tail 5 ns to 8 ns into the ramp at 0 pF and 15 ns to 22 ns at 100 pF
-(design review finding 21), when VOUT has already fallen by 110 mV to
-260 mV, and then adds 50 uA to 180 uA. At 0 pF the output node holds about
-1.6 pF, so the dip forms within a few nanoseconds. While the tail catches up,
-VOUT rings through the ramp, with up to eight swings beyond 10 mV. At tt_nom
-with 10 pF it swings from 206 mV below to 157 mV above the final value with a
-period of about 18 ns (finding 22). VOUT then returns within 70 ns to 200 ns, so the
-settling row is met. At the fall of the load only the tail turns Mo off, and
-VOUT peaks at 1.40 V to 1.79 V, which misses the 1.32 V of ``release_peak``
-at every point and the overshoot of the stretch row by up to 588 mV. Welt's
-estimate reads 6 % to 26 % low, and 7 % high at ff_cold_max with 100 pF
-(welt_method.rst, section 3.5).
+Undershoot (Under), Welt's estimate, settling (Set) and overshoot (Over)
+are in millivolts and nanoseconds, the release peaks in volts, and the
+swings are given for the rise and the fall. The undershoot misses 80 mV at
+every point, at 140 mV to 286 mV, and at every corner 10 pF is worse than
+both 0 and 100 pF. At 0.1 mA Mo has
+about 2.5 mS, so to follow a load that rises by 0.1 mA per nanosecond its
+gate must fall at about 40 mV/ns, and at 0 pF the output node holds about
+1.6 pF, so the dip forms within a few nanoseconds. The dip detector adds
+its first microampere to the tail only once the dip has formed (design
+review finding 21). Welt's bound asks for 100 uA out of the gate within
+1 ns of the start of the ramp (welt_method.rst, section 5.8), and no path
+found does that without losing the margins at light load or at no load
+(design_review.rst, section 4). VOUT returns within 72 ns to 211 ns, so the
+settling row is met, and the fall gives two swings at every point, so the
+dip detector does not fire after the release within the testbench's 4 us.
+At the fall of the load only the tail turns Mo off, and VOUT peaks at
+1.28 V to 1.44 V, which misses the 1.32 V of ``release_peak`` at 15 of the
+20 points.
+
+Welt's undershoot reads 22 % low (ss_hot_min, 10 pF) to 13 % high
+(ff_cold_max, 100 pF), inside the 25 % that the optimiser may take it at,
+and low at 17 of the 20 points, so it is optimistic where the testbench is
+worst. Its release peak rises over 1.2 V by 5 % to 38 % more than the
+testbench's at every point, so it is pessimistic. tests/test_ldo.py holds
+the undershoot to the testbench at ff_cold_max with 100 pF within 25 %, and
+tests/test_bound.py holds the release with a frozen gate to the hand figure
+of the excess charge.
 
 5.6 Start-up
 ------------

@@ -714,6 +714,350 @@ starts
 brake and capacitor on PB                  1.21 V to 1.28 V        1.20 V to 1.28 V
 =========================================  ======================  ======================
 
+5.8 Second load-step path
+-------------------------
+
+The undershoot bound of section 3.5 is printed by ``welt study`` for the
+design as described (the second revision). The table below gives the worst
+bound over the five corners and the four load capacitances for each peak
+current of the ideal pull and its delay from the start of the ramp, with the
+corner and load capacitance of the worst point.
+
+========  ==========================  ==========================  ==========================  ==========================
+Peak      Delay 0 ns                  Delay 1 ns                  Delay 2 ns                  Delay 5 ns
+========  ==========================  ==========================  ==========================  ==========================
+10 uA     205.1 mV, ss_hot_min 10 pF  206.5 mV, ss_hot_min 10 pF  208.0 mV, ss_hot_min 10 pF  212.9 mV, ss_hot_min 10 pF
+30 uA     168.3 mV, ss_hot_min 10 pF  172.6 mV, ss_hot_min 10 pF  177.6 mV, ss_hot_min 10 pF  198.1 mV, ff_hot_max 0 pF
+100 uA    55.7 mV, ss_hot_min 0 pF    78.6 mV, ff_hot_max 0 pF    105.9 mV, ff_hot_max 0 pF   181.6 mV, ff_hot_max 0 pF
+300 uA    3.8 mV, ss_hot_min 0 pF     25.0 mV, ff_hot_max 0 pF    59.5 mV, ff_hot_max 0 pF    167.1 mV, ff_hot_max 0 pF
+1 mA      2.7 mV, ss_hot_min 0 pF     15.9 mV, ff_hot_max 0 pF    46.1 mV, ff_hot_max 0 pF    161.3 mV, ff_hot_max 0 pF
+========  ==========================  ==========================  ==========================  ==========================
+
+A path meets 80 mV only if it pulls at least 100 uA out of the gate of Mo
+within 1 ns of the start of the ramp, or 300 uA within 2 ns. No pull that
+starts 5 ns into the ramp meets it, however strong. Welt's ramp reads 22 %
+low to 13 % high against the step testbench (ldo.rst, section 5.5), so the
+delays are the bound's own and carry that error. The fixed laws of the
+yardstick deck agree with the bound at tt_nom, as the next table shows. The
+deck's figures are from ``make yardstick`` on the second revision
+(tests/cases/yardstick/table.txt), and Welt's from ``welt study``.
+
+============  ======================  ======================
+Law           Welt, 0 / 100 pF        Yardstick, 0 / 100 pF
+============  ======================  ======================
+none          165.1 / 143.6 mV        195.8 / 170.6 mV
+fixed_35u     113.6 / 91.4 mV         111.9 / 85.1 mV
+fixed_100u    35.3 / 16.3 mV          20.4 / 7.3 mV
+============  ======================  ======================
+
+The plan names three kinds of path that act without a threshold. Each was
+given a model in Welt (section 3.7) and scored on the bound and on the whole
+loop grid together. The table below lists them as ``welt study`` prints
+them, each set against the second revision. Undershoot and release peak are the
+worst over the corners at 0, 10, 33 and 100 pF, PSRR the least at 100 kHz
+and 50 uA, the margins the least from 50 uA at SENSE and at the gate, with
+the path at rest and at ten times its rest, the ring decay the slowest time
+constant of the closed loop's least damped pole, the quiescent current at
+ff_hot_max and 3.6 V, the ratio the gain on an 80 mV dip over the gain at
+rest at 125 C and 0.1 mA, held to the law's limit, and the shift the largest
+move of VOUT by the path's net gate
+current over the load sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 18 6 6 7 7 6 6 5 5
+
+   * - Path
+     - Undershoot (mV)
+     - Release peak (V)
+     - PSRR (dB)
+     - Margin (deg)
+     - Gate (deg)
+     - Gate, on (deg)
+     - Ring (us)
+     - Iq (uA)
+     - Ratio
+     - Shift (mV)
+   * - second revision
+     - 215 / 224 / 218 / 201
+     - 1.493 / 1.461 / 1.426 / 1.391
+     - 33.2
+     - 48.7
+     - 40.0
+     - 40.0
+     - 0.98
+     - 29.51
+     - --
+     - 0.0002
+   * - MIM 30 um, VOUT to gate
+     - 203 / 213 / 213 / 202
+     - 1.491 / 1.465 / 1.437 / 1.407
+     - 20.2
+     - 58.5
+     - 54.7
+     - 54.7
+     - 26.93
+     - 29.51
+     - 1.00
+     - 0.0002
+   * - MIM 60 um, VOUT to gate
+     - 190 / 201 / 209 / 209
+     - 1.500 / 1.483 / 1.462 / 1.444
+     - 10.2
+     - 63.0
+     - 73.4
+     - 73.4
+     - 26.93
+     - 29.51
+     - 1.00
+     - 0.0002
+   * - law on the tail, faded
+     - 97 / 98 / 94 / 87
+     - 1.493 / 1.461 / 1.426 / 1.390
+     - 37.9
+     - 1.9
+     - 0.1
+     - 2.0
+     - 11.26
+     - 29.88
+     - 1.21
+     - 0.0002
+   * - law on the gate, 2 Ib1
+     - 93 / 90 / 86 / 82
+     - 1.474 / 1.441 / 1.413 / 1.378
+     - 55.6
+     - 55.5
+     - 6.1
+     - 0.3
+     - 42.06
+     - 32.60
+     - 40.18
+     - 0.0000
+   * - law on the tail, coupled
+     - 153 / 166 / 171 / 167
+     - 1.493 / 1.461 / 1.426 / 1.391
+     - 35.5
+     - 48.9
+     - 39.1
+     - 12.2
+     - 0.62
+     - 29.46
+     - 17.86
+     - 0.0000
+
+The law on the tail stands for the scratch path K1 below: 28 sense units
+held under 1.8 Ib1, less 0.3 Ib1 and 3 units, copied 128 times, a gain of
+0.8 and a lag of 2 ns, fitted to that path's rest of 68 uA at 0.1 mA and its
+gain on an 80 mV dip (2.0 times its gain at rest in the scratch probe; the
+law's 500 uA limit holds its ratio to 1.21 at the rest of the hottest
+corner). The law on the gate rests at 2 Ib1 with a gain of 3 ahead of
+its exponential, the yardstick's best law with a lag of 0.5 ns. Every
+candidate that comes near 80 mV loses the loop. The MIM from VOUT to the
+gate is linear, so it adds compensation at rest as much as on a dip
+(finding 28), raises the gate margins and loses PSRR, because the gate then
+follows VOUT instead of VIN at 100 kHz. The law on the tail helps mostly by
+its rest: about 100 uA more tail at 50 uA to 200 uA of load raises the pair's
+transconductance where the output pole is lowest, and the margins at
+light load with 100 pF fall to a few degrees. With the law's gain near zero
+the same rest alone leaves 2 to 28 degrees at those points. The law on the
+gate has the ratio that finding 28 asks for, but its rest transconductance
+of about 180 uS from VOUT to the gate is a second loop around Mo, and it
+draws 2 Ib1 more than the quiescent budget leaves.
+
+Scratch netlists of the same kinds were run on the testbenches of the
+plan's sections, on copies of the schematic of the second revision. Their
+figures are given in the table below. Undershoot and release peak are at
+ss_hot_min for 0 / 10 / 33 / 100 pF, PSRR at ss_hot_min, 50 uA, 100 pF, and
+the gate margin at ss_cold_min, 1 mA, 100 pF and at the light-load points
+with 100 pF that the row holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 8 7 7 16 20
+
+   * - Scratch path
+     - Undershoot (mV)
+     - Release, 0 pF (V)
+     - PSRR (dB)
+     - Iq, ff_hot_max (uA)
+     - Gate margin (deg)
+     - Outcome
+   * - second revision, as drawn
+     - 263 / 286 / 275 / 244
+     - 1.431
+     - 30.04
+     - 27.78
+     - 44.0; 50.8 at 50 uA
+     - the reference of every row below
+   * - A1, MIM 30 um from VOUT to GATE
+     - 231 / 248 / 252 / 239
+     - 1.436
+     - 19.30
+     - 27.78
+     - 59.8
+     - PSRR row lost
+   * - A1, MIM 60 um from VOUT to GATE
+     - 205 / 217 / 229 / 237
+     - 1.461
+     - 9.90
+     - 27.78
+     - 79.3
+     - PSRR row lost; the ring at ss_cold_min, 50 uA, 33 pF slows from
+       0.66 us to 2.00 us and the main loop at 10 mA crosses at 10.6 MHz
+       instead of 27.7 MHz
+   * - A2a, PMOS pair on BUF at a fixed 0.12 uA, mirrored four times onto
+       GATE through a cascode, its twin onto DIODE
+     - 264 / 286 / 275 / 245
+     - 1.431
+     - 31.23
+     - 29.01
+     - 43.8
+     - no effect; gain on a dip 0.99 to 1.02 times the gain at rest
+   * - A2b, second common gate on BUF, dead-zone mirror six times onto
+       GATE, Cc 55 um
+     - 264 / 285 / 276 / 247
+     - 1.424
+     - 24.67
+     - 31.36
+     - 47.9
+     - no effect; over the quiescent budget, PSRR row lost
+   * - A2c, PMOS pair on BUF at a load-following rest, dead-zone output on
+       GATE
+     - 268 / 291 / 279 / 247
+     - 1.482
+     - 29.22
+     - 29.17
+     - 42.2
+     - regulation lost at 10 mA (1.297 V) by the pair's mismatch at 405 uA
+       (finding 27)
+   * - ideal rectified gain of 3 on MC's added current, a behavioural probe
+     - 136 / 159 / 165 / 157
+     - 1.431
+     - --
+     - --
+     - --
+     - the upper bound of a class-AB buffer on Cc; 181 mV at 10 pF with a
+       lag of 1 ns
+   * - VB, detector biased from SG and clipped by NB, PMOS gain stage MI,
+       output MO onto TAIL
+     - 142 / 157 / 155 / 149
+     - 1.339
+     - 35.85
+     - 26.95
+     - 24.9; 7.9 at 50 uA
+     - margins lost at light load
+   * - S6, VB with MI doubled and CD 55 um
+     - 109 / 108 / 101 / 95
+     - 1.318
+     - 31.63
+     - 27.00
+     - 29.8
+     - oscillates after the release at ff_hot_max, 0 pF
+   * - F1, S6 with a fade of the rest above about 1 mA
+     - 121 / 121 / 113 / 106
+     - 1.414
+     - 32.48
+     - 27.03
+     - 43.4; 10.8 at 50 uA, 17.0 at 100 uA, 23.3 at 200 uA (ss_hot_min)
+     - margins lost at light load; dcload fails at ss_cold_min, 0 A
+   * - K1, F1 with a clamp on PI and a smaller output
+     - 109 / 109 / 106 / 103
+     - 1.410
+     - 32.69
+     - 27.04
+     - 43.4; 11.0 at 50 uA and 23.6 at 200 uA (ss_hot_min)
+     - the best undershoot, under 80 mV at tt_nom, ss_cold_min and
+       ff_cold_max (79.7 mV worst); margins lost at light load; a second DC
+       solution at ss_cold_min, 0 A
+   * - L1, K1 with about a quarter of its rest on TAIL
+     - 169 to 194
+     - --
+     - --
+     - --
+     - 25.2 at 50 uA
+     - margins still lost
+   * - VC, VB with a cascoded NMOS on GATE resting at a few nA
+     - 144 / 158 / -- / 150
+     - --
+     - --
+     - --
+     - --
+     - no better than VB; the output starts from nanoamperes
+   * - R1, F1 with a floor current into X and R2 of 9 um
+     - 127 / 130 / 126 / 120
+     - 1.412
+     - 32.6 to 33.8; 29.56 at ss_cold_min
+     - 28.95
+     - 42.9; 8.1 at 50 uA (ss_hot_min)
+     - dcload converges at every corner (4.88 mV worst); margins lost at
+       light load, PSRR row lost at ss_cold_min
+   * - h1, F1's reference and gain stage, MO's gate coupled from X through
+       CC and held by a diode through RG
+     - 165 / 151 / 128 / 110
+     - 1.414
+     - 30.25
+     - 27.50
+     - 43.3; 51.5 at 50 uA
+     - VOUT rings up to 1.61 V at ff_hot_max, 0 pF, while the load still
+       rises, which no row reads
+   * - k4, h1 with RS under MO
+     - 197 / 204 / 194 / 182
+     - 1.414
+     - 30.26
+     - 27.50
+     - 43.3; 51.5 at 50 uA
+     - reviewed and drawn as ``ldo_fast``; its whole sign-off run lost the
+       margins at no load (41.9 deg at SENSE, 39.0 deg at the gate,
+       ff_cold_max, 100 pF), load regulation and the accuracy yield (DC
+       testbenches that no longer converge), so it was not kept
+       (design_review.rst, section 4.3)
+   * - k4 after the review: a 1000 um ``rhigh`` from PR to VIN, a PMOS
+       clamp of PI to VIN and two diodes under MXL, the dip detector kept
+       beside it, MO's bias from 0.5/8 into 20 units of MBD
+     - -- / 247 / -- / --
+     - --
+     - --
+     - --
+     - 52.6 at SENSE and 54.8 at the gate at no load (ff_cold_max,
+       100 pF)
+     - the margins at no load come back only as MO's rest falls, and the
+       undershoot with them
+   * - the same with MO's bias removed and RS of 200 um
+     - 263 / 285 / 274 / 245
+     - 1.414
+     - 29.92
+     - 28.13
+     - 43.5 at 1 mA; 53.1 / 55.3 at no load
+     - dcload and the accuracy testbench converge at every corner and over
+       ten seeds, MI stays under 3.3 V; the undershoot is back at the
+       second revision's, the start-up peak at no load rises to 2.33 V at
+       ff_cold_max, 100 pF (1.61 V), and PSRR misses at ss_hot_min
+
+The scratch runs bear out Welt's scores. A rest of tens of microamperes on
+the tail at light load buys the undershoot and costs the light-load margin
+with 100 pF, in the bench as in the model (VB to R1 and the faded law). An
+output that rests at a fraction of a microampere keeps the loop, PSRR and
+the quiescent current, but acts only once VOUT has fallen by about 120 mV,
+about 5 ns into the ramp, where the bound leaves no peak current that meets
+80 mV. The ratio of its gain on a dip to its gain at rest, 29 in the probe
+of k4 and 96 of h1, is far above the 2.7 that finding 28 asks for, so the
+ratio alone does not make a path fast enough. Without RS the output fires
+hard enough to ring VOUT above 1.6 V at ff_hot_max, and with it the peak is
+held near 90 uA. The coupled law of the last row of Welt's table stands for
+k4: a fixed rest of 0.23 Ib1, a gain of 11 ahead of the exponential, a lag
+of 3 ns and a limit of 90 uA, fitted to k4's step at ss_hot_min and
+ff_hot_max. k4 was drawn because, at the points its scratch runs covered,
+it was the only path found that lowered the undershoot without losing a row
+that the second revision meets. The whole sign-off run and the review then
+found the rows it loses at no load and in the DC testbenches, so the
+committed schematic is the second revision. Against the step testbench of
+the drawn k4, Welt's coupled law read 39 % low (ss_cold_min, 0 pF) to 26 %
+high (ff_hot_max, 100 pF), outside the 25 % that the estimate keeps for the
+second revision. The undershoot row stays missed, and is not named out of
+reach: no recorded attempt was a path that the bound says should meet it,
+since every path that reached 100 uA within a nanosecond did so through the
+pair at light load, not on the gate.
+
 6. Agreement
 ============
 
@@ -831,9 +1175,14 @@ model, and none is waived.
   rows ``ldo:spec:undershoot*``, ``ldo:spec:load_regulation*``,
   ``ldo:spec:phase_margin_gate*`` and ``welt:optimiser`` of signoff/pending.
 - The ramp estimate of the dip detector acts earlier and stronger than the
-  schematic's path (section 3.5), and the model has no figure for the gate
-  margin while the path conducts (design review finding 22, carried by
-  ``ldo:spec:phase_margin_gate*``).
+  schematic's path (section 3.5). The gate margin while a path conducts is
+  scored only for the law path, with its rest held at ten times its value
+  (section 5.8); for the dip detector there is none (design review finding
+  22, carried by ``ldo:spec:phase_margin_gate*``).
+- The law path's gain, lag and limit are fitted to scratch testbench runs
+  and not derived from device sizes, and against the drawn ``ldo_fast``
+  its undershoot read 39 % low to 26 % high (section 5.8). The undershoot
+  bound and the candidates are set against the second revision.
 - The buffer sinks lose their headroom at ss_cold_min from 1 mA up
   (section 4), a check of the project's that no row of the specification
   holds.

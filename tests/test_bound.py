@@ -27,9 +27,15 @@ def at_corner(description, name=CORNER, **changes):
     return replace(description, grid=replace(description.grid, corners=[corner], **changes))
 
 
+# The bound, the yardstick and the law are set against the second revision, before the path was drawn
 @pytest.fixture(scope="module")
-def single(description):
-    return at_corner(description, step_cloads=(0.0, 100e-12))
+def second(description):
+    return study.second_revision(description)
+
+
+@pytest.fixture(scope="module")
+def single(second):
+    return at_corner(second, step_cloads=(0.0, 100e-12))
 
 
 # ----------------------------------------------------------------------------
@@ -106,8 +112,8 @@ def test_least_peak_refuses_an_invalid_point():
 # The fall is from 0.2 mA, where the frozen tail carries about 70 nA; from
 # 10 mA it carries 3.6 uA, which moves the gate within the run.
 # Seen in this test's run: 0.9405 mV hand against 0.9498 mV in Welt.
-def test_frozen_gate_rises_by_the_charge_excess(description, model):
-    single = at_corner(description, step_cloads=(RESERVOIR,), step_to=0.2e-3)
+def test_frozen_gate_rises_by_the_charge_excess(second, model):
+    single = at_corner(second, step_cloads=(RESERVOIR,), step_to=0.2e-3)
     grid = single.grid
     fixed = dict(loop.fixed_inputs(single), load_step="boost")
     sizes = single.batch(**FROZEN)
@@ -134,8 +140,8 @@ def test_release_peak_falls_with_the_load_capacitance(single, model):
 # revision 2. Seen in this test's run: fixed_35u 113.6 and 91.4 mV in Welt
 # against 111.9 and 85.1 mV in the deck at 0 and 100 pF.
 @pytest.mark.parametrize("k", [0, 1], ids=["0pF", "100pF"])
-def test_fixed_law_agrees_with_the_yardstick(description, model, k):
-    laws = study.yardstick_laws(at_corner(description, step_cloads=study.YARDSTICK_CLOADS), model,
+def test_fixed_law_agrees_with_the_yardstick(second, model, k):
+    laws = study.yardstick_laws(at_corner(second, step_cloads=study.YARDSTICK_CLOADS), model,
                                 laws=(("fixed_35u", 35e-6),))
     measured = study.read_yardstick(YARDSTICK)
     assert laws["fixed_35u"][k] == pytest.approx(measured[("fixed_35u", study.YARDSTICK_CLOADS[k])],
@@ -168,21 +174,31 @@ def test_missing_yardstick_table_fails(tmp_path):
 # Second-path candidates
 # ----------------------------------------------------------------------------
 
-def test_dip_gain_ratio_follows_the_exponential(description):
+def test_dip_gain_ratio_follows_the_exponential(second):
     """(exp(x) - 1) / x with x the gained dip over the slope voltage at the hottest corner."""
-    hot = max(corner.temp for corner in description.grid.corners)
+    hot = max(corner.temp for corner in second.grid.corners)
     thermal = 1.380649e-23 * (hot + 273.15) / 1.602176634e-19 * loop.LAW_SLOPE
     x = 0.8 * study.DIP / thermal
     changes = {"law_copy": 128, "law_gain": 0.8}
-    assert study.dip_gain_ratio(description, changes) == pytest.approx(np.expm1(x) / x, rel=1e-6)
-    assert study.dip_gain_ratio(description, {"gate_cap_side": 30e-6}) == 1.0
-    assert np.isnan(study.dip_gain_ratio(description, {}))
+    assert study.dip_gain_ratio(second, changes) == pytest.approx(np.expm1(x) / x, rel=1e-6)
+    assert study.dip_gain_ratio(second, {"gate_cap_side": 30e-6}) == 1.0
+    assert np.isnan(study.dip_gain_ratio(second, {}))
+
+
+def test_dip_gain_ratio_stops_at_the_limit(second):
+    """A gain of 11 would rise by e^19.7 on the dip; a limit of 90 uA over a rest of 0.25 uA holds it to 360."""
+    hot = max(corner.temp for corner in second.grid.corners)
+    thermal = 1.380649e-23 * (hot + 273.15) / 1.602176634e-19 * loop.LAW_SLOPE
+    x = 11 * study.DIP / thermal
+    changes = {"law_tail_ratio": 0.23, "law_gain": 11.0, "law_limit": 90e-6}
+    assert study.dip_gain_ratio(second, changes, rest=0.25e-6) == pytest.approx((360 - 1) / x, rel=1e-6)
+    assert study.dip_gain_ratio(second, changes, rest=1e-3) == pytest.approx(0.0, abs=1e-12)
 
 
 @pytest.fixture(scope="module")
-def capacitor(description, model):
-    hot = at_corner(description, "ss_hot_min", step_cloads=(0.0,))
-    return study.second_paths(hot, model, [("as described", {}), ("MIM 30 um", {"gate_cap_side": 30e-6})],
+def capacitor(second, model):
+    hot = at_corner(second, "ss_hot_min", step_cloads=(0.0,))
+    return study.second_paths(hot, model, [("second revision", {}), ("MIM 30 um", {"gate_cap_side": 30e-6})],
                               corner="ss_hot_min")
 
 
@@ -208,7 +224,8 @@ def test_candidate_rows_hold_every_figure(capacitor):
 # Law path
 # ----------------------------------------------------------------------------
 
-LAW = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3, "law_copy": 128}
+LAW = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3, "law_copy": 128,
+       "law_gain": 0.8, "law_lag": 2e-9, "law_limit": 500e-6}
 
 
 @pytest.mark.parametrize("unit, ib1, rest", [(0.071e-6, 0.66e-6, 128 * (1.8 * 0.66 - 0.3 * 0.66 - 3 * 0.071) * 1e-6),

@@ -316,7 +316,7 @@ def test_largest_boost_rest_is_the_last_that_balances(earlier, model):
 
 @pytest.fixture(scope="module")
 def remedies(description, model):
-    return {row["name"]: row for row in study.no_load_remedies(description, model, step=False)}
+    return {row["name"]: row for row in study.no_load_remedies(study.second_revision(description), model, step=False)}
 
 
 # name: worst load regulation (mV) and its corner, least margin at no load at SENSE (degrees)

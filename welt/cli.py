@@ -139,10 +139,11 @@ def studies(args):
         point = study.one_point(earlier, model)
         boost = study.boost_idle(earlier, model)
         paths = study.load_step_paths(earlier, model)
-        remedies = study.no_load_remedies(description, model)
-        ceiling = study.undershoot_bound(description, model)
-        candidates = study.second_paths(description, model)
-        laws = study.yardstick_laws(description, model)
+        second = study.second_revision(description)
+        remedies = study.no_load_remedies(second, model)
+        ceiling = study.undershoot_bound(second, model)
+        candidates = study.second_paths(second, model, study.second_path_candidates(description))
+        laws = study.yardstick_laws(second, model)
         try:
             measured = study.read_yardstick(args.yardstick)
         except ValueError as error:
@@ -150,7 +151,8 @@ def studies(args):
     except MODEL_ERRORS as error:
         raise SystemExit(f"welt: {error}")
 
-    print("The studies up to the load-step paths are of the first revision's bias, mirror load and inner loop.\n")
+    print("The studies up to the load-step paths are of the first revision's bias, mirror load and inner loop, and"
+          " the no-load remedies, the undershoot bound and the second paths of the second revision.\n")
 
     print("Compensation at tt_nom, 50 uA, 100 pF")
     print(f"{'compensation':<13s} {'Cc_pF':>6s} {'pm_deg':>7s} {'psrr100k_db':>12s} {'pm_gate_deg':>12s}")

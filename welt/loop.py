@@ -152,7 +152,8 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     op["cff"] = full(_mim(values, s["cff_side"]))
     op["cb"] = full(_mim(values, s["cb_side"]))
     op["cd"] = full(_mim(values, s["dip_cap_side"] * paths.uses_dip(kind)))
-    op["cib"] = full(_mim(values, s["dip_bias_cap_side"] * paths.uses_dip(kind)))
+    # the law path keeps the dip detector's CIB on the buffer gate
+    op["cib"] = full(_mim(values, s["dip_bias_cap_side"] * (paths.uses_dip(kind) or kind == "law")))
     divider = vout / (r_top + r_bottom)
 
     # Minimum bias: beta multiplier, a unit diode against bias_ratio units over R

@@ -185,6 +185,20 @@ def first_revision(description):
                                fixed={**description.fixed, **fixed})
 
 
+# The second revision: the dip detector on the tail and no law path
+SECOND_REVISION = ({"law_ref_units": 0, "law_clip_ratio": 0, "law_offset_ratio": 0, "law_fade_units": 0,
+                    "law_copy": 0, "law_supply_share": 0, "law_tail_ratio": 0, "law_gate_ratio": 0},
+                   {"load_step": "dip_tail"})
+
+
+def second_revision(description):
+    """The description with the second revision's load-step path, the design of the no-load remedies, the
+    undershoot bound and the second-path candidates."""
+    sizes, fixed = SECOND_REVISION
+    return dataclasses.replace(description, sizes={**description.sizes, **sizes},
+                               fixed={**description.fixed, **fixed}, load_step=fixed["load_step"])
+
+
 def no_load_candidates(description):
     """The no-load remedies of the study, each a name, its sizes changed from the description and its fixed choices.
 
@@ -247,12 +261,19 @@ DIP = 0.08
 
 
 def second_path_candidates(description):
-    """Name, size changes and, where the path replaces the dip detector, fixed changes of each candidate."""
+    """Name, size changes and, where the path replaces the dip detector, fixed changes of each candidate.
+
+    They are set against the second revision. The last stands for the scratch cell ldo_fast: a fixed rest
+    of 0.23 Ib1 on the tail, a gain of 11 ahead of the exponential, a lag of 3 ns and a limit of 90 uA,
+    fitted to its step testbench at ss_hot_min and ff_hot_max.
+    """
     tail = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3,
             "law_copy": 128, "law_supply_share": 0.5, "law_gain": 0.8, "law_lag": 2e-9, "law_limit": 500e-6}
     gate = {"law_gate_ratio": 2.0, "law_gain": 3.0, "law_lag": 0.5e-9, "law_limit": 500e-6}
-    coupled = {"law_tail_ratio": 0.3, "law_gain": 4.0, "law_lag": 1e-9, "law_limit": 500e-6}
-    return [("as described", {}),
+    coupled = {"law_ref_units": 28, "law_clip_ratio": 1.8, "law_offset_ratio": 0.3, "law_fade_units": 3,
+               "law_supply_share": 0.45, "law_tail_ratio": 0.23, "law_gain": 11.0, "law_lag": 3e-9,
+               "law_limit": 90e-6}
+    return [("second revision", {}),
             ("MIM 30 um, VOUT to gate", {"gate_cap_side": 30e-6}),
             ("MIM 60 um, VOUT to gate", {"gate_cap_side": 60e-6}),
             ("law on the tail, faded", tail),
@@ -260,16 +281,30 @@ def second_path_candidates(description):
             ("law on the tail, coupled", coupled, {"load_step": "law"})]
 
 
-def dip_gain_ratio(description, changes, temp=None):
+def dip_gain_ratio(description, changes, temp=None, rest=None):
     """Gain of the path on a dip of DIP over its small-signal gain at rest, at the hottest corner unless
-    temp is given; 1 for a plain capacitor, NaN without a path."""
+    temp is given; 1 for a plain capacitor, NaN without a path. Given the rest current of the output, the
+    gain on the dip stops at law_limit."""
     sizes = {**description.sizes, **changes}
     if sizes["law_copy"] <= 0 and sizes["law_tail_ratio"] <= 0 and sizes["law_gate_ratio"] <= 0:
         return 1.0 if sizes["gate_cap_side"] > 0 else float("nan")
     temp = max(corner.temp for corner in description.grid.corners) if temp is None else temp
     thermal = loop.BOLTZMANN_OVER_Q * (temp + 273.15) * loop.LAW_SLOPE
     argument = sizes["law_gain"] * DIP / thermal
-    return float(np.expm1(argument) / argument)
+    rise = np.exp(argument) if rest is None else max(min(np.exp(argument), sizes["law_limit"] / rest), 1.0)
+    return float((rise - 1) / argument)
+
+
+def _law_rest(description, result, load=100e-6):
+    """Rest of the law path's output at the start load and the hottest corner; None without it."""
+    grid = description.grid
+    c = int(np.argmax([corner.temp for corner in grid.corners]))
+    l = _index(grid.loads, load)
+    if not result.get("ops"):
+        return None
+    op = result["ops"][0][c]
+    rest = float(op["law_tail_rest"][0, l] + op["law_gate_rest"][0, l])
+    return rest if rest > 0 else None
 
 
 def second_paths(description, model, candidates=None, corner="ff_hot_max", psrr_load=50e-6, least=50e-6):
@@ -306,7 +341,7 @@ def second_paths(description, model, candidates=None, corner="ff_hot_max", psrr_
             "pm_gate_conducting_deg": worst(conducting["pm_deg_gate"][0][:, loaded]),
             "ring_us": float(np.nanmax(decay)),
             "iq_ua": float(result["iq_ua"][0, c, top]),
-            "gain_ratio": dip_gain_ratio(variant, changes),
+            "gain_ratio": dip_gain_ratio(variant, changes, rest=_law_rest(variant, result)),
             "gate_shift_mv": float(np.nanmax(result["gate_shift_mv"][0])),
             "law_peak_ua": float(np.nanmax(result["law_peak_ua"][0])),
         })

@@ -75,6 +75,10 @@ law_gate_ratio        = 0
 law_gain              = 1
 law_lag               = 1e-9
 law_limit             = 500e-6
+fast_cd_side          = 55e-6
+fast_couple_side      = 40e-6
+fast_gain_units       = 64
+fast_out_units        = 4
 cff_side              = 15e-6
 dip_cap_side          = 30e-6
 dip_bias_cap_side     = 25e-6

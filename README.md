@@ -33,7 +33,7 @@ The commands below are used from the repository's root.
 | `make yardstick` | Runs the step testbench at tt_nom with ideal pull-down laws on the gate of Mo (benches/ldo/yardstick.sp), outside the sign-off, and writes build/yardstick/table.txt once every run has passed |
 | `make test` | Builds the device tables, runs the tests in two halves side by side, holds the tables to direct ngspice operating points, prints the loop model's figures of the described design, holds the schematics to the sizing, rebuilds every view from source, runs the whole sign-off, holds the loop model to the schematic's loop bench and prints `signoff/pending` |
 | `.venv/bin/welt predict --plot doc/figures` | Figures of the design in design/ldo/welt.toml over the load grid, per corner, with every miss marked, and plots of phase margin and unity-gain frequency against load |
-| `.venv/bin/welt study` | Compensation, feed-forward, one-point, boost and load-step path studies of doc/welt_method.rst, section 5 |
+| `.venv/bin/welt study` | Compensation, feed-forward, one-point, boost, load-step path and no-load studies, the undershoot bound beside the yardstick and the second-path candidates of doc/welt_method.rst, section 5 (`--yardstick` names the table of `make yardstick`) |
 | `.venv/bin/welt bench --workers N` | Run time of the loop model on one design and on 1,000 scattered designs |
 | `.venv/bin/welt apply [--check]` | Writes the sizes of design/ldo/welt.toml into the schematics through design/ldo/instances.toml; `--check` fails if a schematic differs |
 | `.venv/bin/welt bode --out doc/figures` | Loop gain of the schematic (ngspice on build/netlist/ldo.spice) beside Welt's prediction at tt_nom, 50 uA with 100 pF and 10 mA with no load capacitance |
