@@ -663,8 +663,37 @@ section 4.2.
 4.1 Second load-step path
 -------------------------
 
-The dip detector is replaced by the cell ``ldo_fast`` (ldo.rst, section
-3.4). Its output MO adds current to the tail, so its rest returns through
+The dip detector is replaced by the cell ``ldo_fast`` of the table below,
+with Ib1 the minimum bias current and a sense unit one 20/1 NMOS on SG, the
+gate of the sense mirror.
+
+======  ==============================  ================================================
+Device  Size                            Function
+======  ==============================  ================================================
+MRS     NMOS 20/1, 28 in parallel, SG   copies 28 sense units
+MRC     NMOS 5/1, 8 in parallel, NB     cascode of MRS, holds the copy under about
+                                        2 Ib1
+MPO     PMOS 3/4, gate PB               offset of 0.3 Ib1 into PR
+MFS     NMOS 20/1, 3 in parallel, SG    fade, 3 sense units
+MFD     PMOS 4/1, diode                 input of the fade mirror
+MFO     PMOS 4/1                        feeds the fade into PR
+MPR     PMOS 2/0.5, diode               carries the copy less the offset and the fade
+R1      rhigh 310 um                    ties PI to PR at DC
+CD      MIM 55 um x 55 um               couples VOUT onto PI
+MI      PMOS 4/0.5, 64 in parallel      gain stage, 128 times MPR, drain X
+MXL     NMOS 20/1                       load of X, a diode at DC through R2
+R2      rppd 48 um                      from X to DX, the gate of MXL
+CX      MIM 30 um x 30 um               holds DX during a fall of VOUT
+CC      MIM 40 um x 40 um               couples X onto MG
+MBP     PMOS 1/4, gate PB               fixed bias of about Ib1/10 into MD
+MBD     NMOS 20/1, 2 in parallel        diode that sets MG at DC
+RG      rhigh 1500 um                   from MD to MG
+RS      rppd 2/8                        source degeneration of MO
+MO      NMOS 20/0.6, 4 in parallel      adds to the tail
+CIB     MIM 25 um x 25 um               holds the buffer gate IB
+======  ==============================  ================================================
+
+Its output MO adds current to the tail, so its rest returns through
 the pair and the mirror load, and it rests at a fixed fraction of a
 microampere at every load. Its gain stage MI rests at tens of microamperes
 at the start of the load step, from a reference that follows the sensed
@@ -929,8 +958,8 @@ listed in the table below with the run that covers it.
        load puts an imbalance into the gate at every load.
      - Welt prints the net gate current over the whole load sweep and the
        move of VOUT it causes (``gate_shift_mv``), held to 1 mV at every
-       corner by the ``gate_shift`` check of ``welt predict``; 0.000 mV at
-       every corner for the committed design and for every candidate of
+       corner by the ``gate_shift`` check of ``welt predict``; 0.0002 mV or
+       less for the committed design and for every candidate of
        welt_method.rst, section 5.8. The candidates that rest on the tail
        return their rest through the pair; the scratch runs of the review
        held VOUT over the DC load sweep within 0.104 mV of the second

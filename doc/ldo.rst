@@ -569,6 +569,9 @@ a13cad3     17 min 56 s  540 s        transient testbenches
                                       candidates in Welt, ramp at four load
                                       capacitances; the tests run in two
                                       halves side by side
+ee02947     43 min 10 s  1495 s       third revision's records, the drawn
+                                      path not kept; SIGNOFF OPEN, compare
+                                      0 of 100 points outside 20 %
 ==========  ===========  ===========  ======================================
 
 The run at 6dd0661 adds ten step runs, about 60 s of CPU time, and 64 tests,
@@ -584,7 +587,8 @@ its copies in five rounds instead of three; the share of each in the increase wa
 measured. The run at 4a60805 won 14 minutes back: the tests ran as two
 halves side by side, one a core, in 11 min 44 s and 13 min 56 s (97 and 732
 passed, 3 and 7 listed misses), where the single run of 359c44e left the
-second core idle for its 22 min 22 s. The runs on the extracted netlist of
+second core idle for its 22 min 22 s. At ee02947 the halves took 12 min 7 s
+and 10 min 40 s (112 and 725 passed, 3 and 7 listed misses). The runs on the extracted netlist of
 the whole regulator are still to come (Welt and the DCF regulator: design
 plan, section 13.3).
 

@@ -108,8 +108,8 @@ MA3, MA4                       9 pass fingers      9/1400 of 10 mA is 64 uA, aga
                                                    density of Mo.
 MA1, MA2                       200/1 um            Weak inversion at light load, and the VREF
                                                    window of design review finding 5.
-Tail, buffer sinks             10/8 and 4/8 of the Tail of 68 uA and buffer gm of 0.53 mS at
-                               sensed current      10 mA (tt).
+Tail, buffer sinks             10/8 and 4/8 of     Tail of 68 uA and buffer gm of 0.53 mS at
+                               the sensed current  10 mA (tt).
 Ib1 reference                  20/1 um against     Ib1 of 1.13 uA (tt), 0.51 uA to 2.60 uA over
                                eight units over    the corners. It runs at 1.5 V and -40 C,
                                18 um of rhigh      where VGS over R starves (ldo.rst,
@@ -324,19 +324,19 @@ as printed by ``welt predict`` for the starting design. Each binding limit is
 the locked specification's, and the headroom and gate voltage limits are the
 project's.
 
-=====================  ===========  ==========  =========================  ===========
-Check                  Limit        Worst       Where                      Misses
-=====================  ===========  ==========  =========================  ===========
-phase_margin           >= 45 deg    45.2 deg    ff_hot_max, 50 uA, 100 pF  0 of 180
-phase_margin_gate      >= 45 deg    29.9 deg    tt_nom, 10 mA, 33 pF       98 of 180
-psrr_100k              >= 30 dB     27.3 dB     ff_cold_max, 50 uA, 100 pF 12 of 180
-psrr_10m (stretch)     >= 30 dB     1.0 dB      ss_cold_min, 100 uA, 10 pF 179 of 180
-quiescent_current      <= 30 uA     22.90 uA    ff_hot_max, 3.6 V          0 of 10
-undershoot             <= 80 mV     387.0 mV    ff_hot_max, 100 pF         10 of 10
-load_regulation        <= 5 mV      41.3 mV     ff_hot_max                 4 of 5
-headroom               >= 0 V       -0.10 V     ss_cold_min, 10 mA         7 of 50
-gate_voltage           <= 3.3 V     1.03 V      ss_cold_min, 100 pF        0 of 10
-=====================  ===========  ==========  =========================  ===========
+=====================  ===========  ==========  ==========================  ===========
+Check                  Limit        Worst       Where                       Misses
+=====================  ===========  ==========  ==========================  ===========
+phase_margin           >= 45 deg    45.2 deg    ff_hot_max, 50 uA, 100 pF   0 of 180
+phase_margin_gate      >= 45 deg    29.9 deg    tt_nom, 10 mA, 33 pF        98 of 180
+psrr_100k              >= 30 dB     27.3 dB     ff_cold_max, 50 uA, 100 pF  12 of 180
+psrr_10m (stretch)     >= 30 dB     1.0 dB      ss_cold_min, 100 uA, 10 pF  179 of 180
+quiescent_current      <= 30 uA     22.90 uA    ff_hot_max, 3.6 V           0 of 10
+undershoot             <= 80 mV     387.0 mV    ff_hot_max, 100 pF          10 of 10
+load_regulation        <= 5 mV      41.3 mV     ff_hot_max                  4 of 5
+headroom               >= 0 V       -0.10 V     ss_cold_min, 10 mA          7 of 50
+gate_voltage           <= 3.3 V     1.03 V      ss_cold_min, 100 pF         0 of 10
+=====================  ===========  ==========  ==========================  ===========
 
 The starting design meets the phase margin, quiescent current and gate
 voltage checks at every point and misses the rest. The load regulation miss
@@ -412,15 +412,15 @@ of Cff and the least phase margin over the four load capacitances, without
 Cff and with the Cff of the starting design (0.34 pF typical, 0.31 pF to
 0.37 pF over the corners).
 
-============  ==============  ===================  ===============  ==================
+============  ==============  ====================  ===============  ==================
 Corner        Pole, no Cff    Least margin, no Cff  Pole and zero    Least margin, Cff
-============  ==============  ===================  ===============  ==================
-tt_nom        1.92 MHz        20.4 deg             1.17, 2.46 MHz   83.4 deg
-ss_cold_min   1.26 MHz        17.1 deg             0.75, 1.54 MHz   89.1 deg
-ss_hot_min    1.96 MHz        25.5 deg             1.14, 2.25 MHz   87.3 deg
-ff_hot_max    3.25 MHz        22.2 deg             2.06, 4.58 MHz   78.0 deg
-ff_cold_max   2.08 MHz        15.9 deg             1.35, 3.13 MHz   76.4 deg
-============  ==============  ===================  ===============  ==================
+============  ==============  ====================  ===============  ==================
+tt_nom        1.92 MHz        20.4 deg              1.17, 2.46 MHz   83.4 deg
+ss_cold_min   1.26 MHz        17.1 deg              0.75, 1.54 MHz   89.1 deg
+ss_hot_min    1.96 MHz        25.5 deg              1.14, 2.25 MHz   87.3 deg
+ff_hot_max    3.25 MHz        22.2 deg              2.06, 4.58 MHz   78.0 deg
+ff_cold_max   2.08 MHz        15.9 deg              1.35, 3.13 MHz   76.4 deg
+============  ==============  ====================  ===============  ==================
 
 Without Cff no corner reaches 45 degrees at 10 mA, and with it every corner
 does. Cff adds to the capacitance of the feedback node and lowers its pole,
@@ -1053,7 +1053,11 @@ found the rows it loses at no load and in the DC testbenches, so the
 committed schematic is the second revision. Against the step testbench of
 the drawn k4, Welt's coupled law read 39 % low (ss_cold_min, 0 pF) to 26 %
 high (ff_hot_max, 100 pF), outside the 25 % that the estimate keeps for the
-second revision. The undershoot row stays missed, and is not named out of
+second revision. ``welt compare --schematic`` on the sign-off run of the
+drawn k4, with the coupled law in its description, found 3 of 100 points
+outside 20 %: the unity-gain frequency read 20.3 % to 20.9 % low at
+ff_cold_max, 50 uA, 0 to 33 pF, and the phase margin stayed within
+17.5 %. The undershoot row stays missed, and is not named out of
 reach: no recorded attempt was a path that the bound says should meet it,
 since every path that reached 100 uA within a nanosecond did so through the
 pair at light load, not on the gate.

@@ -394,7 +394,7 @@ def test_garbled_report_fails(signoff, tmp_path, description, grid, measured):
     (rf"^phase_margin,{POINT},[^,]*,", f"phase_margin,{POINT},nan,", "is nan at"),
     (rf"^phase_margin,{POINT},[^,]*,deg,schematic$", f"phase_margin,{POINT},67.2,deg", "4 fields, not 5"),
     (rf"^(phase_margin,{POINT},.*)$", r"\1\n\1", f"at {POINT} is given twice"),
-    (rf"^phase_margin,{POINT},.*\n", "", f"lacks phase_margin"),
+    (rf"^phase_margin,{POINT},.*\n", "", "lacks phase_margin"),
     (rf"^phase_margin,{POINT},", "phase_margin,ss_hot_min cload=33p iload=2m,", "not a point of the row's grid"),
     (rf"^phase_margin,{POINT},", "phase_margin,ss_hot_min cload=33p,", "not given by cload and iload"),
     (rf"^phase_margin,{POINT},", "phase_margin,ss_hot_min cload=33p iload=1q,", "cannot read the point"),

@@ -4,7 +4,6 @@
 
 import importlib.util
 import re
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
