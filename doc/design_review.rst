@@ -607,9 +607,10 @@ column are the whole sign-off run of the drawn schematic on 25 December 2026
      - The sources now copy a replica of MC and its fixed sink at the same
        buffer gate, so the drain voltage of the sink is copied too, and they
        feed 0.9 of the buffer's fixed sink only, leaving MA3 the tail's
-       share and a tenth of the buffer's. Mismatch at no load is not run.
-     - dcload at every corner.
-     - open for mismatch: no testbench runs dcload over mismatch samples.
+       share and a tenth of the buffer's. The fixed sinks moved to L 5 um.
+     - dcload at every corner, and over 40 mismatch samples.
+     - open: ``load_regulation_mismatch`` gives 19.1 mV (66.4 mV before), 61
+       of 200 samples over 5 mV.
        Nominal load regulation 3.35 mV worst (ff_hot_max).
    * - 37
      - MA2 reaches 3.60 V from gate to drain in the late start at

@@ -109,6 +109,13 @@ compensation. A second buffer MC2 draws the same current from the diode side
 of the mirror load, so the pair stays balanced. The gates of both buffers are
 biased by MCB, a copy of MC at its no-load current density, standing on RX,
 which carries Ib1. RX is sized for 0.24 V at the buffer sources at tt_nom.
+The fixed sinks MQ0 and MQ02 are drawn at L 5 um (70/5), where they carry
+about 2 Ib1 from NB. At no load the pair must absorb their difference on a
+tail of a few tenths of a microampere, and the longer device gives them
+8.75 times the area of a copy of the 20/1 unit. At no load the sinks sit at
+0.16 V (ss_cold_min) to 0.33 V (ff_hot_max) of drain voltage in the
+operating point of the iq testbench, which leaves no room for a lower
+current density.
 A feed-forward MIM capacitor across the upper divider resistor cancels the
 pole of the feedback node.
 
@@ -216,7 +223,7 @@ holds a minimum current in Mo. Its devices are listed in the table below.
 Device  Size                        Function
 ======  ==========================  ======================================================
 MCR     NMOS 25/1, gate IB          quarter-size copy of MC
-MQR     NMOS 10/1, gate NB          quarter-size copy of the fixed sink MQ0
+MQR     NMOS 17.5/5, gate NB        quarter-size copy of the fixed sink MQ0
 MFD     PMOS 25/5, diode            carries the replica current, 0.5 Ib1
 MF3     PMOS 90/5, gate of MFD      feeds 0.9 of the buffer's fixed sink into DIODE
 MF4     PMOS 90/5, gate of MFD      feeds the same into GATE
@@ -478,73 +485,66 @@ is the whole spread of VOUT over the sweep divided by 2.1 V.
 5.2 Results
 -----------
 
-The whole ``signoff run signoff/ldo.toml`` of 25 December 2026 on the working
-tree that became commit 359c44e, the second revision (the no-load balance of
-section 3.8 and the inner loop of section 3.3), run on the machine's eight
-cores beside other work, gave SIGNOFF OPEN. It judged the schematic of
-``ldo`` and ``ldo_open`` together with the layout of ``ldo_pass``. The worst
-figure of every row it measured is given in the table
-below, beside that of the first revision (the run of 25 December at 6dd0661
-with the step at four load capacitances). Each row was judged at every
+The whole ``signoff run signoff/ldo.toml`` of 26 December 2026 on the working
+tree that became the commit of the fixed buffer sinks at L 5 um (section 3.3),
+run on the machine's eight cores beside other work, gave SIGNOFF OPEN. It
+judged the schematic of ``ldo`` and ``ldo_open`` together with the layout of
+``ldo_pass``. The worst figure of every row it measured is given in the table
+below, beside that of the same run on the schematic before the change, with
+the sinks as 40/1 copies of the bias unit. Each row was judged at every
 corner of the specification, and the ``where`` column names the corner and
 grid point of the worst figure.
 
 =========================  ==========  ==========  ===========  ==================================  ==========
 Row                        Limit       Before      Worst        Where                               Status
 =========================  ==========  ==========  ===========  ==================================  ==========
-phase_margin               >= 45 deg   51.9 deg    49.3 deg     ss_cold_min, 10 mA, 100 pF          met
-phase_margin_gate          >= 45 deg   35.3 deg    44.0 deg     ss_cold_min, 1 mA, 100 pF           missed,
+phase_margin               >= 45 deg   49.3 deg    49.2 deg     ss_cold_min, 10 mA, 100 pF          met
+phase_margin_gate          >= 45 deg   44.0 deg    44.1 deg     ss_cold_min, 1 mA, 100 pF           missed,
                                                                                                     1 of 100
-phase_margin_no_load       >= 45 deg   18.3 deg    52.9 deg     ff_cold_max, 100 pF                 met
-phase_margin_gate_no_load  >= 45 deg   18.2 deg    55.1 deg     ff_cold_max, 100 pF                 met
-quiescent_current          <= 30 uA    25.1 uA     27.8 uA      ff_hot_max, 3.6 V                   met
-load_regulation            <= 5 mV     38.6 mV     3.35 mV      ff_hot_max                          met
-psrr_100k                  >= 30 dB    31.8 dB     30.04 dB     ss_hot_min, 50 uA, 100 pF           met
+phase_margin_no_load       >= 45 deg   52.9 deg    53.2 deg     ff_cold_max, 100 pF                 met
+phase_margin_gate_no_load  >= 45 deg   55.1 deg    55.2 deg     ff_hot_max, 100 pF                  met
+quiescent_current          <= 30 uA    27.8 uA     27.4 uA      ff_hot_max, 3.6 V                   met
+load_regulation            <= 5 mV     3.35 mV     3.27 mV      ff_hot_max                          met
+load_regulation_mismatch   <= 5 mV     --          19.1 mV      ss_cold_min, sample 36              missed,
+                                                                                                    61 of 200
+psrr_100k                  >= 30 dB    30.04 dB    30.08 dB     ss_hot_min, 50 uA, 100 pF           met
 accuracy_yield             >= 0.95     1.0         1.0          every corner, 40 samples            met
-undershoot                 <= 80 mV    269.8 mV    285.6 mV     ss_hot_min, 10 pF                   missed,
+undershoot                 <= 80 mV    285.6 mV    285.8 mV     ss_hot_min, 10 pF                   missed,
                                                                                                     20 of 20
-settling                   <= 1000 ns  194 ns      211 ns       ss_cold_min, 33 pF                  met
-release_peak               <= 1.32 V   1.79 V      1.44 V       ff_hot_max, 0 pF                    missed,
+settling                   <= 1000 ns  211 ns      211 ns       ss_cold_min, 33 pF                  met
+release_peak               <= 1.32 V   1.44 V      1.44 V       ff_hot_max, 0 pF                    missed,
                                                                                                     15 of 20
-startup                    <= 50 us    38.7 us     41.7 us      ss_cold_min, no load, 0 pF          met
-settling_ring              <= 2 us     0.94 us     1.23 us      ff_hot_max, 50 uA, 100 pF           met
-settling_ring_no_load      <= 2 us     --          4.93 us      ss_hot_min, 100 pF                  missed,
+startup                    <= 50 us    41.7 us     29.1 us      ss_cold_min, no load, 100 pF        met
+settling_ring              <= 2 us     1.23 us     1.15 us      ss_hot_min, 50 uA, 100 pF           met
+settling_ring_no_load      <= 2 us     4.93 us     4.93 us      ss_hot_min, 100 pF                  missed,
                                                                                                     11 of 20
-startup_peak               <= 1.32 V   1.99 V      1.90 V       tt_nom, no load, 0 pF               missed,
-                                                                                                    14 of 20
-startup_vref_late          <= 50 us    18.8 us     24.9 us      ss_cold_min, no load, 0 pF          met
-soa_gate                   <= 3.3 V    3.57 V      3.59 V       ff_cold_max, 100 pF                 missed,
-                                                                                                    3 of 4
-soa_drain                  <= 3.6 V    3.59 V      3.595 V      ff_hot_max, 0 pF                    met
-overshoot                  <= 80 mV    --          236.1 mV     ff_hot_max, 0 pF                    stretch,
+startup_peak               <= 1.32 V   1.90 V      1.87 V       ff_hot_max, no load, 0 pF           missed,
+                                                                                                    9 of 20
+startup_vref_late          <= 50 us    24.9 us     22.4 us      ss_cold_min, no load, 100 pF        met
+soa_gate                   <= 3.3 V    3.59 V      3.57 V       ff_hot_max, 100 pF                  missed,
+                                                                                                    2 of 4
+soa_drain                  <= 3.6 V    3.595 V     3.59 V       ff_hot_max, 0 pF                    met
+overshoot                  <= 80 mV    236.1 mV    237.7 mV     ff_hot_max, 0 pF                    stretch,
                                                                                                     missed
-psrr_10m                   >= 30 dB    3.3 dB      -0.1 dB      ss_cold_min, 50 uA, 0 pF            stretch,
+psrr_10m                   >= 30 dB    -0.1 dB     -0.1 dB      ss_hot_min, 50 uA, 0 pF             stretch,
                                                                                                     missed
-line_regulation            <= 1 mV/V   0.32 mV/V   0.65 mV/V    ss_cold_min                         stretch,
+line_regulation            <= 1 mV/V   0.65 mV/V   0.65 mV/V    ss_cold_min                         stretch,
                                                                                                     met
 =========================  ==========  ==========  ===========  ==================================  ==========
 
-The "before" figures of the first revision were met or missed as the
-pending list of that run records, and the rows at no load were not judged
-then; their figures are from scratch runs of the same loop and loop_gate
-testbenches at 0 A. Before the first revision's startup and startup_vref_late
-rows were missed at ff_hot_max with no load, where VOUT rested outside its
-2 % band. The second revision meets load regulation, both margins at no load
-and both start-up times, and brings the gate margin to one point under
-45 degrees. The undershoot is 16 mV worse at ss_hot_min, 10 pF, because the
-light fixed tail leaves less tail current at the start of the ramp, and the
-PSRR at 100 kHz keeps 0.04 dB over its limit at ss_hot_min. The 0 A to 5 uA
-step decays within 4.93 us, since the loop crosses near 100 kHz to 200 kHz
-at no load with 100 pF, and the row stays open. MA2 still sees 3.59 V from
-gate to drain while VREF is low in the late start (design_review.rst,
-finding 37).
+The run before the change gave no figure for ``load_regulation_mismatch``,
+because at ff_hot_max sample 24 the load sweep ended on a solution with
+VOUT above VIN. With the sinks at L 5 um every one of the 200 samples gives a
+figure, and no point of any row that was met before is missed. The load
+regulation over mismatch is still missed, at 61 of 200 samples. The
+``startup_peak`` row is met at five more points, because the larger gates on
+NB hold the bias back for longer while VIN rises.
 
 The third revision's load-step path was drawn as ``ldo_fast`` and signed off
 whole in a second clone. It lowered the undershoot to 203.7 mV and the
 release peak to 1.414 V, but lost both margins at no load, load regulation
-and the accuracy yield, so the committed schematic is still the second
-revision, and the figures above are still its own. The run of .ci/run at
-4a60805, on the same schematic, gave the same figure at every row.
+and the accuracy yield, so it was not kept, and the committed schematic is
+the second revision with the fixed sinks of section 3.3.
 design_review.rst, section 4.3, gives the drawn path's figures.
 
 The spec check of this run took 536 s, shared with other runs on the

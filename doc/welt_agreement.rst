@@ -40,16 +40,16 @@ over every crossing and the highest crossing.
 2. Result
 =========
 
-The run of 25 December 2026 (``signoff run signoff/ldo.toml``, then
+The run of 26 December 2026 (``signoff run signoff/ldo.toml``, then
 ``welt compare --schematic``, with the working tree that became the commit
-of the dip detector) puts all 100 points within 20 %. The worst point of
-each figure is given in the table below.
+of the fixed buffer sinks at L 5 um) puts all 100 points within 20 %. The
+worst point of each figure is given in the table below.
 
 =====================  ==========  ==========  ==========  ==============================
 Figure                 Welt        ngspice     Deviation   Where
 =====================  ==========  ==========  ==========  ==============================
-phase margin           58.5 deg    68.0 deg    -14.0 %     ff_cold_max, 50 uA, 100 pF
-unity-gain frequency   13.6 MHz    15.0 MHz    -9.0 %      ff_hot_max, 10 mA, 0 pF
+phase margin           60.5 deg    68.5 deg    -11.7 %     ff_cold_max, 50 uA, 100 pF
+unity-gain frequency   0.970 MHz   0.863 MHz   +12.4 %     ff_cold_max, 50 uA, 33 pF
 =====================  ==========  ==========  ==========  ==============================
 
 The model's margin is below ngspice's at most points, so the model errs on

@@ -570,7 +570,7 @@ def test_load_sources_copy_the_buffer_sink(description, model, corner, op):
     table = model[corner.name][loop.NMOS]
     ib1, nb = bias_gate(table, sizes, at(op["ib1"], 0))
     source = at(op["buffer_source"], 0)
-    sink = table.lookup(sizes["bias_l"], source, 0.0, vgs=nb)["id_w"] * sizes["buffer_bias_ratio"] * sizes["bias_w"]
+    sink = table.lookup(sizes["sink_l"], source, 0.0, vgs=nb)["id_w"] * sizes["buffer_bias_ratio"] * sizes["sink_w"]
     assert at(op["source_replica"], 0) == pytest.approx(sizes["source_replica_ratio"] * sink, rel=COPY_TOLERANCE)
     fed = at(op["devices"]["mf4"]["i"], 0) / at(op["devices"]["mq0"]["i"], 0)
     assert fed == pytest.approx(sizes["load_source_ratio"], rel=0.05)
@@ -703,7 +703,7 @@ def test_sinks_copy_at_their_own_drain_voltage(description, model, corner, heavy
     tail = (copied(sizes["tail_units"] * sizes["unit_w"], sizes["unit_l"], node, sensegate)
             + copied(sizes["tail_bias_ratio"] * sizes["bias_w"], sizes["bias_l"], node, nb))
     buffer = (copied(sizes["buffer_units"] * sizes["unit_w"], sizes["unit_l"], source, sensegate)
-              + copied(sizes["buffer_bias_ratio"] * sizes["bias_w"], sizes["bias_l"], source, nb))
+              + copied(sizes["buffer_bias_ratio"] * sizes["sink_w"], sizes["sink_l"], source, nb))
     assert at(heavy["tail_current"], 0) == pytest.approx(tail, rel=COPY_TOLERANCE)
     assert at(heavy["buffer_current"], 0) == pytest.approx(buffer, rel=COPY_TOLERANCE)
 

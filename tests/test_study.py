@@ -349,8 +349,8 @@ def test_no_remedy_alone_meets_both_rows(remedies):
     assert chosen["load_reg_mv"] < 5 and chosen["pm_no_load_deg"] > 45 and chosen["pm_gate_no_load_deg"] > 45
 
 
-def test_last_remedy_is_the_description(description, model, remedies):
-    result = loop.evaluate(description, model=model)
+def test_last_remedy_is_the_second_revision(description, model, remedies):
+    result = loop.evaluate(study.second_revision(description), model=model)
     row = remedies["the same with the inner loop"]
     assert row["load_reg_mv"] == pytest.approx(float(np.max(result["load_reg_mv"][0])), rel=1e-9)
     idle = list(description.grid.loads).index(0.0)

@@ -49,6 +49,8 @@ SIZES = {
     "bleed_ratio":         ("",   0,      32,     False),
     "tail_bias_ratio":     ("",   0,      16,     False),
     "buffer_bias_ratio":   ("",   0,      16,     False),
+    "sink_w":              ("m",  1e-6,   400e-6, False),
+    "sink_l":              ("m",  0.45e-6, 5e-6,  False),
     "divider_top_length":  ("m",  10e-6,  5000e-6, False),
     "divider_bottom_length": ("m", 10e-6, 5000e-6, False),
     "vref":                ("V",  0.5,    1.2,    False),

@@ -273,7 +273,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     w_tail = s["tail_units"] * s["unit_w"]
     w_tail_fixed = s["tail_bias_ratio"] * s["bias_w"]
     w_sink = s["buffer_units"] * s["unit_w"] * used
-    w_sink_fixed = s["buffer_bias_ratio"] * s["bias_w"] * used
+    w_sink_fixed = s["buffer_bias_ratio"] * s["sink_w"] * used
     w_buffer = np.where(used, s["buffer_w"], 0.0)
     vref = s["vref"]
     node = np.full(shape, 0.2)
@@ -294,12 +294,12 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
             mt = _mos(nmos, w_tail, s["unit_l"], np.maximum(node, 0.03), 0.0, vgs=sensegate)
             mt0 = _mos(nmos, w_tail_fixed, s["bias_l"], np.maximum(node, 0.03), 0.0, vgs=nb)
             mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, vgs=sensegate)
-            mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
+            mq0 = _mos(nmos, w_sink_fixed, s["sink_l"], x, 0.0, vgs=nb)
             unit = np.maximum(mt["i"] / s["tail_units"], 0.0)
             law_tail = law_rest(s, unit, ib1)
             tail = np.where(mt["valid"] & mt0["valid"], mt["i"] + mt0["i"] + dip["tail"] + law_tail, tail)
             buffer = np.where(mq["valid"] & mq0["valid"], mq["i"] + mq0["i"], buffer)
-        mqr = _mos(nmos, w_replica_sink, s["bias_l"], x, 0.0, vgs=nb)
+        mqr = _mos(nmos, w_replica_sink, s["sink_l"], x, 0.0, vgs=nb)
         replica = np.maximum(mqr["i"], 0.0)
         mfd = _diode(pmos, w_replica_diode, s["source_l"], np.where(on, replica, 1e-9))
         mf4 = _mos(pmos, w_source, s["source_l"], gate - vin, 0.0, vgs=mfd["vgs"])
@@ -370,7 +370,7 @@ def operating_point(sizes, fixed, corner, model, loads, vin=None):
     mc = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(gate - x, 0.03), x, current=buffer)
     mc2 = _mos(nmos, w_buffer, s["buffer_l"], np.maximum(diode - x, 0.03), x, current=buffer)
     mq = _mos(nmos, w_sink, s["unit_l"], x, 0.0, vgs=sensegate)
-    mq0 = _mos(nmos, w_sink_fixed, s["bias_l"], x, 0.0, vgs=nb)
+    mq0 = _mos(nmos, w_sink_fixed, s["sink_l"], x, 0.0, vgs=nb)
     mwd = _mos(nmos, w_held, s["bias_l"], diode, 0.0, vgs=nb)
 
     devices = {"mo": mo, "ms": ms, "mv1": mv1, "mv2": mv2, "mn1": mn1, "mn2": mn2, "mt": mt, "mt0": mt0,

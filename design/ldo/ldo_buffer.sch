@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l8 lab=SG}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l9 lab=VSS}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l10 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MQ0
-l=1u
-w=40u
+l=5u
+w=70u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 380 -100 0 0 {name=l20 lab=SG}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MQ02
-l=1u
-w=40u
+l=5u
+w=70u
 ng=2
 m=1
 model=sg13_hv_nmos

@@ -78,8 +78,8 @@ C {devices/lab_pin.sym} 380 -380 0 0 {name=l18 lab=IB}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l19 lab=BUFR}
 C {devices/lab_pin.sym} 420 -380 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -260 0 0 {name=MQR
-l=1u
-w=10u
+l=5u
+w=17.5u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -53,6 +53,8 @@ bias_r_length         = 12.3441e-6
 bias_ratio            = 8
 tail_bias_ratio       = 1.0
 buffer_bias_ratio     = 2.0
+sink_w                = 35e-6
+sink_l                = 5e-6
 source_w              = 90e-6
 source_l              = 5e-6
 load_source_ratio     = 0
