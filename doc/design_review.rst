@@ -954,6 +954,11 @@ listed in the table below with the run that covers it.
        testbench's 4 us. After a hold of 28 us it did (finding 48). The
        schematic as committed keeps the dip detector, whose fall swings
        are in ldo.rst, section 5.5. Open for the dip detector.
+   * - Rest over mismatch
+     - Seed 8 lifts the copy past the bleeder at rest.
+     - ``quiescent_current_mismatch``: MDS at L 5 um and the bleeder at
+       1.5 Ib1 hold DIPM at or below 36 mV; seed 8 gives 30.28 uA through
+       Ib1. Open.
    * - 27 (plan's fourth review)
      - A path whose devices on the gate rest at a current that follows the
        load puts an imbalance into the gate at every load.

@@ -133,7 +133,7 @@ table below, with Ib1 the minimum bias current.
 Device  Size                            Function
 ======  ==============================  ================================================
 CD      MIM 30 um x 30 um               couples VOUT onto DIPS
-MDS     NMOS 6/1, gate NB               sinks I0 of 0.3 Ib1 from DIPS
+MDS     NMOS 10.5/5, gate NB            sinks I0 of 0.3 Ib1 from DIPS
 MDC     NMOS 2/1, gate IB               common-gate detector from DIPD to DIPS
 MDL     PMOS 2.7/4, gate PB             load of DIPD, 0.27 Ib1
 MDD     PMOS 0.5/0.5, diode             carries I0 less the load
@@ -141,7 +141,7 @@ MDO     PMOS 0.5/0.5, 12 in parallel    copies MDD into DIPP
 MDM     PMOS 160/4, gate PB             limits MDO to 16 Ib1
 MDK     PMOS 6/0.5, gate VSS            cascode from DIPP to DIPM
 MDP     PMOS 0.3/4, gate PB             keeper of DIPP, 0.03 Ib1
-MDB     NMOS 12/1, gate NB              bleeds 0.6 Ib1 from DIPM
+MDB     NMOS 30/1, gate NB              bleeds 1.5 Ib1 from DIPM
 MDR     NMOS 2/1, gate DIPS             resets DIPM when DIPS rises
 MDW     NMOS 1/1, diode                 input of the tail mirror
 MDT     NMOS 1/1, 10 in parallel        adds ten times MDW to the tail
@@ -149,10 +149,18 @@ CIB     MIM 25 um x 25 um               holds the buffer gate IB
 ======  ==============================  ================================================
 
 At rest the copy in MDO stays under the bleeder, so DIPM sits near 0 V and
-MDT carries leakage only. The path draws 1.5 uA from VIN at ff_hot_max and
-3.6 V in Welt's model, within the 2 uA that the plan gives it, and the
-added tail is common to both sides of the pair, so it puts 0.012 nA at most
-into the gate of Mo at no load. DIPD is a diode node referred to VIN, so no
+MDT carries leakage only. The current of MDD is the small difference of MDS
+and MDL, so MDS is drawn at L 5 um, like the fixed sinks of the buffer, with
+8.75 times the area of a 6/1 copy of the bias unit, and the bleeder carries
+1.5 Ib1, about four times the copy at rest. The row
+``quiescent_current_mismatch`` holds the quiescent current in 40 mismatch
+samples at every corner (section 5.2). In a scratch run of the iq testbench
+on 26 December 2026 over the same seeds, at every corner and at 1.5 V and
+3.6 V, DIPM stayed at or below 36 mV (seed 8, ss_cold_min, 3.6 V), where
+seed 8 had lifted it to 0.60 V at ff_hot_max before. The path draws 0.41 uA from VIN at
+ff_hot_max and 3.6 V in Welt's model (``welt predict``), within the 2 uA
+that the plan gives it, and the added tail is common to both sides of the
+pair, so it puts 0.001 nA at most into the gate of Mo at no load. DIPD is a diode node referred to VIN, so no
 VIN ripple reaches the tail. A fall of VOUT lowers DIPS, the current of MDC
 rises by e for every n kT/q of the fall, and its excess over the load flows
 through MDD and its copy past the bleeder into MDW. CIB keeps the coupling of
@@ -486,59 +494,70 @@ is the whole spread of VOUT over the sweep divided by 2.1 V.
 -----------
 
 The whole ``signoff run signoff/ldo.toml`` of 26 December 2026 on the working
-tree that became the commit of the fixed buffer sinks at L 5 um (section 3.3),
-run on the machine's eight cores beside other work, gave SIGNOFF OPEN. It
-judged the schematic of ``ldo`` and ``ldo_open`` together with the layout of
-``ldo_pass``. The worst figure of every row it measured is given in the table
-below, beside that of the same run on the schematic before the change, with
-the sinks as 40/1 copies of the bias unit. Each row was judged at every
-corner of the specification, and the ``where`` column names the corner and
-grid point of the worst figure.
+tree that became the commit of the dip detector's rest (section 3.4), with the
+fixed buffer sinks of section 3.3, run on the machine's eight cores beside
+other work, gave SIGNOFF OPEN. It judged the schematic of ``ldo`` and
+``ldo_open`` together with the layout of ``ldo_pass``. The worst figure of
+every row it measured is given in the table below, beside that of the same
+run on the schematic before both changes, with the fixed sinks and MDS as
+copies of the bias unit at L 1 um and the bleeder at 0.6 Ib1. Each row was
+judged at every corner of the specification, and the ``where`` column names
+the corner and grid point of the worst figure.
 
-=========================  ==========  ==========  ===========  ==================================  ==========
-Row                        Limit       Before      Worst        Where                               Status
-=========================  ==========  ==========  ===========  ==================================  ==========
-phase_margin               >= 45 deg   49.3 deg    49.2 deg     ss_cold_min, 10 mA, 100 pF          met
-phase_margin_gate          >= 45 deg   44.0 deg    44.1 deg     ss_cold_min, 1 mA, 100 pF           missed,
-                                                                                                    1 of 100
-phase_margin_no_load       >= 45 deg   52.9 deg    53.2 deg     ff_cold_max, 100 pF                 met
-phase_margin_gate_no_load  >= 45 deg   55.1 deg    55.2 deg     ff_hot_max, 100 pF                  met
-quiescent_current          <= 30 uA    27.8 uA     27.4 uA      ff_hot_max, 3.6 V                   met
-load_regulation            <= 5 mV     3.35 mV     3.27 mV      ff_hot_max                          met
-load_regulation_mismatch   <= 5 mV     --          19.1 mV      ss_cold_min, sample 36              missed,
-                                                                                                    61 of 200
-psrr_100k                  >= 30 dB    30.04 dB    30.08 dB     ss_hot_min, 50 uA, 100 pF           met
-accuracy_yield             >= 0.95     1.0         1.0          every corner, 40 samples            met
-undershoot                 <= 80 mV    285.6 mV    285.8 mV     ss_hot_min, 10 pF                   missed,
-                                                                                                    20 of 20
-settling                   <= 1000 ns  211 ns      211 ns       ss_cold_min, 33 pF                  met
-release_peak               <= 1.32 V   1.44 V      1.44 V       ff_hot_max, 0 pF                    missed,
-                                                                                                    15 of 20
-startup                    <= 50 us    41.7 us     29.1 us      ss_cold_min, no load, 100 pF        met
-settling_ring              <= 2 us     1.23 us     1.15 us      ss_hot_min, 50 uA, 100 pF           met
-settling_ring_no_load      <= 2 us     4.93 us     4.93 us      ss_hot_min, 100 pF                  missed,
-                                                                                                    11 of 20
-startup_peak               <= 1.32 V   1.90 V      1.87 V       ff_hot_max, no load, 0 pF           missed,
-                                                                                                    9 of 20
-startup_vref_late          <= 50 us    24.9 us     22.4 us      ss_cold_min, no load, 100 pF        met
-soa_gate                   <= 3.3 V    3.59 V      3.57 V       ff_hot_max, 100 pF                  missed,
-                                                                                                    2 of 4
-soa_drain                  <= 3.6 V    3.595 V     3.59 V       ff_hot_max, 0 pF                    met
-overshoot                  <= 80 mV    236.1 mV    237.7 mV     ff_hot_max, 0 pF                    stretch,
-                                                                                                    missed
-psrr_10m                   >= 30 dB    -0.1 dB     -0.1 dB      ss_hot_min, 50 uA, 0 pF             stretch,
-                                                                                                    missed
-line_regulation            <= 1 mV/V   0.65 mV/V   0.65 mV/V    ss_cold_min                         stretch,
-                                                                                                    met
-=========================  ==========  ==========  ===========  ==================================  ==========
+==========================  ==========  ==========  ===========  ==================================  ==========
+Row                         Limit       Before      Worst        Where                               Status
+==========================  ==========  ==========  ===========  ==================================  ==========
+phase_margin                >= 45 deg   49.3 deg    49.2 deg     ss_cold_min, 10 mA, 100 pF          met
+phase_margin_gate           >= 45 deg   44.0 deg    44.1 deg     ss_cold_min, 1 mA, 100 pF           missed,
+                                                                                                     1 of 100
+phase_margin_no_load        >= 45 deg   52.9 deg    53.1 deg     ff_cold_max, 100 pF                 met
+phase_margin_gate_no_load   >= 45 deg   55.1 deg    55.2 deg     ff_cold_max, 100 pF                 met
+quiescent_current           <= 30 uA    27.8 uA     27.0 uA      ff_hot_max, 3.6 V                   met
+quiescent_current_mismatch  <= 30 uA    41.5 uA     30.28 uA     ff_hot_max, 3.6 V, sample 8         missed,
+                                                                                                     1 of 400
+load_regulation             <= 5 mV     3.35 mV     3.27 mV      ff_hot_max                          met
+load_regulation_mismatch    <= 5 mV     --          19.1 mV      ss_cold_min, sample 36              missed,
+                                                                                                     62 of 200
+psrr_100k                   >= 30 dB    30.04 dB    30.08 dB     ss_hot_min, 50 uA, 100 pF           met
+accuracy_yield              >= 0.95     1.0         1.0          every corner, 40 samples            met
+undershoot                  <= 80 mV    285.6 mV    296.2 mV     ss_hot_min, 10 pF                   missed,
+                                                                                                     20 of 20
+settling                    <= 1000 ns  211 ns      210 ns       ss_cold_min, 33 pF                  met
+release_peak                <= 1.32 V   1.44 V      1.44 V       ff_hot_max, 0 pF                    missed,
+                                                                                                     15 of 20
+startup                     <= 50 us    41.7 us     29.2 us      ss_cold_min, no load, 100 pF        met
+settling_ring               <= 2 us     1.23 us     1.14 us      ss_hot_min, 50 uA, 100 pF           met
+settling_ring_no_load       <= 2 us     4.93 us     4.94 us      ss_hot_min, 100 pF                  missed,
+                                                                                                     13 of 20
+startup_peak                <= 1.32 V   1.90 V      1.84 V       ff_hot_max, no load, 0 pF           missed,
+                                                                                                     9 of 20
+startup_vref_late           <= 50 us    24.9 us     22.5 us      ss_cold_min, no load, 100 pF        met
+soa_gate                    <= 3.3 V    3.59 V      3.47 V       ff_hot_max, 100 pF                  missed,
+                                                                                                     2 of 4
+soa_drain                   <= 3.6 V    3.595 V     3.59 V       ff_hot_max, 0 pF                    met
+overshoot                   <= 80 mV    236.1 mV    237.8 mV     ff_hot_max, 0 pF                    stretch,
+                                                                                                     missed
+psrr_10m                    >= 30 dB    -0.1 dB     -0.2 dB      ss_hot_min, 50 uA, 0 pF             stretch,
+                                                                                                     missed
+line_regulation             <= 1 mV/V   0.65 mV/V   0.65 mV/V    ss_cold_min                         stretch,
+                                                                                                     met
+==========================  ==========  ==========  ===========  ==================================  ==========
 
-The run before the change gave no figure for ``load_regulation_mismatch``,
-because at ff_hot_max sample 24 the load sweep ended on a solution with
-VOUT above VIN. With the sinks at L 5 um every one of the 200 samples gives a
-figure, and no point of any row that was met before is missed. The load
-regulation over mismatch is still missed, at 61 of 200 samples. The
+The run before the changes gave no figure for ``load_regulation_mismatch``,
+because at ff_hot_max sample 24 the load sweep ended on a solution with VOUT
+above VIN, and its ``quiescent_current_mismatch`` figure is from a scratch
+run of the iq testbench with the kit's mismatch libraries and the same seeds
+on that schematic. Now every sample
+gives a figure. Every row and corner that was met before is met. The load
+regulation over mismatch is still missed at 62 of 200 samples, and the
+quiescent current in one sample, where a mismatch of the bias raises Ib1. The
 ``startup_peak`` row is met at five more points, because the larger gates on
-NB hold the bias back for longer while VIN rises.
+NB hold the bias back for longer while VIN rises. The dip detector now rests
+further from its threshold, so it adds less tail current early in the ramp
+and in the 0 A to 5 uA step. The undershoot grows by 10.6 mV, and the step at
+no load at tt_nom with 10 pF and 33 pF now decays in 2.05 us and 2.01 us,
+against 1.97 us and 1.78 us, in a row that tt_nom already misses with
+100 pF.
 
 The third revision's load-step path was drawn as ``ldo_fast`` and signed off
 whole in a second clone. It lowered the undershoot to 203.7 mV and the

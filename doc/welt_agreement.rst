@@ -42,14 +42,14 @@ over every crossing and the highest crossing.
 
 The run of 26 December 2026 (``signoff run signoff/ldo.toml``, then
 ``welt compare --schematic``, with the working tree that became the commit
-of the fixed buffer sinks at L 5 um) puts all 100 points within 20 %. The
-worst point of each figure is given in the table below.
+of the dip detector's rest over mismatch) puts all 100 points within 20 %.
+The worst point of each figure is given in the table below.
 
 =====================  ==========  ==========  ==========  ==============================
 Figure                 Welt        ngspice     Deviation   Where
 =====================  ==========  ==========  ==========  ==============================
-phase margin           60.5 deg    68.5 deg    -11.7 %     ff_cold_max, 50 uA, 100 pF
-unity-gain frequency   0.970 MHz   0.863 MHz   +12.4 %     ff_cold_max, 50 uA, 33 pF
+phase margin           58.3 deg    65.4 deg    -11.0 %     ff_hot_max, 200 uA, 100 pF
+unity-gain frequency   0.970 MHz   0.849 MHz   +14.2 %     ff_cold_max, 50 uA, 33 pF
 =====================  ==========  ==========  ==========  ==============================
 
 The model's margin is below ngspice's at most points, so the model errs on

@@ -27,13 +27,13 @@ def dip(s, nmos, pmos, vin, ib1, nb, buffergate, gate, kind, temp):
     thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
 
     # Detector: MDS sinks I0 from DIPS, MDC passes it from DIPD at the buffer gate
-    w_sink = on * s["dip_sink_ratio"] * s["bias_w"]
+    w_sink = on * s["dip_sink_ratio"] * s["sink_w"]
     w_detector = on * s["dip_detector_w"]
     source = np.full(shape, 0.25)
     drain = np.broadcast_to(vin - 0.5, shape).copy()
     load = on * s["dip_load_ratio"] * ib1
     for _ in range(ROUNDS):
-        mds = mos(nmos, w_sink, s["bias_l"], np.maximum(source, 0.03), 0.0, vgs=nb)
+        mds = mos(nmos, w_sink, s["sink_l"], np.maximum(source, 0.03), 0.0, vgs=nb)
         i0 = np.maximum(mds["i"], 0.0)
         mdc = mos(nmos, w_detector, s["dip_detector_l"], np.maximum(drain - source, 0.03), source, current=i0)
         source = np.where(mdc["valid"] & (i0 > 0), np.clip(buffergate - mdc["vgs"], 0.03, 1.2), source)

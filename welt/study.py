@@ -168,7 +168,7 @@ def load_step_paths(description, model, candidates=None, corner="ff_hot_max", lo
 # The first revision's bias, mirror load and inner loop, against which the remedies are set
 FIRST_REVISION = ({"tail_bias_ratio": 1.0, "tail_units": 10, "load_fingers": 9, "buffer_units": 4,
                    "load_source_ratio": 0.0, "bleed_ratio": 0.0, "bias_r_length": 18e-6, "cx_side": 0.0,
-                   "sink_w": 20e-6, "sink_l": 1e-6},
+                   "sink_w": 20e-6, "sink_l": 1e-6, "dip_bleed_ratio": 0.6},
                   {"bias_resistor": "rhigh", "replica_drop": 0.066})
 
 
@@ -186,11 +186,11 @@ def first_revision(description):
                                fixed={**description.fixed, **fixed})
 
 
-# The second revision: the dip detector on the tail, no law path, and the buffer's fixed sinks as
-# copies of the 20/1 bias unit
+# The second revision: the dip detector on the tail, no law path, the fixed sinks of the buffer and
+# of the dip detector as copies of the 20/1 bias unit, and the bleeder at 0.6 Ib1
 SECOND_REVISION = ({"law_ref_units": 0, "law_clip_ratio": 0, "law_offset_ratio": 0, "law_fade_units": 0,
                     "law_copy": 0, "law_supply_share": 0, "law_tail_ratio": 0, "law_gate_ratio": 0,
-                    "sink_w": 20e-6, "sink_l": 1e-6},
+                    "sink_w": 20e-6, "sink_l": 1e-6, "dip_bleed_ratio": 0.6},
                    {"load_step": "dip_tail"})
 
 

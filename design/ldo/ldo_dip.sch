@@ -18,8 +18,8 @@ C {devices/iopin.sym} -600 -580 0 1 {name=p5 lab=NB}
 C {devices/iopin.sym} -600 -550 0 1 {name=p6 lab=PB}
 C {devices/iopin.sym} -600 -520 0 1 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 -200 0 1 {name=MDS
-l=1u
-w=6u
+l=5u
+w=10.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 420 -370 0 1 {name=l27 lab=DIPM}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l28 lab=VIN}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 1 {name=MDB
 l=1u
-w=12u
+w=30u
 ng=1
 m=1
 model=sg13_hv_nmos
