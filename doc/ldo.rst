@@ -38,7 +38,11 @@ SENSE  input      Top of the feedback divider. It is tied to VOUT at the level
                   above, at the load, and lets a testbench open the loop.
 VREF   input      Reference from the PLL's bias block, one fixed value chosen
                   by Welt. That block must be supplied from VIN, and VREF must
-                  be valid while VOUT is still 0 V.
+                  be valid while VOUT is still 0 V. The margins are measured
+                  with an ideal VREF source. A resistive source of about
+                  10 kohm without decoupling makes the margin at SENSE miss
+                  45 degrees at ss_cold_min, so VREF must come from a low
+                  impedance or be decoupled to VSS at the pin.
 VSS    ground     Substrate and return.
 =====  =========  ============================================================
 
@@ -208,7 +212,10 @@ negative temperature coefficient.
 ------------------
 
 Every device is held to \|VGS\| and \|VGD\| of at most 3.3 V and \|VDS\| of
-at most 3.6 V at all times and at every temperature. The gate limit is the
+at most 3.6 V at all times and at every temperature, with two exceptions:
+MA2 from gate to drain while VREF is still low in the late start, and MDC
+when VIN returns to 3.6 V within 1 us after a power-down (section 5.7). The
+gate limit is the
 rating of the HV devices in the SG13G2 Process Specification (sections 2.4 and
 2.5), which is stated at 27 C for L of at least 0.6 um (NMOS) and 0.5 um
 (PMOS). At the top of the input range the gate drive of Mo is clamped at
@@ -543,6 +550,10 @@ line_regulation             <= 1 mV/V   0.65 mV/V   0.65 mV/V    ss_cold_min    
                                                                                                      met
 ==========================  ==========  ==========  ===========  ==================================  ==========
 
+With the extracted ldo_pass in place of its schematic, the margin at SENSE
+misses 45 degrees at ss_cold_min, 10 mA, 100 pF, the gate margin misses at
+more points and the undershoot grows.
+
 The run before the changes gave no figure for ``load_regulation_mismatch``,
 because at ff_hot_max sample 24 the load sweep ended on a solution with VOUT
 above VIN, and its ``quiescent_current_mismatch`` figure is from a scratch
@@ -706,60 +717,56 @@ of the excess charge.
 5.6 Start-up
 ------------
 
-The startup testbench gives the figures in the table below. The settling
-times of the start with VREF present count from the start of the VIN ramp,
-those of the late start from the rise of VREF at 20 us. The row
-``startup_peak`` takes the higher peak of the two starts of each run.
+The startup testbench gives the figures in the table below, from the sign-off
+run of section 5.2. VIN rises from 0 V in 10 us. The settling times of the
+start with VREF present count from the start of the VIN ramp, those of the
+late start from the rise of VREF at 20 us, and the peak is the higher of the
+two starts of each run, which the row ``startup_peak`` takes.
 
-===========  ========  ============  ============  ============  ============
-Corner       Load      Settling,     Late,         Peak,         Late peak,
-                       0 / 100 pF    0 / 100 pF    0 / 100 pF    0 / 100 pF
-===========  ========  ============  ============  ============  ============
-tt_nom       none      10.1 / 15.8   2.9 / 5.2     1.25 / 1.32   1.21 / 1.24
-tt_nom       120 ohm   8.2 / 8.2     1.1 / 1.1     1.74 / 1.92   1.24 / 1.24
-ss_cold_min  none      38.4 / 38.7   18.8 / 18.4   1.21 / 1.22   1.21 / 1.22
-ss_cold_min  120 ohm   31.6 / 31.6   10.9 / 10.9   1.43 / 1.43   1.43 / 1.43
-ss_hot_min   none      15.4 / 19.9   2.9 / 6.9     1.22 / 1.26   1.22 / 1.25
-ss_hot_min   120 ohm   13.3 / 13.3   1.1 / 1.1     1.41 / 1.41   1.30 / 1.29
-ff_hot_max   none      none          none          1.64 / 1.53   1.24 / 1.27
-ff_hot_max   120 ohm   3.9 / 3.9     1.0 / 1.0     1.28 / 1.28   1.22 / 1.22
-ff_cold_max  none      8.6 / 14.0    2.6 / 4.0     1.28 / 1.26   1.21 / 1.23
-ff_cold_max  120 ohm   7.5 / 7.5     1.0 / 1.0     1.78 / 1.99   1.23 / 1.23
-===========  ========  ============  ============  ============  ============
+===========  ========  ============  ============  ============
+Corner       Load      Settling,     Late,         Peak,
+                       0 / 100 pF    0 / 100 pF    0 / 100 pF
+===========  ========  ============  ============  ============
+tt_nom       none      11.0 / 10.9   9.3 / 6.2     1.40 / 1.26
+tt_nom       120 ohm   5.0 / 5.0     1.0 / 1.0     1.55 / 1.55
+ss_cold_min  none      28.8 / 29.2   21.1 / 22.5   1.20 / 1.20
+ss_cold_min  120 ohm   12.6 / 12.6   1.2 / 1.2     1.44 / 1.45
+ss_hot_min   none      19.8 / 16.1   9.9 / 7.3     1.25 / 1.22
+ss_hot_min   120 ohm   8.8 / 8.8     1.1 / 1.1     1.24 / 1.24
+ff_hot_max   none      10.2 / 10.6   5.2 / 4.4     1.84 / 1.53
+ff_hot_max   120 ohm   3.6 / 3.6     1.0 / 1.0     1.22 / 1.23
+ff_cold_max  none      10.0 / 10.7   9.0 / 6.0     1.28 / 1.24
+ff_cold_max  120 ohm   4.8 / 4.8     1.0 / 1.0     1.64 / 1.64
+===========  ========  ============  ============  ============
 
-Settling is in microseconds and peaks are in volts. "none" marks a start
-that is still outside its band at 80 us, which gives no figure and fails its
-row. Every other start settles within 39 us. With the boost gone, the
-no-load starts peak at 1.21 V to 1.64 V, against 1.20 V to 2.04 V before,
-because nothing mirrored from VIN pulls the gate of Mo down while VIN rises.
-At ff_hot_max with no load VOUT rests outside the 2 % band, the offset of
-the load regulation row, so neither start settles. The starts with 120 ohm
-now peak at 1.28 V to 1.99 V, against 1.21 V to 1.28 V before. Without the
-boost, and further with CIB on the buffer gate, the gate of Mo is held low
-for longer while the bias starts, and Mo drives the load and the output up
-with VIN. The fast turn-off of Mo at start-up belongs to the second revision
-(design review findings 17 and 26). VOUT never went below 0 V in any start,
-so the resistive load keeps the start physical (design review, finding 9).
+Settling is in microseconds and peaks are in volts. Every start settles
+within 29.2 us, and every late start within 22.5 us of the rise of VREF, so
+the startup and startup_vref_late rows are met. With the 10 us VIN ramp of
+the testbench the peak reaches 1.84 V (ff_hot_max, no load, 0 pF) and
+exceeds 1.32 V in 9 of the 20 runs, so ``startup_peak`` is missed. A faster
+VIN ramp peaks higher. The gate of Mo is held low while the bias starts, and
+only the divider, the minimum load and the load discharge the overshoot
+(design review findings 17 and 26).
 
 5.7 Device voltages
 -------------------
 
-The soa testbench gives the figures in the table below, each with the device
-and the moment that reached it.
+The soa testbench gives the figures in the table below, from the sign-off run
+of section 5.2, each with the device and the moment that reached it.
 
 ===========  ======  ========================================  ========================================
 Corner       Cload   Gate (soa_gate, 3.3 V)                    Drain (soa_drain, 3.6 V)
 ===========  ======  ========================================  ========================================
-ff_hot_max   0 pF    3.57 V, VGD of MA2, VREF late, 10.9 us    3.59 V, VDS of MSU1, load rises
-ff_hot_max   100 pF  3.53 V, VGD of MA2, VREF late, 20 us      3.59 V, VDS of MSU1, load rises
-ff_cold_max  0 pF    3.20 V, VGD of MA2, VREF late, 10.3 us    3.58 V, VDS of MSU1, load rises
-ff_cold_max  100 pF  3.17 V, VGD of MA2, VREF late, 20 us      3.58 V, VDS of MSU1, load rises
+ff_hot_max   0 pF    3.40 V, VGD of MA2, VREF late, 20 us      3.59 V, VDS of MSU1, load step, 2.0 us
+ff_hot_max   100 pF  3.47 V, VGD of MA2, VREF late, 11.5 us    3.59 V, VDS of MSU1, load step, 2.05 us
+ff_cold_max  0 pF    3.12 V, VGD of MA2, VREF late, 20 us      3.58 V, VDS of MSU1, load step, 6.1 us
+ff_cold_max  100 pF  3.15 V, VGD of MA2, VREF late, 11.3 us    3.58 V, VDS of MSU1, load step, 2.04 us
 ===========  ======  ========================================  ========================================
 
 While VREF is still at 0 V in the late start, the gate of MA2 sits at 0 V and
-its drain at the gate of Mo, near VIN, so MA2 carries up to 3.57 V from gate
-to drain. That is the only miss of the gate limit. No revision names it yet,
-and it is carried by ``ldo:spec:soa_gate*``. MSU1 of the start-up branch
-holds 3.59 V with its drain just above ground, which meets the drain limit
-with 5 mV to spare. The devices of the dip detector stay within both limits
-in every run.
+its drain at the gate of Mo, near VIN, so MA2 carries up to 3.47 V from gate
+to drain. MA2 in the late start is the only miss in the soa testbench's runs.
+MDC also exceeds the gate limit when VIN returns to 3.6 V within 1 us after a
+power-down. The soa testbench runs no power cycle, and both are carried by
+``ldo:spec:soa_gate*``. MSU1 of the start-up branch holds 3.59 V with its
+drain just above ground, which meets the drain limit with 9 mV to spare.
