@@ -116,12 +116,11 @@ which carries Ib1. RX is sized for 0.24 V at the buffer sources at tt_nom.
 The fixed sinks MQ0 and MQ02 are drawn at L 5 um (70/5), where they carry
 about 2 Ib1 from NB. At no load the pair must absorb their difference on a
 tail of a few tenths of a microampere, and the longer device gives them
-8.75 times the area of a copy of the 20/1 unit. At no load the sinks sit at
-0.16 V (ss_cold_min) to 0.33 V (ff_hot_max) of drain voltage in the
-operating point of the iq testbench, which leaves no room for a lower
-current density.
-A feed-forward MIM capacitor across the upper divider resistor cancels the
-pole of the feedback node.
+8.75 times the area of a copy of the 20/1 unit. Their drain voltage at no
+load is 0.16 V (ss_cold_min) to 0.33 V (ff_hot_max) in the operating point
+of the iq testbench on 26 December 2026, which leaves no room for a lower
+current density. A feed-forward MIM capacitor across the upper divider
+resistor cancels the pole of the feedback node.
 
 3.4 Dip detector
 ----------------
@@ -161,11 +160,11 @@ and MDL, so MDS is drawn at L 5 um, like the fixed sinks of the buffer, with
 samples at every corner (section 5.2). In a scratch run of the iq testbench
 on 26 December 2026 over the same seeds, at every corner and at 1.5 V and
 3.6 V, DIPM stayed at or below 36 mV (seed 8, ss_cold_min, 3.6 V), where
-seed 8 had lifted it to 0.60 V at ff_hot_max before. The path draws 0.41 uA from VIN at
-ff_hot_max and 3.6 V in Welt's model (``welt predict``), within the 2 uA
-that the plan gives it, and the added tail is common to both sides of the
-pair, so it puts 0.001 nA at most into the gate of Mo at no load. DIPD is a diode node referred to VIN, so no
-VIN ripple reaches the tail. A fall of VOUT lowers DIPS, the current of MDC
+seed 8 had lifted it to 0.60 V at ff_hot_max before. The path draws 0.41 uA
+from VIN at ff_hot_max and 3.6 V in Welt's model (``welt predict``), within
+the 2 uA that the plan gives it, and the added tail is common to both sides
+of the pair, so it puts 0.001 nA at most into the gate of Mo at no load.
+DIPD is a diode node referred to VIN, so no VIN ripple reaches the tail. A fall of VOUT lowers DIPS, the current of MDC
 rises by e for every n kT/q of the fall, and its excess over the load flows
 through MDD and its copy past the bleeder into MDW. CIB keeps the coupling of
 DIPS through the gate of MDC out of the buffer gate, which would otherwise
