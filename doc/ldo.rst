@@ -601,6 +601,10 @@ a13cad3     17 min 56 s  540 s        transient testbenches
 ee02947     43 min 10 s  1495 s       third revision's records, the drawn
                                       path not kept; SIGNOFF OPEN, compare
                                       0 of 100 points outside 20 %
+5c17236     29 min 25 s  1210 s       rows over 40 mismatch samples of
+                                      dcload and iq (600 more runs), fixed
+                                      sinks and MDS at L 5 um; SIGNOFF OPEN,
+                                      compare 0 of 100 points outside 20 %
 ==========  ===========  ===========  ======================================
 
 The run at 6dd0661 adds ten step runs, about 60 s of CPU time, and 64 tests,
@@ -617,9 +621,13 @@ measured. The run at 4a60805 won 14 minutes back: the tests ran as two
 halves side by side, one a core, in 11 min 44 s and 13 min 56 s (97 and 732
 passed, 3 and 7 listed misses), where the single run of 359c44e left the
 second core idle for its 22 min 22 s. At ee02947 the halves took 12 min 7 s
-and 10 min 40 s (112 and 725 passed, 3 and 7 listed misses). The runs on the extracted netlist of
-the whole regulator are still to come (Welt and the DCF regulator: design
-plan, section 13.3).
+and 10 min 40 s (112 and 725 passed, 3 and 7 listed misses). At 5c17236 they
+took 5 min 50 s and 5 min 24 s (112 and 721 passed, 3 and 12 listed
+misses), about half the time for nearly the same tests, so the machine ran
+faster than on the earlier runs, and the share of the 600 added runs in the
+spec check was not measured. The runs on the extracted netlist of the whole
+regulator are still to come (Welt and the DCF regulator: design plan,
+section 13.3).
 
 5.3 Loop gain
 -------------
