@@ -154,9 +154,9 @@ CIB     MIM 25 um x 25 um               holds the buffer gate IB
 At rest the copy in MDO stays under the bleeder, so DIPM sits near 0 V and
 MDT carries leakage only. The current of MDD is the small difference of MDS
 and MDL, so MDS is drawn at L 5 um, like the fixed sinks of the buffer, with
-8.75 times the area of a 6/1 copy of the bias unit, and the bleeder carries
-1.5 Ib1, about four times the copy at rest. The row
-``quiescent_current_mismatch`` holds the quiescent current in 40 mismatch
+8.75 times the area of a 6/1 copy of the bias unit, and the bleeder can
+sink 1.5 Ib1, about four times the copy at rest. The row
+``quiescent_current_mismatch`` judges the quiescent current in 40 mismatch
 samples at every corner (section 5.2). In a scratch run of the iq testbench
 on 26 December 2026 over the same seeds, at every corner and at 1.5 V and
 3.6 V, DIPM stayed at or below 36 mV (seed 8, ss_cold_min, 3.6 V), where
@@ -164,7 +164,8 @@ seed 8 had lifted it to 0.60 V at ff_hot_max before. The path draws 0.41 uA
 from VIN at ff_hot_max and 3.6 V in Welt's model (``welt predict``), within
 the 2 uA that the plan gives it, and the added tail is common to both sides
 of the pair, so it puts 0.001 nA at most into the gate of Mo at no load.
-DIPD is a diode node referred to VIN, so no VIN ripple reaches the tail. A fall of VOUT lowers DIPS, the current of MDC
+DIPD is a diode node referred to VIN, so no VIN ripple reaches the tail. A
+fall of VOUT lowers DIPS, the current of MDC
 rises by e for every n kT/q of the fall, and its excess over the load flows
 through MDD and its copy past the bleeder into MDW. CIB keeps the coupling of
 DIPS through the gate of MDC out of the buffer gate, which would otherwise
@@ -561,13 +562,11 @@ on that schematic. Now every sample
 gives a figure. Every row and corner that was met before is met. The load
 regulation over mismatch is still missed at 62 of 200 samples, and the
 quiescent current in one sample, where a mismatch of the bias raises Ib1. The
-``startup_peak`` row is met at five more points, because the larger gates on
-NB hold the bias back for longer while VIN rises. The dip detector now rests
-further from its threshold, so it adds less tail current early in the ramp
-and in the 0 A to 5 uA step. The undershoot grows by 10.6 mV, and the step at
-no load at tt_nom with 10 pF and 33 pF now decays in 2.05 us and 2.01 us,
-against 1.97 us and 1.78 us, in a row that tt_nom already misses with
-100 pF.
+``startup_peak`` row is met at five more points; the mechanism was not
+traced. With the dip detector resting further from its threshold the
+undershoot grows by 10.6 mV, and the step at no load at tt_nom with 10 pF and
+33 pF now decays in 2.05 us and 2.01 us, against 1.97 us and 1.78 us, in a
+row that tt_nom already misses with 100 pF.
 
 The third revision's load-step path was drawn as ``ldo_fast`` and signed off
 whole in a second clone. It lowered the undershoot to 203.7 mV and the

@@ -19,6 +19,10 @@ REST_RTOL = 0.25
 
 NO_BLEED = {"dip_bleed_ratio": 0.0, "dip_reset_w": 0.0}
 
+# MDS and the bleeder of the second revision, where the hand figure holds and the path left on without
+# its bleeder carries over 1 uA at rest
+SECOND_DIP = {key: study.SECOND_REVISION[0][key] for key in ("sink_w", "sink_l", "dip_bleed_ratio")}
+
 
 # ----------------------------------------------------------------------------
 # Shared inputs
@@ -63,9 +67,7 @@ def test_dip_rest_current_follows_the_hand_figure(description, model):
 
 def test_second_revision_dip_rest_follows_the_hand_figure(description, model):
     """With MDS as a 6/1 copy of the bias unit, the second revision, the rest is 0.69 Ib1 within 25 %."""
-    sizes, _ = study.SECOND_REVISION
-    op = rest(description, model, "dip_tail", sink_w=sizes["sink_w"], sink_l=sizes["sink_l"],
-              dip_bleed_ratio=sizes["dip_bleed_ratio"])
+    op = rest(description, model, "dip_tail", **SECOND_DIP)
     assert op["path_supply"][0, 0] == pytest.approx(HAND_REST_IB1 * op["ib1"][0, 0], rel=REST_RTOL)
 
 
@@ -86,19 +88,29 @@ def test_unknown_path_is_refused(description, model):
 # Net current into the gate
 # ----------------------------------------------------------------------------
 
-def test_tail_path_returns_all_but_the_mirror_error(description, model):
+LEFT_ON = [
+    pytest.param({}, id="described", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: with MDS at L 5 um the path left on carries 0.46 uA on the tail and 0.67 uA on the gate "
+        "at ff_hot_max, under the 1 uA that the case asks for"))),
+    pytest.param(SECOND_DIP, id="second_revision"),
+]
+
+
+@pytest.mark.parametrize("sizes", LEFT_ON)
+def test_tail_path_returns_all_but_the_mirror_error(description, model, sizes):
     """Without the bleeder DIPM rises at rest, and only the share MA4 does not return reaches the gate."""
-    op = rest(description, model, "dip_tail", **NO_BLEED)
+    op = rest(description, model, "dip_tail", **{**sizes, **NO_BLEED})
     added = op["dip_tail"][0, 0]
-    assert added > 1e-7
+    assert added > 1e-6
     copy = op["devices"]["ma4"]["i"][0, 0] / op["devices"]["ma3"]["i"][0, 0]
     assert op["path_gate_net"][0, 0] == pytest.approx(added * (copy - 1) / 2, rel=1e-9)
 
 
-def test_gate_path_pulls_its_whole_current(description, model):
-    op = rest(description, model, "dip_gate", **NO_BLEED)
+@pytest.mark.parametrize("sizes", LEFT_ON)
+def test_gate_path_pulls_its_whole_current(description, model, sizes):
+    op = rest(description, model, "dip_gate", **{**sizes, **NO_BLEED})
     pulled = op["dip_gate"][0, 0]
-    assert pulled > 1e-7
+    assert pulled > 1e-6
     assert op["path_gate_net"][0, 0] == pytest.approx(-pulled, rel=1e-9)
 
 
