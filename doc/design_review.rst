@@ -934,8 +934,8 @@ recorded with the other candidates in welt_method.rst, section 5.8.
 4.4 Findings carried into this revision
 ---------------------------------------
 
-Three findings of earlier reviews bear on the second load-step path. Each is
-listed in the table below with the run that covers it.
+The findings of earlier reviews that bear on this revision are listed in the
+table below, each with the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -980,3 +980,8 @@ listed in the table below with the run that covers it.
        the drawn path had 29, and still lost the margins at no load
        through its fixed rest. The loop, loop_gate and ring testbenches
        ran on the drawn path in the sign-off run above. Covered.
+   * - Fast VIN rise
+     - MDC, and MSU1 from gate to source, exceed the gate rating when VIN
+       rises to 3.6 V within 1 us, first power-up included.
+     - The soa testbench ramps VIN in 10 us. Open:
+       ``ldo:spec:soa_gate*``.

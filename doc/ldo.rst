@@ -213,13 +213,13 @@ negative temperature coefficient.
 
 Every device is held to \|VGS\| and \|VGD\| of at most 3.3 V and \|VDS\| of
 at most 3.6 V at all times and at every temperature, with two exceptions:
-MA2 from gate to drain while VREF is still low in the late start, and MDC
-when VIN returns to 3.6 V within 1 us after a power-down (section 5.7). The
-gate limit is the
-rating of the HV devices in the SG13G2 Process Specification (sections 2.4 and
-2.5), which is stated at 27 C for L of at least 0.6 um (NMOS) and 0.5 um
-(PMOS). At the top of the input range the gate drive of Mo is clamped at
-VIN - 3.3 V, including while the load-step path pulls. The safe-operating-area cards of
+MA2 from gate to drain while VREF is still low in the late start, and MDC,
+and MSU1 from gate to source, when VIN rises to 3.6 V within 1 us, at
+power-up as after a power-down (section 5.7). The gate limit is the rating of
+the HV devices in the SG13G2 Process Specification (sections 2.4 and 2.5),
+which is stated at 27 C for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). At
+the top of the input range the gate drive of Mo is clamped at VIN - 3.3 V,
+including while the load-step path pulls. The safe-operating-area cards of
 the device models are not used. They lie below the ratings of the process
 specification, and no design can meet them, because the drain of Mo sits
 VIN - VOUT from its well, more than the 1.6 V the cards allow to bulk at the
@@ -772,7 +772,8 @@ ff_cold_max  100 pF  3.15 V, VGD of MA2, VREF late, 11.3 us    3.58 V, VDS of MS
 While VREF is still at 0 V in the late start, the gate of MA2 sits at 0 V and
 its drain at the gate of Mo, near VIN, so MA2 carries up to 3.47 V from gate
 to drain. MA2 in the late start is the only miss in the soa testbench's runs.
-MDC also exceeds the gate limit when VIN returns to 3.6 V within 1 us after a
-power-down. The soa testbench runs no power cycle, and both are carried by
+MDC, and MSU1 from gate to source, also exceed the gate limit when VIN rises
+to 3.6 V within 1 us, at power-up as after a power-down. The soa testbench
+ramps VIN in 10 us and runs no power cycle, and both are carried by
 ``ldo:spec:soa_gate*``. MSU1 of the start-up branch holds 3.59 V with its
 drain just above ground, which meets the drain limit with 9 mV to spare.
