@@ -165,14 +165,13 @@ from VIN at ff_hot_max and 3.6 V in Welt's model (``welt predict``), within
 the 2 uA that the plan gives it, and the added tail is common to both sides
 of the pair, so it puts 0.001 nA at most into the gate of Mo at no load.
 DIPD is a diode node referred to VIN, so no VIN ripple reaches the tail. A
-fall of VOUT lowers DIPS, the current of MDC
-rises by e for every n kT/q of the fall, and its excess over the load flows
-through MDD and its copy past the bleeder into MDW. CIB keeps the coupling of
-DIPS through the gate of MDC out of the buffer gate, which would otherwise
-lower the unity-gain frequency at light load by a fifth. The cascode MDK
-keeps the gate-to-drain voltage of MDO below the gate limit when DIPD rises
-to VIN at the load release. The path pulls the gate of Mo only through the pair,
-within the tail it adds, so the four-diode clamp is unchanged. In the scratch
+fall of VOUT lowers DIPS, the current of MDC rises by e for every n kT/q of
+the fall, and its excess over the load flows through MDD and its copy past
+the bleeder into MDW. CIB keeps the coupling of DIPS through the gate of MDC
+out of the buffer gate, which would otherwise lower the unity-gain frequency
+at light load by a fifth. The cascode MDK keeps the gate-to-drain voltage of
+MDO below the gate limit when DIPD rises to VIN at the load release. The path
+pulls the gate of Mo only through the pair, within the tail it adds, so the four-diode clamp is unchanged. In the scratch
 runs of the review at 3.6 V the gate stayed at or above 2.71 V through the
 step (design_review.rst, section 3).
 
@@ -774,6 +773,6 @@ its drain at the gate of Mo, near VIN, so MA2 carries up to 3.47 V from gate
 to drain. MA2 in the late start is the only miss in the soa testbench's runs.
 MDC, and MSU1 from gate to source, also exceed the gate limit when VIN rises
 to 3.6 V within 1 us, at power-up as after a power-down. The soa testbench
-ramps VIN in 10 us and runs no power cycle, and both are carried by
-``ldo:spec:soa_gate*``. MSU1 of the start-up branch holds 3.59 V with its
+ramps VIN in 10 us and runs no power cycle. The late start of MA2 and the
+fast VIN rise are both carried by ``ldo:spec:soa_gate*``. MSU1 of the start-up branch holds 3.59 V with its
 drain just above ground, which meets the drain limit with 9 mV to spare.
